@@ -1,0 +1,57 @@
+# rawmix build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := bias_ptat lna lo_buffer mixer_unit trim_driver if_amp
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all deps netlists probes test typical signoff check codes mismatch clean
+
+all: netlists probes
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME and an in-memory undo list when runs overlap
+build/netlist/%.spice: design/%.sch $(wildcard design/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd design && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $*.sch
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# collector-emitter probes of the whole front end, for the chain benches
+PROBE_SOURCES := $(NETLISTS) netlist/mixer_core.spice netlist/rawmix_fe.spice
+
+probes: build/probe/rawmix_fe.save
+
+build/probe/rawmix_fe.save: $(PROBE_SOURCES) rawmix/probes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix xfe --nodes "vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0" --save $@ --control build/probe/rawmix_fe.ctl $(PROBE_SOURCES)
+
+test: deps all
+	$(PYTHON) -m pytest -q tests
+
+typical: deps all
+	signoff sim signoff/rawmix.toml conv --corner tt
+
+signoff: deps all
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+
+check: test signoff
+
+# 16 codes in one run, 88 CPU minutes a sample; five samples, then the 30-sample mismatch run
+codes: deps all
+	signoff sim sweeps/codes.toml codes --corner tt
+
+mismatch: deps all
+	signoff sim sweeps/codes.toml codes --corner tt --samples 30

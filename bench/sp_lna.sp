@@ -1,0 +1,35 @@
+rawmix input match and LNA gain, whole front end with the LO off
+
+.include ../netlist/rawmix_fe.spice
+.include ../netlist/mixer_core.spice
+
+Vsup vcc 0 {vdd}
+Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
+
+* The source's open-circuit amplitude is 2, so the incident wave is 1 and S11 = v(rfin) - 1
+Vsource source 0 dc 0 ac 2
+Rsource source rfin 50
+Rlo loin 0 50
+
+Cifp ifp 0 1p
+Cifn ifn 0 1p
+Rif ifp ifn 10k
+
+Vpd pdsrc 0 0
+Rpd pdsrc pd 500
+Vcode codesrc 0 {vdd}
+Rc3 codesrc code3 500
+Rc2 codesrc code2 500
+Rc1 codesrc code1 500
+Rc0 codesrc code0 500
+
+.control
+ac lin 41 92e9 96e9
+let s11 = db(v(rfin) - 1)
+let s11max = vecmax(s11)
+echo s11_max_db = $&s11max
+let lna_gain = db(v(xfe.rfp))
+meas ac lna_gain_db find lna_gain at=94.1e9
+.endc
+
+.end

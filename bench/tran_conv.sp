@@ -1,0 +1,59 @@
+rawmix conversion gain at full code, then code 0
+
+.include ../netlist/rawmix_fe.spice
+.include ../netlist/mixer_core.spice
+.include ../build/probe/rawmix_fe.save
+
+* Open-circuit amplitudes for -40 dBm RF and 0 dBm LO available from 50 ohm
+.param rf_open = {sqrt(8 * 50 * 1e-7)}
+.param lo_open = {sqrt(8 * 50 * 1e-3)}
+
+Vsup vcc 0 {vdd}
+Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
+
+* RF and LO through 50 ohm
+Vrf rfsrc 0 dc 0 sin(0 {rf_open} 94.1G)
+Rrf rfsrc rfin 50
+Vlo losrc 0 dc 0 sin(0 {lo_open} 94G)
+Rlo losrc loin 50
+
+* IF load
+Cifp ifp 0 1p
+Cifn ifn 0 1p
+Rif ifp ifn 10k
+
+* pd low, code 15 until 25 ns, then code 0
+Vpd pdsrc 0 0
+Rpd pdsrc pd 500
+Vcode codesrc 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+Rc3 codesrc code3 500
+Rc2 codesrc code2 500
+Rc1 codesrc code1 500
+Rc0 codesrc code0 500
+
+.save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop) v(xfe.lon)
+
+.control
+tran 0.4p 30n 14n
+let vif = v(ifp) - v(ifn)
+let vsrc = v(rfsrc)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+set wr_singlescale
+set wr_vecnames
+wrdata conv.txt vif vsrc code3 code2 code1 code0
+
+let supply_power = -v(vcc) * i(vsup)
+meas tran power_w avg supply_power from=15n to=25n
+let power_mw = power_w * 1e3
+print power_mw
+
+let vlo = v(xfe.lop) - v(xfe.lon)
+meas tran lo_swing_vpp pp vlo from=15n to=25n
+
+.include ../build/probe/rawmix_fe.ctl
+.endc
+
+.end

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan of rawmix was reviewed before design work by reviewers who had only the specification and the plan. They
+worked concrete cases by reading and arithmetic on the kit's model cards and ran no simulation. The table keeps what
+they found, what changed, and the bench or row that now covers each case. A second reading of the plan added the last
+two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A ground-referred LO common mode at the coil's centre tap needed a follower base above vcc, and left the LO
+       pair at 1.6 to 1.74 V VCE at slow (2.375 V, 0 C).
+     - blocks vce_max
+     - Centre tap at vcc, follower AC-coupled into the pair, pair bases at vcc - 0.3 V, series cap_rfcmim to the
+       quads, quad bases biased at 2.15 V.
+     - bench ``conv`` at all corners, row ``vce_max`` (prints the device that sets it)
+   * - 2
+     - An off RF pair couples its base to one quad emitter through about 2 fF, 12 to 19% of an on unit at about
+       100 degrees, so code 1 gave less than code 0.
+     - blocks monotonic
+     - Cross-coupled neutralising capacitors in every unit, made from the base-collector junction of a spare
+       npn13G2. An off unit must leave below 3%.
+     - bench ``unit``, row ``unit_feedthrough``; bench ``codes``, row ``monotonic``
+   * - 3
+     - Full-code gain moves with fT by several dB between hbt_wcs and hbt_bcs, so the trim landed on codes 5 or 6
+       at ff and the gain fell short at slow.
+     - blocks gain_full, trimmed_gain_high
+     - Full-code gain centred at 14.5 dB, the LNA's excess gain set back by rppd degeneration and shunts, every
+       gain-setting resistor rppd.
+     - bench ``conv`` rows ``gain_full``; bench ``trim`` rows ``trimmed_gain_low`` and ``trimmed_gain_high``
+   * - 4
+     - The CPU budget did not add up: one codes sample costs about 21 CPU minutes, and the whole run was over 30
+       minutes on 8 cores.
+     - blocks CI
+     - Five samples of 16 codes at 12 ns each, conv of 30 ns, trim runs of 20 ns, a 30-sample run as a make target,
+       minutes stated for every bench.
+     - ``doc/notes/simulation-cost.md`` (measured CPU time per simulated ns), the wall time of ``.ci/run``
+   * - 5
+     - With the start-up branch open, the bias cell stays at zero, and both the start-up ratio and the wake time
+       pass on leakage.
+     - false pass on bias_startup and wakeup
+     - Both benches hold every current against the same cell started by force and print a failing figure below
+       90% of it.
+     - faults ``bias_startup_open`` and ``bias_startup_open_wake``
+   * - 6
+     - With the LO running in power-down, the follower's base-collector capacitance puts up to 1 mA peak on vcc,
+       and an average that misses whole LO periods reads about 0.5 uA of either sign.
+     - false fail or pass on pd_current
+     - vcc through 10 ohm and 100 pF, average over whole LO periods after 20 ns, current printed as positive, LO off
+       and running.
+     - bench ``pd``, fault ``pd_vcc_leak``
+   * - 7
+     - Pulling every npn base to ground in power-down also pulled the IF amplifier's inputs, 27 ohm from vcc, and a
+       grounded PMOS gate line turned its mirror fully on.
+     - blocks pd_current
+     - Power-down given net by net: bias-fed npn bases to ground, PMOS gate lines to vcc, DC-coupled signal nodes
+       left to float up.
+     - bench ``pd`` at the fast corner, LO off and running
+   * - 8
+     - RF bases at 1.32 V and a 0.3 V steering offset left tails and off bypass pairs below 0.4 V VCE, outside the
+       model card.
+     - costs margin, hidden from sign-off
+     - RF bases 1.45 V, quad bases 2.15 V, steering offset 0.2 V.
+     - rows ``vce_min_conv`` and ``vce_min_trim``
+   * - 9
+     - Thirty quad bases load the LO tank with about 30 mS, so the 10 mA buffer could not give 0.4 V peak to peak.
+     - costs conversion and noise
+     - LO buffer 14 mA, 11 mA in the pair.
+     - row ``lo_swing`` (bench ``conv``)
+   * - 10
+     - The noise budget was taken at full code, where the mixer's share of the noise is smallest.
+     - costs margin on nf_1mhz
+     - NF stated and judged at the trimmed code of each corner.
+     - the model (not built yet, listed in ``signoff/pending``)
+   * - 11
+     - At a pd edge, a tail that settles before the upper bases leaves a conducting npn13G2 above 1.5 V VCE, and
+       vce_max is read only while converting.
+     - blocks vce_max in duty-cycled use
+     - The bias cell raises the tail line and the block currents after the base levels on wake-up and drops them
+       first on power-down.
+     - row ``pd_edge_vce`` (bench ``wake``, both pd edges)
+   * - 12
+     - A capacitance-only extraction of the core hides LO line inductance comparable to the quad load, so every
+       unit looks equally driven.
+     - wrong gain and code steps on silicon
+     - The core's layout must bring LO and RF feeds out per row, and the lines are modelled in rawmix_fe as RLC
+       sections sized from the layout before the tank is tuned.
+     - not built yet: the layout of mixer_core, listed in ``signoff/pending``

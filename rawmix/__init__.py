@@ -1,0 +1,1 @@
+"""rawmix: model, trim and waveform measurements of the 94 GHz receive front end."""

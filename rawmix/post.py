@@ -1,0 +1,107 @@
+"""Figures of the chain benches, from the waveforms that their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError, gains_by_code, read_columns, settling_time, smallest_step
+
+CURRENT_BAND = 0.02
+IF_BAND = 0.010
+FORCED_FLOOR = 0.9
+# A figure far above the wake-up limit, printed when the cell settles short of its forced start
+NOT_STARTED_NS = 1e6
+
+
+def conv(folder):
+    gains = gains_by_code(read_columns(folder / "conv.txt"))
+    if 15 not in gains:
+        raise MeasurementError(f"code 15 was never held for a whole IF period (read: {sorted(gains)})")
+    return {"gain_full_db": gains[15]}
+
+
+def codes(folder):
+    gains = gains_by_code(read_columns(folder / "codes.txt"))
+    if sorted(gains) != list(range(16)):
+        raise MeasurementError(f"codes read: {sorted(gains)}, not 0 to 15")
+    figures = {f"gain_code{code:02d}_db": gain for code, gain in sorted(gains.items())}
+    figures["min_step_db"] = smallest_step(gains)
+    return figures
+
+
+def edges(time, pd):
+    """Times of the first falling and the next rising edge of pd, at half its highest level."""
+    high = np.asarray(pd) > 0.5 * float(np.max(pd))
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if not high[0] or falls.size == 0:
+        raise MeasurementError("pd never falls from high")
+    rises = np.flatnonzero(~high[falls[0] + 1:-1] & high[falls[0] + 2:])
+    rise = time[falls[0] + 2 + rises[0]] if rises.size else time[-1]
+    return float(time[falls[0] + 1]), float(rise)
+
+
+def wake_time(columns, hold):
+    """Wake-up time in s, from pd falling to every current (i_NAME) within 2% and ifp, ifn within 10 mV of final.
+
+    Each current is held against its twin in a cell started by force (f_NAME). A settled current below 90% of its
+    twin gives NOT_STARTED_NS, and the reason."""
+    time = columns["time"]
+    fall, rise = edges(time, columns["pd"])
+    awake = time < rise
+    currents = [name[2:] for name in columns if name.startswith("i_")]
+    if not currents:
+        raise MeasurementError("the data has no current (i_NAME)")
+    times, short = {}, []
+    for name in currents:
+        if f"f_{name}" not in columns:
+            raise MeasurementError(f"current {name} has no forced-start twin f_{name}")
+        values, forced = columns[f"i_{name}"][awake], columns[f"f_{name}"][awake]
+        if not forced[-1] > 0:
+            raise MeasurementError(f"the forced-start current {name} is not above zero")
+        if values[-1] < FORCED_FLOOR * forced[-1]:
+            short.append(f"{name} settles at {values[-1] / forced[-1]:.3f} of its forced start")
+            continue
+        times[name] = settling_time(time[awake], values, fall, CURRENT_BAND * abs(values[-1]), hold)
+    for name in ("ifp", "ifn"):
+        if name not in columns:
+            raise MeasurementError(f"the data has no column {name}")
+        times[name] = settling_time(time[awake], columns[name][awake], fall, IF_BAND, hold)
+    if short:
+        return NOT_STARTED_NS * 1e-9, "; ".join(short)
+    slowest = max(times, key=times.get)
+    return times[slowest], f"{slowest} settles last"
+
+
+def wake(folder):
+    columns = read_columns(folder / "wake.txt")
+    for name in ("time", "pd"):
+        if name not in columns:
+            raise MeasurementError(f"the data has no column {name}")
+    seconds, reason = wake_time(columns, hold=100e-9)
+    print(f"wake-up: {reason}")
+    return {"t_wake_ns": seconds * 1e9}
+
+
+BENCHES = {"conv": conv, "codes": codes, "wake": wake}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m rawmix.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasurementError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+"""Trim bench: the trim search on the transistors at one process corner, then the drift of the chosen code."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .measure import MeasurementError, gains_by_code, read_columns
+from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "bench" / "tran_trim.sp"
+TRIM_POINT = (2.5, 27.0)
+DRIFT_POINTS = [(2.375, 0.0), (2.375, 70.0), (2.625, 0.0), (2.625, 70.0)]
+PARALLEL_RUNS = 2
+
+
+class BenchError(RuntimeError):
+    """A run failed or gave no figure."""
+
+
+def inline(path, seen=()):
+    """The file with every .include of a project file read in, since ngspice reads none inside .control."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match and not match[1].startswith("/"):
+            other = (path.parent / match[1]).resolve()
+            if other in seen:
+                raise BenchError(f"{other} includes itself")
+            lines += inline(other, (*seen, other)).split("\n")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_text(header, netlist, code, vdd, temp):
+    """One run's deck: the corner's models, our supply and temperature, the cells and the template."""
+    kept = [line for line in header.split("\n") if not re.match(r"\s*\.(temp\b|param\s+vdd\s*=)", line, re.I)]
+    body = inline(TEMPLATE).split("\n")[1:]
+    body = [line for line in body if line.strip().lower() != ".end"]
+    return "\n".join([f"* trim run, code {code}, {vdd:g} V, {temp:g} C", *kept, f".temp {temp:g}", f".param vdd={vdd:g}",
+                      f'.include "{netlist}"', *body, f".param code={code}", ".end", ""])
+
+
+def run(folder, header, netlist, code, vdd, temp):
+    """Gain in dB and the lowest VCE of a conducting npn13G2, at one code, supply and temperature."""
+    name = f"code{code:02d}_{vdd:g}V_{temp:g}C"
+    place = folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True, timeout=3600)
+    (place / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
+        raise BenchError(f"ngspice failed in {place}")
+    if f"Doing analysis at TEMP = {temp:f}" not in done.stdout:
+        raise BenchError(f"{place}: the run did not show {temp:g} C")
+    lowest = re.search(r"(?m)^vce_min_v = (\S+)", done.stdout)
+    if not lowest:
+        raise BenchError(f"{place}: no vce_min_v was printed")
+    try:
+        gains = gains_by_code(read_columns(place / "trim.txt"))
+    except MeasurementError as error:
+        raise BenchError(f"{place}: {error}") from None
+    if list(gains) != [code]:
+        raise BenchError(f"{place}: read codes {sorted(gains)}, not {code}")
+    return gains[code], float(lowest[1])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        netlist.read_text()
+    except (KeyError, OSError) as error:
+        print(f"trim bench: needs SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})", file=sys.stderr)
+        return 2
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        try:
+            full, low = pool.map(lambda code: run(folder, header, netlist, code, *TRIM_POINT), (FULL_CODE, LOW_CODE))
+            code = choose_code(full[0], low[0])
+            drift = list(pool.map(lambda point: run(folder, header, netlist, code, *point), DRIFT_POINTS))
+        except (BenchError, TrimError) as error:
+            print(f"trim bench: {error}", file=sys.stderr)
+            return 1
+
+    print(f"gain_full_27c_db = {full[0]:.6g}")
+    print(f"gain_code8_27c_db = {low[0]:.6g}")
+    print(f"trimmed_code = {code}")
+    for (vdd, temp), (gain, _) in zip(DRIFT_POINTS, drift):
+        print(f"trimmed gain {gain:.3f} dB at {vdd:g} V and {temp:g} C")
+    gains = [gain for gain, _ in drift]
+    print(f"gain_low_db = {min(gains):.6g}")
+    print(f"gain_high_db = {max(gains):.6g}")
+    print(f"vce_min_v = {min(lowest for _, lowest in [full, low, *drift]):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

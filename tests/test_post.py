@@ -1,0 +1,75 @@
+import math
+
+import numpy as np
+import pytest
+
+from rawmix import post
+from rawmix.measure import MeasurementError
+
+
+def wake_run(taus, if_tau=30e-9, scale=None, fall=50e-9, rise=1.6e-6, stop=1.8e-6):
+    """pd falls at fall and rises at rise; each current rises to 100 uA with its own time constant."""
+    time = np.linspace(0, stop, 20001)
+    pd = np.where((time < fall) | (time >= rise), 2.5, 0.0)
+    after = np.clip(time - fall, 0, None)
+    on = (time >= fall) & (time < rise)
+    columns = {"time": time, "pd": pd}
+    for name, tau in taus.items():
+        columns[f"i_{name}"] = np.where(on, 100e-6 * (1 - np.exp(-after / tau)), 0.0) * (scale or {}).get(name, 1.0)
+        columns[f"f_{name}"] = np.where(time < rise, 100e-6, 0.0)
+    columns["ifp"] = np.where(on, 1.2 - 1.3 * np.exp(-after / if_tau), 2.5)
+    columns["ifn"] = columns["ifp"].copy()
+    return columns
+
+
+def test_wake_time_is_the_slowest_current_in_either_order():
+    # A current within 2% after tau * ln(50)
+    for taus in ({"core": 40e-9, "tail": 90e-9}, {"tail": 90e-9, "core": 40e-9}):
+        seconds, reason = post.wake_time(wake_run(taus), hold=100e-9)
+        assert seconds == pytest.approx(90e-9 * math.log(50), rel=0.01)
+        assert reason == "tail settles last"
+
+
+def test_wake_time_counts_the_if_output():
+    # 1.3 V * exp(-t / tau) falls to 10 mV after tau * ln(130)
+    seconds, reason = post.wake_time(wake_run({"core": 10e-9}, if_tau=60e-9), hold=100e-9)
+    assert seconds == pytest.approx(60e-9 * math.log(130), rel=0.01)
+    assert reason == "ifp settles last"
+
+
+def test_a_current_short_of_its_forced_start_fails_the_figure():
+    seconds, reason = post.wake_time(wake_run({"core": 20e-9, "tail": 20e-9}, scale={"tail": 0.5}), hold=100e-9)
+    assert seconds * 1e9 == post.NOT_STARTED_NS
+    assert "tail settles at 0.500" in reason
+
+
+def test_a_cell_that_never_starts_fails_the_figure():
+    columns = wake_run({"core": 20e-9}, scale={"core": 1e-6})
+    seconds, _ = post.wake_time(columns, hold=100e-9)
+    assert seconds * 1e9 == post.NOT_STARTED_NS
+
+
+def test_wake_needs_the_forced_twin_and_a_falling_pd():
+    columns = wake_run({"core": 20e-9})
+    del columns["f_core"]
+    with pytest.raises(MeasurementError, match="twin"):
+        post.wake_time(columns, hold=100e-9)
+    columns = wake_run({"core": 20e-9})
+    columns["pd"] = np.zeros_like(columns["pd"])
+    with pytest.raises(MeasurementError):
+        post.wake_time(columns, hold=100e-9)
+
+
+def test_edges_find_the_fall_and_the_rise():
+    time = np.linspace(0, 2e-6, 2001)
+    pd = np.where((time < 0.1e-6) | (time >= 1.5e-6), 2.4, 0.0)
+    fall, rise = post.edges(time, pd)
+    assert fall == pytest.approx(0.1e-6, abs=2e-9)
+    assert rise == pytest.approx(1.5e-6, abs=2e-9)
+
+
+def test_post_command_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["conv"]) == 1
+    assert "can't read" in capsys.readouterr().err
+    assert post.main(["nothing"]) == 2
