@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 680 0 0 {name=l24 lab=sink_emitter}
 C {lab_pin.sym} 620 740 0 0 {name=l25 lab=gnd}
 T {75 ohm} 660 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 570 0 1 {name=l26 lab=level_low}
+C {lab_pin.sym} 920 570 0 1 {name=l26 lab=level_sink}
 C {lab_pin.sym} 880 600 0 0 {name=l27 lab=ilo}
 C {lab_pin.sym} 920 630 0 1 {name=l28 lab=level_emitter}
 C {lab_pin.sym} 920 600 0 1 {name=l29 lab=gnd}
@@ -150,3 +150,7 @@ T {coil leads} 1140 -115 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -50 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1300 -80 0 0 {name=l88 lab=collector_n}
 C {lab_pin.sym} 1300 -20 0 0 {name=l89 lab=gnd}
+C {sg13g2_pr/rppd.sym} 1240 600 0 0 {name=R13 w=0.5e-6 l=11.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 570 0 0 {name=l90 lab=level_low}
+C {lab_pin.sym} 1240 630 0 0 {name=l91 lab=level_sink}
+T {6 kohm, takes 0.6 V off Q4's VCE} 1280 585 0 0 0.2 0.2 {}

@@ -66,7 +66,9 @@ def transistors(subcircuits, top, prefix, nodes):
             if model == "npn13g2":
                 if len(placed) != 4:
                     raise NetlistError(f"{here} has {len(placed)} nodes, not c b e s")
-                found.append((here, *placed[:3]))
+                # A device with its base on its emitter is a junction capacitor, not a transistor
+                if placed[1] != placed[2]:
+                    found.append((here, *placed[:3]))
             elif model in subcircuits:
                 inner = subcircuits[model][0]
                 if len(inner) != len(placed):

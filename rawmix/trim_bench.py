@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "bench" / "tran_trim.sp"
 TRIM_POINT = (2.5, 27.0)
 DRIFT_POINTS = [(2.375, 0.0), (2.375, 70.0), (2.625, 0.0), (2.625, 70.0)]
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 4
 
 
 class BenchError(RuntimeError):

@@ -1,0 +1,32 @@
+import re
+
+from rawmix import trim_bench
+
+HEADER = """.lib /kit/cornerHBT.lib hbt_wcs
+.option seed=1 method=gear
+.temp 0
+.param vdd=2.375
+.param other=3
+"""
+
+
+def test_deck_takes_its_own_supply_and_temperature():
+    text = trim_bench.deck_text(HEADER, "/run/cells.spice", 8, 2.625, 70.0)
+    assert re.findall(r"(?m)^\.temp .*", text) == [".temp 70"]
+    assert re.findall(r"(?m)^\.param vdd=.*", text) == [".param vdd=2.625"]
+    assert ".lib /kit/cornerHBT.lib hbt_wcs" in text
+    assert ".param other=3" in text
+    assert text.rstrip().endswith(".end")
+    assert text.count("\n.end\n") == 1
+
+
+def test_deck_sets_the_code_after_the_template_default():
+    text = trim_bench.deck_text(HEADER, "/run/cells.spice", 8, 2.5, 27.0)
+    codes = re.findall(r"(?m)^\.param code\s*=\s*(\d+)", text)
+    assert codes[-1] == "8"
+
+
+def test_project_includes_are_read_in():
+    text = trim_bench.deck_text(HEADER, "/run/cells.spice", 15, 2.5, 27.0)
+    assert ".subckt rawmix_fe" in text
+    assert not re.search(r"(?m)^\.include \.\./", text)
