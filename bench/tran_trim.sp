@@ -11,6 +11,9 @@ rawmix conversion gain at one code, for the trim search
 Vsup vcc 0 {vdd}
 Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
 
+* Start the operating point search from a running bias core, which it missed at 2.375 V and 70 C
+.nodeset v(xfe.xbias.ztat)={vdd - 1.36} v(xfe.xbias.ptat)={vdd - 1.17} v(xfe.xbias.core_a)=0.89 v(xfe.xbias.core_b)=0.89
+
 Vrf rfsrc 0 dc 0 sin(0 {rf_open} 94.1G)
 Rrf rfsrc rfin 50
 Vlo losrc 0 dc 0 sin(0 {lo_open} 94G)

@@ -7,9 +7,10 @@ rawmix wake-up from pd release with the LO off, and both pd edges
 Vsup vcc 0 {vdd}
 Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
 
-* The same front end, awake from the start with its bias core set by .ic, as the reference for every current
+* The same front end, awake from the start with its bias core forced to the running state, as the reference for
+* every current. A nodeset forces it, because .ic on the core stops the operating point at the fast corner.
 Xforced vcc 0 rfin_f loin_f ifp_f ifn_f pd_f code3 code2 code1 code0 rawmix_fe
-.ic v(xforced.xbias.ztat)={vdd - 1.36} v(xforced.xbias.ptat)={vdd - 1.17} v(xforced.xbias.core_a)=0.89 v(xforced.xbias.core_b)=0.89
+.nodeset v(xforced.xbias.ztat)={vdd - 1.36} v(xforced.xbias.ptat)={vdd - 1.17} v(xforced.xbias.core_a)=0.89 v(xforced.xbias.core_b)=0.89
 
 * RF and LO ports terminated, LO off
 Rrf rfin 0 50

@@ -20,7 +20,70 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-RESULTS
+The figures below come from `signoff run signoff/rawmix.toml` of 2026-12-19 on the committed design, except where
+the run is named. Every block is the schematic (xschem netlist) with estimated wire loads, since mixer_core is not
+drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with wcs passives and HBTs,
+2.375 V, 0 C) and fast (ff with bcs passives and HBTs, 2.625 V, 70 C).
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Conversion gain at full code, tt (function_tt) | at least 12 dB | 14.96 dB | | | met |
+| Conversion gain at full code (gain_full) | at least 12 dB | 14.96 dB | SLOW_GAIN | FAST_GAIN | missed at slow, pending |
+| Trimmed gain over supply and temperature | 8.5 to 11.5 dB | not measured | trim refuses | not measured | pending |
+| Monotonic gain in code over mismatch | step at least 0 dB | CODES | | | pending, not in CI |
+| S11 from 92 to 96 GHz | at most -8 dB | -11.3 dB | -10.5 dB | -11.3 dB | met |
+| Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 155 ns | met (fast from `signoff sim ... wake --corner fast`) |
+| Power-down supply current, LO off and running | at most 1 uA | 0.021 uA | 0.020 uA | 0.169 uA | met |
+| Supply power at tt | at most 120 mW | 102.3 mW | | | met |
+| Highest VCE while converting | at most 1.5 V | 1.43 V | SLOW_VMAX | FAST_VMAX | VMAX_STATUS |
+| IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.060 dB | 0.060 dB | 0.061 dB | met |
+| PTAT current after a slow ramp against a forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
+| Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 113 deg | met |
+| DSB NF at 1 MHz (model) | at most 12 dB | | | | pending, model not built |
+| DSB NF at 100 Hz (model, stretch) | at most 20 dB | | | | not built |
+| Model against transistors | at most 1 dB | | | | pending, model not built |
+| LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.047 | 1.047 | 1.047 | met |
+| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.408 V | SLOW_VMIN | FAST_VMIN | VMIN_STATUS |
+| Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | not measured | | | pending |
+| Quad-base LO swing (project) | at least 0.4 V | 0.69 V | SLOW_LO | FAST_LO | LO_STATUS |
+| Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
+| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.38 V | 2.26 V | 2.51 V | missed, pending |
+
+The chain costs 27 CPU seconds per simulated nanosecond at tt (doc/notes/simulation-cost.md), so a CI run takes
+about an hour on 8 cores. What is open, and why, is listed in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vcc | supply | 2.375 to 2.625 V | single supply |
+| gnd | supply | 0 V | ground and substrate |
+| rfin | input | 92 to 96 GHz | single-ended RF behind the 30 fF pad, from a 50 ohm source |
+| loin | input | 94 GHz, 0 dBm available from 50 ohm | LO from the shared VCO, terminated in 50 ohm on chip |
+| ifp, ifn | output | DC-coupled, common mode near 1.2 V | differential IF into 1 pF per side and 10 kohm between them |
+| pd | input | CMOS at vcc levels | high powers the front end down |
+| code3..code0 | input | CMOS at vcc levels | trim code, code3 switches the 8-unit slice |
+
+The gain is trimmed at 27 C and 2.5 V. Measure the conversion gain at code 15 and at code 8, then run
+`python3 -m rawmix.trim --full DB --code8 DB`, which fits the voltage gain as a straight line in the number of units
+on and prints the code nearest 10 dB. It refuses a code-8 gain that is not below the full-code gain and a target
+outside the reachable range.
+
+## Blocks
+
+| Block | View | Current at tt |
+|---|---|---|
+| bias_ptat | xschem, design/bias_ptat.sch | 1.0 mA |
+| lna | xschem, design/lna.sch | 8 mA |
+| lo_buffer | xschem, design/lo_buffer.sch | 14.4 mA |
+| mixer_unit | xschem, design/mixer_unit.sch | 1.0 mA each, 15 on |
+| trim_driver | xschem, design/trim_driver.sch | leakage only |
+| if_amp | xschem, design/if_amp.sch | 2.9 mA |
+| mixer_core | SPICE, netlist/mixer_core.spice | 15 mA |
+| rawmix_fe | SPICE, netlist/rawmix_fe.spice | |
+
+The currents are those of the block benches at the typical corner. The design notes in doc/notes/ record each design
+failure met on the way, with its cause and fix, and doc/design_review.rst the review of the plan.
 
 ## Set-up and use
 

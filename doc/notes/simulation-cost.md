@@ -20,7 +20,8 @@ and looser abstol, vntol or reltol each changed the cost by less than 25% on a 0
 ## Fix
 
 The codes bench keeps its definition (16 codes in one run, 2 ns to settle and one 10 ns IF period each) but leaves
-the CI configuration: it runs as `make codes`, and its results are recorded in the datasheet, failures too. The
-monotonic row stands in `signoff/pending` until then. The trim bench runs its six runs three at a time. What would
-bring the codes bench back into CI is a 3x cheaper chain, for example the trim decoders and bias cell's MOS held by
-a quasi-static stand-in during the 94 GHz run, which the project's rules do not allow, or a faster machine.
+the CI configuration. It runs as `make codes` (five samples at the typical corner) from its own configuration,
+sweeps/codes.toml, and `make mismatch` runs the 30-sample version. The monotonic row stands in `signoff/pending`
+until a run is recorded. The trim bench runs its six runs up to four at a time, so a corner takes about two run
+lengths. What would bring the codes bench back into CI is a machine on which five 90-minute runs fit beside the rest,
+or a chain that costs about a third as much per simulated nanosecond.
