@@ -20,22 +20,24 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `signoff run signoff/rawmix.toml` of 2026-12-19 on the committed design, except where
-the run is named. Every block is the schematic (xschem netlist) with estimated wire loads, since mixer_core is not
+The figures below come from `signoff run signoff/rawmix.toml` of 2026-12-19. Those of bench conv at slow and fast,
+and of bench wake at fast, come from `signoff sim signoff/rawmix.toml conv --corner slow,fast` and `... wake --corner
+fast` on the same design, because the whole run timed them out or failed the operating point there before the bench
+limits and the wake bench were mended. Every block is the schematic (xschem netlist) with estimated wire loads, since mixer_core is not
 drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with wcs passives and HBTs,
 2.375 V, 0 C) and fast (ff with bcs passives and HBTs, 2.625 V, 70 C).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Conversion gain at full code, tt (function_tt) | at least 12 dB | 14.96 dB | | | met |
-| Conversion gain at full code (gain_full) | at least 12 dB | 14.96 dB | SLOW_GAIN | FAST_GAIN | missed at slow, pending |
+| Conversion gain at full code (gain_full) | at least 12 dB | 14.96 dB | 7.22 dB | 19.45 dB | missed at slow, pending |
 | Trimmed gain over supply and temperature | 8.5 to 11.5 dB | not measured | trim refuses | not measured | pending |
-| Monotonic gain in code over mismatch | step at least 0 dB | CODES | | | pending, not in CI |
+| Monotonic gain in code over mismatch | step at least 0 dB | not run | | | pending, not in CI |
 | S11 from 92 to 96 GHz | at most -8 dB | -11.3 dB | -10.5 dB | -11.3 dB | met |
 | Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 155 ns | met (fast from `signoff sim ... wake --corner fast`) |
 | Power-down supply current, LO off and running | at most 1 uA | 0.021 uA | 0.020 uA | 0.169 uA | met |
 | Supply power at tt | at most 120 mW | 102.3 mW | | | met |
-| Highest VCE while converting | at most 1.5 V | 1.43 V | SLOW_VMAX | FAST_VMAX | VMAX_STATUS |
+| Highest VCE while converting | at most 1.5 V | 1.43 V | 1.36 V | 1.54 V | missed at fast, pending |
 | IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.060 dB | 0.060 dB | 0.061 dB | met |
 | PTAT current after a slow ramp against a forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 113 deg | met |
@@ -43,9 +45,9 @@ drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), s
 | DSB NF at 100 Hz (model, stretch) | at most 20 dB | | | | not built |
 | Model against transistors | at most 1 dB | | | | pending, model not built |
 | LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.047 | 1.047 | 1.047 | met |
-| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.408 V | SLOW_VMIN | FAST_VMIN | VMIN_STATUS |
+| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.408 V | 0.46 V | 0.36 V | missed at fast, pending |
 | Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | not measured | | | pending |
-| Quad-base LO swing (project) | at least 0.4 V | 0.69 V | SLOW_LO | FAST_LO | LO_STATUS |
+| Quad-base LO swing (project) | at least 0.4 V | 0.69 V | 0.43 V | 0.84 V | met |
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
 | Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.38 V | 2.26 V | 2.51 V | missed, pending |
 
