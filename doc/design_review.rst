@@ -47,8 +47,8 @@ two rows.
      - With the start-up branch open, the bias cell stays at zero, and both the start-up ratio and the wake time
        pass on leakage.
      - false pass on bias_startup and wakeup
-     - Both benches hold every current against the same cell started by force and print a failing figure below
-       90% of it.
+     - Both benches hold every current against the same cell started by force (.ic in the start-up bench, a
+       nodeset on the core in the wake bench) and print a failing figure below 90% of it.
      - faults ``bias_startup_open`` and ``bias_startup_open_wake``
    * - 6
      - With the LO running in power-down, the follower's base-collector capacitance puts up to 1 mA peak on vcc,
@@ -85,8 +85,9 @@ two rows.
        vce_max is read only while converting.
      - blocks vce_max in duty-cycled use
      - The bias cell raises the tail line and the block currents after the base levels on wake-up and drops them
-       first on power-down.
-     - row ``pd_edge_vce`` (bench ``wake``, both pd edges)
+       first on power-down. Every npn13G2 that carries more than 10 uA is held to 1.5 V through both edges.
+     - row ``pd_edge_vce`` (bench ``wake``, both pd edges), still missed by the LO buffer's level device and
+       listed in ``signoff/pending``
    * - 12
      - A capacitance-only extraction of the core hides LO line inductance comparable to the quad load, so every
        unit looks equally driven.

@@ -31,8 +31,8 @@ drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), s
 |---|---|---|---|---|---|
 | Conversion gain at full code, tt (function_tt) | at least 12 dB | 14.96 dB | | | met |
 | Conversion gain at full code (gain_full) | at least 12 dB | 14.96 dB | 7.22 dB | 19.45 dB | missed at slow, pending |
-| Trimmed gain over supply and temperature | 8.5 to 11.5 dB | not measured | trim refuses | not measured | pending |
-| Monotonic gain in code over mismatch | step at least 0 dB | not run | | | pending, not in CI |
+| Trimmed gain over supply and temperature | 8.5 to 11.5 dB | code 9, the 70 C run loses its operating point | trim refuses (6.2 dB at code 15) | code 6, the 70 C run loses its operating point | pending |
+| Monotonic gain in code over mismatch | step at least 0 dB | 0.67 dB without mismatch (note 1) | | | pending, not in CI |
 | S11 from 92 to 96 GHz | at most -8 dB | -11.3 dB | -10.5 dB | -11.3 dB | met |
 | Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 155 ns | met (fast from `signoff sim ... wake --corner fast`) |
 | Power-down supply current, LO off and running | at most 1 uA | 0.021 uA | 0.020 uA | 0.169 uA | met |
@@ -51,8 +51,12 @@ drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), s
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
 | Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.38 V | 2.26 V | 2.51 V | missed, pending |
 
-The chain costs 27 CPU seconds per simulated nanosecond at tt (doc/notes/simulation-cost.md), so a CI run takes
-about an hour on 8 cores. What is open, and why, is listed in `signoff/pending`, which CI prints.
+Note 1: one codes run of the nominal circuit, `signoff sim sweeps/codes.toml codes --corner tt --samples 0`, which
+took 84 CPU minutes. The gain rises from -34.7 dB at code 0 through 10.2 dB at code 9 to 14.96 dB at code 15, and the
+smallest step is 0.67 dB (code 14 to 15). The five mismatch samples that the row asks for have not been run.
+
+The chain costs 27 CPU seconds per simulated nanosecond at tt (doc/notes/simulation-cost.md), so a CI run took
+52 minutes on 8 cores (.ci/run on a clean clone, 2026-12-19). What is open, and why, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 

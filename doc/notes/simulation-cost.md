@@ -25,3 +25,6 @@ sweeps/codes.toml, and `make mismatch` runs the 30-sample version. The monotonic
 until a run is recorded. The trim bench runs its six runs up to four at a time, so a corner takes about two run
 lengths. What would bring the codes bench back into CI is a machine on which five 90-minute runs fit beside the rest,
 or a chain that costs about a third as much per simulated nanosecond.
+
+With the codes bench out, .ci/run on a clean clone took 52 minutes on 8 cores and 277 CPU minutes (2026-12-19), and
+one codes run of the nominal circuit took 84 CPU minutes, close to the 88 estimated above.
