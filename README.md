@@ -88,7 +88,8 @@ outside the reachable range.
 | mixer_core | SPICE, netlist/mixer_core.spice | 15 mA |
 | rawmix_fe | SPICE, netlist/rawmix_fe.spice | |
 
-The currents are those of the block benches at the typical corner. The design notes in doc/notes/ record each design
+The currents are those of the block benches at the typical corner. The hv MOS in the schematics give no junction
+areas of their own, and the kit's model then computes as, ad, ps and pd from w and ng. The design notes in doc/notes/ record each design
 failure met on the way, with its cause and fix, and doc/design_review.rst the review of the plan.
 
 ## Set-up and use
