@@ -20,10 +20,8 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `signoff run signoff/rawmix.toml` of 2026-12-19. Those of bench conv at slow and fast,
-and of bench wake at fast, come from `signoff sim signoff/rawmix.toml conv --corner slow,fast` and `... wake --corner
-fast` on the same design, because the whole run timed them out or failed the operating point there before the bench
-limits and the wake bench were mended. Every block is the schematic (xschem netlist) with estimated wire loads, since mixer_core is not
+The figures below come from `signoff run signoff/rawmix.toml` inside `.ci/run` on a clean clone of commit a448bd0
+(2026-12-19), whose report is build/signoff/rawmix/spec/values.csv, except where a note names another run. Every block is the schematic (xschem netlist) with estimated wire loads, since mixer_core is not
 drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with wcs passives and HBTs,
 2.375 V, 0 C) and fast (ff with bcs passives and HBTs, 2.625 V, 70 C).
 
@@ -31,10 +29,10 @@ drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), s
 |---|---|---|---|---|---|
 | Conversion gain at full code, tt (function_tt) | at least 12 dB | 14.96 dB | | | met |
 | Conversion gain at full code (gain_full) | at least 12 dB | 14.96 dB | 7.22 dB | 19.45 dB | missed at slow, pending |
-| Trimmed gain over supply and temperature | 8.5 to 11.5 dB | code 9, the 70 C run loses its operating point | trim refuses (6.2 dB at code 15) | code 6, the 70 C run loses its operating point | pending |
+| Trimmed gain over supply and temperature | 8.5 to 11.5 dB | code 9, the 70 C run loses its operating point | trim refuses (6.2 dB at code 15) | code 6, the 70 C run loses its operating point | pending (trim bench log) |
 | Monotonic gain in code over mismatch | step at least 0 dB | 0.67 dB without mismatch (note 1) | | | pending, not in CI |
 | S11 from 92 to 96 GHz | at most -8 dB | -11.3 dB | -10.5 dB | -11.3 dB | met |
-| Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 155 ns | met (fast from `signoff sim ... wake --corner fast`) |
+| Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 155 ns | met |
 | Power-down supply current, LO off and running | at most 1 uA | 0.021 uA | 0.020 uA | 0.169 uA | met |
 | Supply power at tt | at most 120 mW | 102.3 mW | | | met |
 | Highest VCE while converting | at most 1.5 V | 1.43 V | 1.36 V | 1.54 V | missed at fast, pending |
