@@ -1,0 +1,40 @@
+rawmix LO swing at the quad bases, whole front end with the RF port terminated
+
+.include ../netlist/rawmix_fe.spice
+.include ../netlist/mixer_core.spice
+
+.param lo_open = {sqrt(8 * 50 * 1e-3)}
+
+Vsup vcc 0 {vdd}
+Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
+
+Rrf rfin 0 50
+Vlo losrc 0 dc 0 sin(0 {lo_open} 94G)
+Rlo losrc loin 50
+
+Cifp ifp 0 1p
+Cifn ifn 0 1p
+Rif ifp ifn 10k
+
+Vpd pdsrc 0 0
+Rpd pdsrc pd 500
+Vcode codesrc 0 {vdd}
+Rc3 codesrc code3 500
+Rc2 codesrc code2 500
+Rc1 codesrc code1 500
+Rc0 codesrc code0 500
+
+.save v(xfe.lop) v(xfe.lon) @q.xfe.xlo.xq2.qnpn13g2[ic] @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic]
+
+.control
+option klu
+tran 0.4p 3n 1.5n
+let vlo = v(xfe.lop) - v(xfe.lon)
+meas tran lo_swing_vpp pp vlo from=1.5n to=3n
+let lo_tail = @q.xfe.xlo.xq2.qnpn13g2[ic] * 1e3
+meas tran lo_tail_ma avg lo_tail from=1.5n to=3n
+let unit_tail = @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic] * 1e3
+meas tran unit_tail_ma avg unit_tail from=1.5n to=3n
+.endc
+
+.end
