@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := bias_ptat lna lo_buffer mixer_unit trim_driver if_amp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists probes test typical signoff check codes mismatch clean
+.PHONY: all deps netlists probes test typical signoff check codes mismatch fitcheck sensitivity tolerance clean
 
 all: netlists probes
 
@@ -32,26 +32,43 @@ clean:
 # collector-emitter probes of the whole front end, for the chain benches
 PROBE_SOURCES := $(NETLISTS) netlist/mixer_core.spice netlist/rawmix_fe.spice
 
-probes: build/probe/rawmix_fe.save
+probes: build/probe/rawmix_fe.save build/probe/rawmix_wake.save
 
-build/probe/rawmix_fe.save: $(PROBE_SOURCES) rawmix/probes.py
+# the wake bench's released copy is xwake, beside its forced reference xfe
+build/probe/rawmix_fe.save build/probe/rawmix_wake.save: build/probe/rawmix_%.save: $(PROBE_SOURCES) rawmix/probes.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix xfe --nodes "vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0" --save $@ --control build/probe/rawmix_fe.ctl $(PROBE_SOURCES)
+	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix x$* --nodes "vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0" --save $@ --control build/probe/rawmix_$*.ctl $(PROBE_SOURCES)
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
 typical: deps all
-	signoff sim signoff/rawmix.toml conv --corner tt
+	@echo "conv: the whole front end at the typical corner, 17 ns of 94 GHz transient on one core (about 6 minutes)"
+	signoff sim signoff/rawmix.toml conv --corner tt -j 1
 
 signoff: deps all
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 check: test signoff
 
-# 16 codes in one run, 88 CPU minutes a sample; five samples, then the 30-sample mismatch run
+# The codes bench of the nominal circuit, and the 30-sample mismatch run
 codes: deps all
-	signoff sim sweeps/codes.toml codes --corner tt
+	signoff sim sweeps/codes.toml codes --corner tt --samples 0 --out build/codes
 
 mismatch: deps all
-	signoff sim sweeps/codes.toml codes --corner tt --samples 30
+	signoff sim sweeps/codes.toml codes --corner tt --samples 30 --out build/mismatch
+
+# The stepped codes run against static runs of codes 1, 8 and 15 read by whole-period Fourier
+fitcheck: deps all
+	signoff sim sweeps/codes.toml codes --corner tt --samples 0 --out build/fitcheck/codes
+	signoff sim sweeps/codes.toml static --corner tt --at code=1,8,15 --at stop=14n --out build/fitcheck/static
+
+# Each corner factor alone and the crossings: LNA gain, unit conversion and LO swing
+sensitivity: deps all
+	signoff sim sweeps/sensitivity.toml sparam unit loswing --out build/sensitivity
+
+# conv at tt with the step cap lifted and looser tolerances, against the 0.4 ps run from 0.1 ns (settling)
+tolerance: deps all
+	signoff sim signoff/rawmix.toml conv --corner tt --at save_from=0.1n --out build/tolerance/reference
+	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=2p --at truncation=20 --out build/tolerance/trtol
+	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=2p --at relative=3e-3 --out build/tolerance/reltol

@@ -21,11 +21,11 @@ Rif ifp ifn 10k
 Vpd pdsrc 0 0
 Rpd pdsrc pd 500
 
-* Code 0 for 15 ns, then each code for 12 ns (2 ns to settle, one 10 ns IF period read)
-Vc0 c0src 0 pulse(0 {vdd} 15n 100p 100p 11.9n 24n)
-Vc1 c1src 0 pulse(0 {vdd} 27n 100p 100p 23.9n 48n)
-Vc2 c2src 0 pulse(0 {vdd} 51n 100p 100p 47.9n 96n)
-Vc3 c3src 0 pulse(0 {vdd} 99n 100p 100p 95.9n 192n)
+* 3 ns to settle, then each code for 4.6 ns: 1.5 ns after the step, a 3 ns fit and the smoothing's half LO period
+Vc0 c0src 0 pulse(0 {vdd} 7.6n 100p 100p 4.5n 9.2n)
+Vc1 c1src 0 pulse(0 {vdd} 12.2n 100p 100p 9.1n 18.4n)
+Vc2 c2src 0 pulse(0 {vdd} 21.4n 100p 100p 18.3n 36.8n)
+Vc3 c3src 0 pulse(0 {vdd} 39.8n 100p 100p 36.7n 73.6n)
 Rc0 c0src code0 500
 Rc1 c1src code1 500
 Rc2 c2src code2 500
@@ -34,7 +34,8 @@ Rc3 c3src code3 500
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 0.4p 195n 4n
+option klu
+tran 0.4p 76.7n 3n
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)
 let code3 = v(code3)

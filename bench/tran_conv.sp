@@ -8,6 +8,16 @@ rawmix conversion gain at full code, then code 0
 .param rf_open = {sqrt(8 * 50 * 1e-7)}
 .param lo_open = {sqrt(8 * 50 * 1e-3)}
 
+* Largest time step, tolerances and start of the saved data
+.param max_step = 0.4p
+.param truncation = 7
+.param relative = 1e-3
+.param save_from = 3.5n
+.csparam max_step = {max_step}
+.csparam truncation = {truncation}
+.csparam relative = {relative}
+.csparam save_from = {save_from}
+
 Vsup vcc 0 {vdd}
 Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
 
@@ -22,10 +32,10 @@ Cifp ifp 0 1p
 Cifn ifn 0 1p
 Rif ifp ifn 10k
 
-* pd low, code 15 until 25 ns, then code 0
+* pd low, code 15 until 14 ns, then code 0
 Vpd pdsrc 0 0
 Rpd pdsrc pd 500
-Vcode codesrc 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+Vcode codesrc 0 pwl(0 {vdd} 14n {vdd} 14.1n 0)
 Rc3 codesrc code3 500
 Rc2 codesrc code2 500
 Rc1 codesrc code1 500
@@ -34,7 +44,9 @@ Rc0 codesrc code0 500
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop) v(xfe.lon)
 
 .control
-tran 0.4p 30n 14n
+option klu
+option trtol=$&truncation reltol=$&relative
+tran 0.4p 17n $&save_from $&max_step
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)
 let code3 = v(code3)
@@ -46,12 +58,12 @@ set wr_vecnames
 wrdata conv.txt vif vsrc code3 code2 code1 code0
 
 let supply_power = -v(vcc) * i(vsup)
-meas tran power_w avg supply_power from=15n to=25n
+meas tran power_w avg supply_power from=4n to=14n
 let power_mw = power_w * 1e3
 print power_mw
 
 let vlo = v(xfe.lop) - v(xfe.lon)
-meas tran lo_swing_vpp pp vlo from=15n to=25n
+meas tran lo_swing_vpp pp vlo from=4n to=14n
 
 .include ../build/probe/rawmix_fe.ctl
 .endc

@@ -1,4 +1,4 @@
-rawmix conversion gain at one code, for the trim search
+rawmix conversion gain at one code, for the trim search and the static code runs
 
 .include ../netlist/rawmix_fe.spice
 .include ../netlist/mixer_core.spice
@@ -11,8 +11,8 @@ rawmix conversion gain at one code, for the trim search
 Vsup vcc 0 {vdd}
 Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
 
-* Start the operating point search from a running bias core, which it missed at 2.375 V and 70 C
-.nodeset v(xfe.xbias.ztat)={vdd - 1.36} v(xfe.xbias.ptat)={vdd - 1.17} v(xfe.xbias.core_a)=0.89 v(xfe.xbias.core_b)=0.89
+* The operating-point search missed the running bias core at 2.375 V and 70 C
+.include bias_nodeset.inc
 
 Vrf rfsrc 0 dc 0 sin(0 {rf_open} 94.1G)
 Rrf rfsrc rfin 50
@@ -38,8 +38,12 @@ Rc0 c0src code0 500
 
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0)
 
+.param stop = 7.5n
+.csparam stop = {stop}
+
 .control
-tran 0.4p 20n 9n
+option klu
+tran 0.4p $&stop 2.5n
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)
 let code3 = v(code3)

@@ -2,15 +2,16 @@ rawmix wake-up from pd release with the LO off, and both pd edges
 
 .include ../netlist/rawmix_fe.spice
 .include ../netlist/mixer_core.spice
-.include ../build/probe/rawmix_fe.save
+.include ../build/probe/rawmix_wake.save
 
 Vsup vcc 0 {vdd}
-Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
+Xwake vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
 
 * The same front end, awake from the start with its bias core forced to the running state, as the reference for
-* every current. A nodeset forces it, because .ic on the core stops the operating point at the fast corner.
-Xforced vcc 0 rfin_f loin_f ifp_f ifn_f pd_f code3 code2 code1 code0 rawmix_fe
-.nodeset v(xforced.xbias.ztat)={vdd - 1.36} v(xforced.xbias.ptat)={vdd - 1.17} v(xforced.xbias.core_a)=0.89 v(xforced.xbias.core_b)=0.89
+* every current. It is instance xfe, which the shared nodeset starts in the running state, because .ic on the core
+* stops the operating point at the fast corner.
+Xfe vcc 0 rfin_f loin_f ifp_f ifn_f pd_f code3 code2 code1 code0 rawmix_fe
+.include bias_nodeset.inc
 
 * RF and LO ports terminated, LO off
 Rrf rfin 0 50
@@ -36,16 +37,16 @@ Rc1 codesrc code1 500
 Rc0 codesrc code0 500
 
 .save v(pd) v(ifp) v(ifn)
-.save @q.xfe.xbias.xqa.qnpn13g2[ic] @q.xforced.xbias.xqa.qnpn13g2[ic]
-.save @q.xfe.xlna.xqref.qnpn13g2[ic] @q.xforced.xlna.xqref.qnpn13g2[ic]
-.save @q.xfe.xlna.xq1.qnpn13g2[ic] @q.xforced.xlna.xq1.qnpn13g2[ic]
-.save @q.xfe.xlna.xq3.qnpn13g2[ic] @q.xforced.xlna.xq3.qnpn13g2[ic]
-.save @q.xfe.xlo.xq1.qnpn13g2[ic] @q.xforced.xlo.xq1.qnpn13g2[ic]
-.save @q.xfe.xlo.xq2.qnpn13g2[ic] @q.xforced.xlo.xq2.qnpn13g2[ic]
-.save @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic] @q.xforced.xcore.xr1c1.xq5.qnpn13g2[ic]
-.save @q.xfe.xcore.xr2c1.xq5.qnpn13g2[ic] @q.xforced.xcore.xr2c1.xq5.qnpn13g2[ic]
-.save @q.xfe.xif.xqref.qnpn13g2[ic] @q.xforced.xif.xqref.qnpn13g2[ic]
-.save @q.xfe.xif.xqtail0.qnpn13g2[ic] @q.xforced.xif.xqtail0.qnpn13g2[ic]
+.save @q.xwake.xbias.xqa.qnpn13g2[ic] @q.xfe.xbias.xqa.qnpn13g2[ic]
+.save @q.xwake.xlna.xqref.qnpn13g2[ic] @q.xfe.xlna.xqref.qnpn13g2[ic]
+.save @q.xwake.xlna.xq1.qnpn13g2[ic] @q.xfe.xlna.xq1.qnpn13g2[ic]
+.save @q.xwake.xlna.xq3.qnpn13g2[ic] @q.xfe.xlna.xq3.qnpn13g2[ic]
+.save @q.xwake.xlo.xq1.qnpn13g2[ic] @q.xfe.xlo.xq1.qnpn13g2[ic]
+.save @q.xwake.xlo.xq2.qnpn13g2[ic] @q.xfe.xlo.xq2.qnpn13g2[ic]
+.save @q.xwake.xcore.xr1c1.xq5.qnpn13g2[ic] @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic]
+.save @q.xwake.xcore.xr2c1.xq5.qnpn13g2[ic] @q.xfe.xcore.xr2c1.xq5.qnpn13g2[ic]
+.save @q.xwake.xif.xqref.qnpn13g2[ic] @q.xfe.xif.xqref.qnpn13g2[ic]
+.save @q.xwake.xif.xqtail0.qnpn13g2[ic] @q.xfe.xif.xqtail0.qnpn13g2[ic]
 
 .control
 tran 0.1n 1.8u
@@ -54,32 +55,32 @@ let ifp = v(ifp)
 let ifn = v(ifn)
 
 * bias core, block references and the main currents of every block
-let i_core = @q.xfe.xbias.xqa.qnpn13g2[ic]
-let f_core = @q.xforced.xbias.xqa.qnpn13g2[ic]
-let i_lna_ref = @q.xfe.xlna.xqref.qnpn13g2[ic]
-let f_lna_ref = @q.xforced.xlna.xqref.qnpn13g2[ic]
-let i_lna_stage1 = @q.xfe.xlna.xq1.qnpn13g2[ic]
-let f_lna_stage1 = @q.xforced.xlna.xq1.qnpn13g2[ic]
-let i_lna_stage2 = @q.xfe.xlna.xq3.qnpn13g2[ic]
-let f_lna_stage2 = @q.xforced.xlna.xq3.qnpn13g2[ic]
-let i_lo_ref = @q.xfe.xlo.xq1.qnpn13g2[ic]
-let f_lo_ref = @q.xforced.xlo.xq1.qnpn13g2[ic]
-let i_lo_tail = @q.xfe.xlo.xq2.qnpn13g2[ic]
-let f_lo_tail = @q.xforced.xlo.xq2.qnpn13g2[ic]
-let i_unit_tail8 = @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic]
-let f_unit_tail8 = @q.xforced.xcore.xr1c1.xq5.qnpn13g2[ic]
-let i_unit_tail1 = @q.xfe.xcore.xr2c1.xq5.qnpn13g2[ic]
-let f_unit_tail1 = @q.xforced.xcore.xr2c1.xq5.qnpn13g2[ic]
-let i_if_ref = @q.xfe.xif.xqref.qnpn13g2[ic]
-let f_if_ref = @q.xforced.xif.xqref.qnpn13g2[ic]
-let i_if_tail = @q.xfe.xif.xqtail0.qnpn13g2[ic]
-let f_if_tail = @q.xforced.xif.xqtail0.qnpn13g2[ic]
+let i_core = @q.xwake.xbias.xqa.qnpn13g2[ic]
+let f_core = @q.xfe.xbias.xqa.qnpn13g2[ic]
+let i_lna_ref = @q.xwake.xlna.xqref.qnpn13g2[ic]
+let f_lna_ref = @q.xfe.xlna.xqref.qnpn13g2[ic]
+let i_lna_stage1 = @q.xwake.xlna.xq1.qnpn13g2[ic]
+let f_lna_stage1 = @q.xfe.xlna.xq1.qnpn13g2[ic]
+let i_lna_stage2 = @q.xwake.xlna.xq3.qnpn13g2[ic]
+let f_lna_stage2 = @q.xfe.xlna.xq3.qnpn13g2[ic]
+let i_lo_ref = @q.xwake.xlo.xq1.qnpn13g2[ic]
+let f_lo_ref = @q.xfe.xlo.xq1.qnpn13g2[ic]
+let i_lo_tail = @q.xwake.xlo.xq2.qnpn13g2[ic]
+let f_lo_tail = @q.xfe.xlo.xq2.qnpn13g2[ic]
+let i_unit_tail8 = @q.xwake.xcore.xr1c1.xq5.qnpn13g2[ic]
+let f_unit_tail8 = @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic]
+let i_unit_tail1 = @q.xwake.xcore.xr2c1.xq5.qnpn13g2[ic]
+let f_unit_tail1 = @q.xfe.xcore.xr2c1.xq5.qnpn13g2[ic]
+let i_if_ref = @q.xwake.xif.xqref.qnpn13g2[ic]
+let f_if_ref = @q.xfe.xif.xqref.qnpn13g2[ic]
+let i_if_tail = @q.xwake.xif.xqtail0.qnpn13g2[ic]
+let f_if_tail = @q.xfe.xif.xqtail0.qnpn13g2[ic]
 
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt pd ifp ifn i_core f_core i_lna_ref f_lna_ref i_lna_stage1 f_lna_stage1 i_lna_stage2 f_lna_stage2 i_lo_ref f_lo_ref i_lo_tail f_lo_tail i_unit_tail8 f_unit_tail8 i_unit_tail1 f_unit_tail1 i_if_ref f_if_ref i_if_tail f_if_tail
 
-.include ../build/probe/rawmix_fe.ctl
+.include ../build/probe/rawmix_wake.ctl
 .endc
 
 .end

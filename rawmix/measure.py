@@ -8,6 +8,12 @@ F_LO = 94.0e9
 F_RF = 94.1e9
 F_IF = F_RF - F_LO
 
+# Code reading by fit: settle after a code change, then the fit window
+FIT_SETTLE = 1.5e-9
+FIT_WINDOW = 3e-9
+# The code pins cross their threshold within a few time steps of the nominal edge
+CODE_EDGE_SLACK = 5e-12
+
 
 class MeasurementError(ValueError):
     """The input can't give the figure asked for."""
@@ -61,6 +67,28 @@ def tone(time, values, frequency, start, stop):
     return 2 * np.trapezoid(kernel, time) / (stop - start)
 
 
+def fit_tone(time, values, frequency, start, stop, shortest=FIT_WINDOW, reject=F_LO):
+    """DC and complex amplitude of one tone, by a least-squares fit of DC, in-phase and quadrature over start to stop.
+
+    The waveform is first averaged over one period of reject, which takes out the LO and its harmonics, since over a
+    window shorter than one tone period the fit would otherwise lift them into the tone. The complex amplitude
+    follows tone(): a cos(wt) + b sin(wt) gives a - jb."""
+    if stop - start < shortest * (1 - 1e-9):
+        raise MeasurementError(f"a fit window of {stop - start:g} s is shorter than {shortest:g} s")
+    half = 0.5 / reject
+    time, values = _window(time, values, start - half, stop + half)
+    if len(time) - 1 < 8 * (stop - start + 2 * half) * reject:
+        raise MeasurementError(f"fewer than 8 samples a period of {reject:g} Hz in the fit window")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    grid = np.linspace(start, stop, int(math.ceil((stop - start) * reject * 8)) + 1)
+    smooth = (np.interp(grid + half, time, area) - np.interp(grid - half, time, area)) / (2 * half)
+
+    phase = 2 * math.pi * frequency * (grid - start)
+    basis = np.stack([np.ones_like(grid), np.cos(phase), np.sin(phase)], axis=1)
+    (level, cosine, sine), *_ = np.linalg.lstsq(basis, smooth, rcond=None)
+    return float(level), complex(cosine, -sine) * np.exp(-2j * math.pi * frequency * start)
+
+
 def gain_db(output, incident):
     """Voltage gain in dB from two amplitudes."""
     if not (abs(output) > 0 and abs(incident) > 0):
@@ -77,28 +105,48 @@ def code_segments(time, pins, threshold):
     return [(int(codes[first]), float(time[first]), float(time[last])) for first, last in zip(bounds[:-1], bounds[1:]) if last > first]
 
 
-def gains_by_code(columns, read_periods=1):
-    """Conversion gain in dB at each code, read over the last whole IF periods before each code change.
-
-    The incident RF amplitude is half the open-circuit amplitude of the 50 ohm source (column vsrc)."""
+def _held_codes(columns):
+    """(code, start, stop) of every stretch with one code on the pins, after checking the columns."""
     for name in ("time", "vif", "vsrc", "code3", "code2", "code1", "code0"):
         if name not in columns:
             raise MeasurementError(f"the data has no column {name}")
-    time = columns["time"]
     pins = [columns[f"code{bit}"] for bit in (3, 2, 1, 0)]
     threshold = 0.5 * max(float(np.max(pin)) for pin in pins)
     if threshold <= 0:
         raise MeasurementError("no code pin is ever high, so no code can be read")
+    return code_segments(columns["time"], pins, threshold)
+
+
+def _incident(columns, start, stop):
+    """Incident RF amplitude: half the open-circuit amplitude of the 50 ohm source (column vsrc)."""
+    return abs(tone(columns["time"], columns["vsrc"], F_RF, start, stop)) / 2
+
+
+def gains_by_code(columns, read_periods=1):
+    """Conversion gain in dB at each code, read over the last whole IF periods before each code change."""
     gains = {}
-    for code, start, stop in code_segments(time, pins, threshold):
+    for code, start, stop in _held_codes(columns):
         first = stop - read_periods / F_IF
         if first < start:
             continue
-        incident = abs(tone(time, columns["vsrc"], F_RF, first, stop)) / 2
-        gains[code] = gain_db(tone(time, columns["vif"], F_IF, first, stop), incident)
+        gains[code] = gain_db(tone(columns["time"], columns["vif"], F_IF, first, stop), _incident(columns, first, stop))
     if not gains:
         raise MeasurementError("no code was held for a whole IF period")
     return gains
+
+
+def fits_by_code(columns):
+    """(gain in dB, IF DC in V) at each code, by fit_tone over FIT_WINDOW after FIT_SETTLE from the code's start."""
+    found = {}
+    for code, start, stop in _held_codes(columns):
+        first, last = start + FIT_SETTLE, start + FIT_SETTLE + FIT_WINDOW
+        if last + 0.5 / F_LO > stop + CODE_EDGE_SLACK:
+            continue
+        level, output = fit_tone(columns["time"], columns["vif"], F_IF, first, last)
+        found[code] = (gain_db(output, _incident(columns, first, last)), level)
+    if not found:
+        raise MeasurementError(f"no code was held for {FIT_SETTLE + FIT_WINDOW:g} s")
+    return found
 
 
 def smallest_step(gains):
@@ -123,3 +171,25 @@ def settling_time(time, values, start, band, hold):
     if time[-1] - settled < hold:
         raise MeasurementError(f"the waveform stays within {band:g} of its final value for less than {hold:g} s")
     return settled - start
+
+
+def settling(time, values, frequency, start, window=FIT_WINDOW, amplitude_db=0.05, level_share=0.01):
+    """Fits in successive windows from start, and the start of the first window that agrees with the one before it.
+
+    Two windows agree when the fitted amplitude moves by less than amplitude_db and the DC by less than level_share
+    of the amplitude. Returns (settled, [(window start, DC, amplitude), ...]); settled is None if no pair agrees."""
+    time = np.asarray(time, float)
+    count = math.floor((time[-1] - 0.5 / F_LO - start) / window + 1e-9)
+    if count < 2:
+        raise MeasurementError(f"the run holds fewer than two {window:g} s windows after {start:g} s")
+    fits = []
+    for index in range(count):
+        first = start + index * window
+        level, amplitude = fit_tone(time, values, frequency, first, first + window, shortest=window)
+        fits.append((first, level, abs(amplitude)))
+    for (_, level_before, before), (first, level, amplitude) in zip(fits[:-1], fits[1:]):
+        if not (before > 0 and amplitude > 0):
+            raise MeasurementError("a window fits no tone")
+        if abs(20 * math.log10(amplitude / before)) < amplitude_db and abs(level - level_before) < level_share * amplitude:
+            return first, fits
+    return None, fits

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, gains_by_code, read_columns, settling_time, smallest_step
+from .measure import F_IF, F_RF, MeasurementError, fits_by_code, gain_db, gains_by_code, read_columns, settling_time, smallest_step, tone
 
 CURRENT_BAND = 0.02
 IF_BAND = 0.010
@@ -23,12 +23,36 @@ def conv(folder):
 
 
 def codes(folder):
-    gains = gains_by_code(read_columns(folder / "codes.txt"))
-    if sorted(gains) != list(range(16)):
-        raise MeasurementError(f"codes read: {sorted(gains)}, not 0 to 15")
-    figures = {f"gain_code{code:02d}_db": gain for code, gain in sorted(gains.items())}
-    figures["min_step_db"] = smallest_step(gains)
+    found = fits_by_code(read_columns(folder / "codes.txt"))
+    if sorted(found) != list(range(16)):
+        raise MeasurementError(f"codes read: {sorted(found)}, not 0 to 15")
+    figures = {}
+    for code, (gain, level) in sorted(found.items()):
+        figures[f"gain_code{code:02d}_db"] = gain
+        figures[f"if_dc_code{code:02d}_mv"] = level * 1e3
+    figures["min_step_db"] = smallest_step({code: gain for code, (gain, _) in found.items()})
     return figures
+
+
+def core(folder):
+    """Core conversion: differential IF at the loads over the differential RF at the RF pairs' bases."""
+    columns = read_columns(folder / "core.txt")
+    for name in ("time", "vif", "vrf"):
+        if name not in columns:
+            raise MeasurementError(f"the data has no column {name}")
+    time = columns["time"]
+    stop = float(time[-1])
+    start = stop - 1 / F_IF
+    output = tone(time, columns["vif"], F_IF, start, stop)
+    return {"gain_full_db": gain_db(output, tone(time, columns["vrf"], F_RF, start, stop))}
+
+
+def static(folder):
+    gains = gains_by_code(read_columns(folder / "trim.txt"))
+    if len(gains) != 1:
+        raise MeasurementError(f"a static run holds one code, not {sorted(gains)}")
+    (code, gain), = gains.items()
+    return {"code": code, "gain_static_db": gain}
 
 
 def edges(time, pd):
@@ -84,7 +108,7 @@ def wake(folder):
     return {"t_wake_ns": seconds * 1e9}
 
 
-BENCHES = {"conv": conv, "codes": codes, "wake": wake}
+BENCHES = {"conv": conv, "codes": codes, "core": core, "static": static, "wake": wake}
 
 
 def main(argv=None):

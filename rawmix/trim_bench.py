@@ -1,20 +1,18 @@
 """Trim bench: the trim search on the transistors at one process corner, then the drift of the chosen code."""
 
-import concurrent.futures
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from .measure import MeasurementError, gains_by_code, read_columns
+from .measure import MeasurementError, fits_by_code, read_columns
 from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "bench" / "tran_trim.sp"
 TRIM_POINT = (2.5, 27.0)
 DRIFT_POINTS = [(2.375, 0.0), (2.375, 70.0), (2.625, 0.0), (2.625, 70.0)]
-PARALLEL_RUNS = 4
 
 
 class BenchError(RuntimeError):
@@ -61,12 +59,12 @@ def run(folder, header, netlist, code, vdd, temp):
     if not lowest:
         raise BenchError(f"{place}: no vce_min_v was printed")
     try:
-        gains = gains_by_code(read_columns(place / "trim.txt"))
+        found = fits_by_code(read_columns(place / "trim.txt"))
     except MeasurementError as error:
         raise BenchError(f"{place}: {error}") from None
-    if list(gains) != [code]:
-        raise BenchError(f"{place}: read codes {sorted(gains)}, not {code}")
-    return gains[code], float(lowest[1])
+    if list(found) != [code]:
+        raise BenchError(f"{place}: read codes {sorted(found)}, not {code}")
+    return found[code][0], float(lowest[1])
 
 
 def main():
@@ -79,14 +77,14 @@ def main():
         print(f"trim bench: needs SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})", file=sys.stderr)
         return 2
 
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        try:
-            full, low = pool.map(lambda code: run(folder, header, netlist, code, *TRIM_POINT), (FULL_CODE, LOW_CODE))
-            code = choose_code(full[0], low[0])
-            drift = list(pool.map(lambda point: run(folder, header, netlist, code, *point), DRIFT_POINTS))
-        except (BenchError, TrimError) as error:
-            print(f"trim bench: {error}", file=sys.stderr)
-            return 1
+    # One run at a time, since signoff already gives every core a bench
+    try:
+        full, low = (run(folder, header, netlist, code, *TRIM_POINT) for code in (FULL_CODE, LOW_CODE))
+        code = choose_code(full[0], low[0])
+        drift = [run(folder, header, netlist, code, *point) for point in DRIFT_POINTS]
+    except (BenchError, TrimError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        return 1
 
     print(f"gain_full_27c_db = {full[0]:.6g}")
     print(f"gain_code8_27c_db = {low[0]:.6g}")

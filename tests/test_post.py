@@ -73,3 +73,54 @@ def test_post_command_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
     assert post.main(["conv"]) == 1
     assert "can't read" in capsys.readouterr().err
     assert post.main(["nothing"]) == 2
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.stack([columns[name] for name in names], axis=1)
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def test_codes_reads_every_code_with_its_dc(tmp_path):
+    from test_fit import stepped_run
+    wanted = {code: (0.0007 + 0.0018 * code, 1e-5 + 1.2e-3 * code) for code in range(16)}
+    columns, incident = stepped_run(wanted)
+    write_columns(tmp_path / "codes.txt", columns)
+    figures = post.codes(tmp_path)
+    assert figures["gain_code15_db"] == pytest.approx(20 * math.log10(wanted[15][1] / incident), abs=0.02)
+    assert figures["if_dc_code15_mv"] == pytest.approx(27.7, abs=0.01)
+    assert figures["if_dc_code00_mv"] == pytest.approx(0.7, abs=0.01)
+    assert figures["min_step_db"] == pytest.approx(20 * math.log10(wanted[15][1] / wanted[14][1]), abs=0.02)
+
+
+def test_codes_fails_when_a_code_is_missing(tmp_path):
+    from test_fit import stepped_run
+    columns, _ = stepped_run({code: (0.0, 1e-3 * (code + 1)) for code in range(15)})
+    write_columns(tmp_path / "codes.txt", columns)
+    with pytest.raises(MeasurementError, match="not 0 to 15"):
+        post.codes(tmp_path)
+
+
+def test_static_reads_one_code_and_refuses_two(tmp_path):
+    from test_fit import stepped_run
+    columns, incident = stepped_run({8: (0.01, 6e-3)}, lead=14e-9)
+    write_columns(tmp_path / "trim.txt", columns)
+    figures = post.static(tmp_path)
+    assert figures["code"] == 8
+    assert figures["gain_static_db"] == pytest.approx(20 * math.log10(6e-3 / incident), abs=0.02)
+    columns, _ = stepped_run({8: (0.01, 6e-3), 9: (0.01, 7e-3)}, lead=11e-9, slot=11e-9)
+    write_columns(tmp_path / "trim.txt", columns)
+    with pytest.raises(MeasurementError, match="one code"):
+        post.static(tmp_path)
+
+
+def test_core_gain_is_if_over_rf_in_dB(tmp_path):
+    from test_measure import uneven_time
+    time = uneven_time(14.1e-9, 0.4e-12)
+    rf = 2e-3 * np.sin(2 * math.pi * 94.1e9 * time)
+    for ratio in (0.5, 2.0):
+        write_columns(tmp_path / "core.txt", {"time": time, "vif": 0.01 + ratio * 2e-3 * np.cos(2 * math.pi * 1e8 * time), "vrf": rf})
+        assert post.core(tmp_path)["gain_full_db"] == pytest.approx(20 * math.log10(ratio), abs=0.01)
+    write_columns(tmp_path / "core.txt", {"time": time, "vif": rf})
+    with pytest.raises(MeasurementError, match="vrf"):
+        post.core(tmp_path)
