@@ -2,29 +2,67 @@
 
 ## What was seen
 
-The first whole-chain run of bench `conv` at the typical corner (30 ns of 94 GHz transient, `signoff sim
-signoff/rawmix.toml conv --corner tt`) took 13 min 40 s of CPU on one thread, which is 27 CPU seconds per simulated
-nanosecond. The plan had assumed 6 s per nanosecond (one CPU minute per 10 ns). At the measured rate the codes bench
-(195 ns a sample, 5 samples) needs 88 CPU minutes a sample and 440 in all, and the trim bench (six 20 ns runs) 54 a
-corner. A whole sign-off with both would need about 700 CPU minutes, over 90 minutes on 8 cores with one codes sample
-as the longest single run, against the 30-minute aim and the 120-minute limit of CI.
+The first whole-chain run of bench `conv` at the typical corner (30 ns of 94 GHz transient) took 13 min 40 s of CPU
+on one thread, which is 27 CPU seconds per simulated nanosecond against the 6 s that the plan had assumed. At that
+rate the codes bench (195 ns a sample, 5 samples) needed 88 CPU minutes a sample, so it was kept out of CI, and CI
+still took 52 minutes on 8 cores and 277 CPU minutes (clean clone of commit a448bd0).
 
 ## Cause
 
 The chain holds 211 npn13G2, about 140 rppd resistors (the kit's r3_cmc OSDI model) and about 65 hv MOS (PSP 103
 OSDI). Small testbenches of each device on this machine gave 5.2 us per npn13G2, 1.7 us per rppd and 5.7 us per MOS
-for each Newton iteration. The 94 GHz LO holds the step near 0.4 ps (about 2,500 points a nanosecond) whatever step
-is asked for, and the chain needs about four iterations a point. A step request of 0.8 ps, trapezoidal integration,
-and looser abstol, vntol or reltol each changed the cost by less than 25% on a 0.5 ns run.
+for each Newton iteration. The 94 GHz LO holds the step near 0.4 ps whatever step is asked for, and the chain needs
+about four iterations a point. The benches also ran longer than they needed: conv settled for 15 ns, and the codes
+bench read every code over a whole 10 ns IF period.
 
 ## Fix
 
-The codes bench keeps its definition (16 codes in one run, 2 ns to settle and one 10 ns IF period each) but leaves
-the CI configuration. It runs as `make codes` (five samples at the typical corner) from its own configuration,
-sweeps/codes.toml, and `make mismatch` runs the 30-sample version. The monotonic row stands in `signoff/pending`
-until a run is recorded. The trim bench runs its six runs up to four at a time, so a corner takes about two run
-lengths. What would bring the codes bench back into CI is a machine on which five 90-minute runs fit beside the rest,
-or a chain that costs about a third as much per simulated nanosecond.
+Every bench was cut to the time that its settling needs, and each code is read by a fit of DC, in-phase and
+quadrature at 100 MHz over 3 ns (`rawmix.measure.fit_tone`), which first averages over one LO period so that the
+LO and its harmonics do not leak into the fit.
 
-With the codes bench out, .ci/run on a clean clone took 52 minutes on 8 cores and 277 CPU minutes (2026-12-19), and
-one codes run of the nominal circuit took 84 CPU minutes, close to the 88 estimated above.
+| Bench | Simulated time | Runs in CI |
+|---|---|---|
+| conv | 17 ns: code 15 to 14 ns, read over the IF period from 4 ns, then code 0 | 3 corners |
+| codes | 76.7 ns: 3 ns, then 16 codes of 4.6 ns (1.5 ns settle, 3 ns fit, half an LO period of margin) | 5 samples at tt |
+| trim | six runs of 7.5 ns (fit from 4 ns), one after another | 3 corners |
+| core (mixer_core) | 14.1 ns, read over the IF period from 4 ns | 3 corners |
+
+### Settling
+
+`make tolerance` runs conv at tt three times. Its first run saves from 0.1 ns, and `rawmix.measure.settling` fits
+successive 3 ns windows of the IF from 0.11 ns (run of commit 62ebd3f):
+
+| Window from | DC (mV) | IF amplitude (mV) | Gain (dB) |
+|---|---|---|---|
+| 0.11 ns | 25.44 | 22.72 | 17.13 |
+| 3.11 ns | 28.20 | 17.79 | 15.00 |
+| 6.11 ns | 28.10 | 17.74 | 14.98 |
+| 9.11 ns | 28.21 | 17.67 | 14.95 |
+
+The windows from 3.11 and 6.11 ns agree (0.03 dB, 0.10 mV of DC against 0.18 mV allowed), so the chain has settled
+within about 3 ns at full code. conv's whole-period reading from 4 to 14 ns gave 14.97 dB, against 14.96 dB from 15
+to 25 ns in the first circuit's 30 ns run. Fits of 3 ns windows stepped by 0.5 ns through the settled stretch scatter
+by -0.12 to +0.11 dB around the whole-period reading. That scatter follows the IF phase at which the window
+starts, and fitting the second and third IF harmonics as well made it several times larger, so it is kept as the
+fit's error on this chain.
+
+### Looser time-step control
+
+The two looser settings that had cut the step count by 30% were measured against the 0.4 ps run:
+
+| Setting | Mean step | Gain at full code | LO swing |
+|---|---|---|---|
+| step cap 0.4 ps (reference) | 0.40 ps | 14.97 dB | 0.686 V pp |
+| step cap 2 ps, trtol = 20 | 1.02 ps | 4.77 dB | 0.406 V pp |
+| step cap 2 ps, reltol = 3e-3 | about 1 ps | 3.70 dB | 0.376 V pp |
+
+Gear integration damps a 94 GHz resonance when it takes only ten steps a period, so both settings are far outside
+the 0.05 dB that would allow them, and every bench keeps tran's step at 0.4 ps.
+
+### KLU
+
+KLU serves the transients of conv, codes, trim, loswing and core. Its operating point failed where Sparse's
+succeeded: at the fast corner ("singular matrix" at a unit's tail emitter after a NaN in an npn13G2's self-heating
+limiter), also with noopiter, gminsteps = 100, srcsteps = 50 or rshunt = 1e9, with the bias core's nodeset, and when a
+Sparse operating point was run first in the same deck (a transient redoes its own).
