@@ -31,7 +31,7 @@ LO and its harmonics do not leak into the fit.
 ### Settling
 
 `make tolerance` runs conv at tt three times. Its first run saves from 0.1 ns, and `rawmix.measure.settling` fits
-successive 3 ns windows of the IF from 0.11 ns (run of commit 62ebd3f):
+successive 3 ns windows of the IF from 0.11 ns (runs of 2026-12-20 on the benches committed with this note):
 
 | Window from | DC (mV) | IF amplitude (mV) | Gain (dB) |
 |---|---|---|---|
