@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := bias_ptat lna lo_buffer mixer_unit trim_driver if_amp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists probes test typical signoff check codes mismatch clean
+.PHONY: all deps netlists probes test typical signoff check codes mismatch clean layout
 
 all: netlists probes
 
@@ -55,3 +55,20 @@ codes: deps all
 
 mismatch: deps all
 	signoff sim sweeps/codes.toml codes --corner tt --samples 30
+
+# mixer_core drawn in Magic (layout/mixer_core.tcl), EXTBlock added to its resistors, and the
+# schematic that LVS holds it to: netlist/mixer_core.spice with the xschem netlist of mixer_unit
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/mixer_core.gds build/layout/mixer_core_schematic.spice
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $(@D)/mixer_core_magic.gds || { grep -m5 ERROR $(@D)/magic.log; echo "magic wrote no GDS; see $(@D)/magic.log" >&2; exit 1; }
+	$(PYTHON) layout/extblock.py $(@D)/mixer_core_magic.gds $@
+
+# xschem comments out the .subckt and .ends lines of the schematic that it netlists
+build/layout/mixer_core_schematic.spice: netlist/mixer_core.spice build/netlist/mixer_unit.spice
+	@mkdir -p $(@D)
+	{ cat netlist/mixer_core.spice; sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/mixer_unit.spice; } > $@
