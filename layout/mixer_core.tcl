@@ -139,9 +139,9 @@ set U(pin.gnd)    1.0
 set U(pin.ifp)   -1.5
 set U(pin.ifn)    1.5
 
-# Metal4 row tracks over a unit (its own y), each 0.5 um wide but gnd (1.0)
+# Metal4 row tracks over a unit (its own y), each 0.5 um wide but gnd (1.6)
 array set T {
-    gnd 1.4 vtail 2.5 steer0 3.5 steer1 4.5 steer2 5.5 steer3 6.5 vrf 7.5
+    gnd 1.1 vtail 2.5 steer0 3.5 steer1 4.5 steer2 5.5 steer3 6.5 vrf 7.5
     rfp.2 8.5 rfm.2 9.5 rfp.1 10.5 rfm.1 11.5 rfp.0 12.5 rfm.0 13.5
     vquad 14.5 lop.2 15.5 lon.2 16.5 lop.1 17.5 lon.1 18.5 lop.0 19.5 lon.0 20.5
 }
@@ -229,7 +229,7 @@ proc unit_middle {r5} {
     via via2 $U(pin.gnd) $yg
     # pins: Metal3 stubs from the unit's own tracks to where the row's Metal4 tracks pass
     vwire metal3 $U(pin.gnd)   [expr {$yg - 0.15}] 1.9 0.3
-    vwire metal3 $U(pin.vtail) 1.15 3.35 0.3
+    vwire metal3 $U(pin.vtail) 0.85 3.35 0.3
     vwire metal3 $U(pin.steer) 3.35 [expr {$U(steer) + 0.15}] 0.3
     via via2 $U(pin.steer) $U(steer)
     vwire metal3 $U(pin.rfp) 7.35 [expr {$U(rfp) + 0.15}] 0.3
@@ -275,18 +275,18 @@ set Q $U(height)
 set MAP {{8 4 2 8} {1 8 8 4} {4 8 8 D} {8 2 4 8}}
 set STEER {8 steer3 4 steer2 2 steer1 1 steer0}
 set XE [expr {-2 * $P - 3.0}]                 ;# left edge, where the row feeds leave
-set SPINE {vquad vrf steer0 steer1 steer2 steer3 vtail gnd vcc}
-set XS [expr {2 * $P + 2.0}]                  ;# first line of the right spine (Metal5), 2 um apart
+set SPINE {vquad 0 vrf 2 steer0 4 steer1 6 steer2 8 steer3 10 vtail 12 gnd 15 vcc 19}
+set XS [expr {2 * $P + 2.0}]                  ;# right spine (Metal5): its lines' centres from here
 set YTOP [expr {2 * $Q}]
-set YP [expr {-2 * $Q - 1.6}]                 ;# IF buses (Metal4) under the array
-set YN [expr {-2 * $Q - 3.0}]
-set YL -57.0                                  ;# load fingers
-set YBOT -60.0
+set YP [expr {-2 * $Q - 2.2}]                 ;# IF buses (Metal4, 3 um) under the array
+set YN [expr {-2 * $Q - 5.7}]
+set YL -59.0                                  ;# load fingers
+set YBOT -62.0
 
 proc ux {c} { return [expr {($c - 2.5) * $::P}] }
 proc uy {r} { return [expr {(2 - $r) * $::Q}] }
-proc spine {net} { return [expr {$::XS + 2.0 * [lsearch $::SPINE $net]}] }
-proc wide {net} { return [expr {$net in {gnd vcc} ? 1.6 : 1.0}] }
+proc spine {net} { return [expr {$::XS + [dict get $::SPINE $net]}] }
+proc wide {net} { return [expr {$net in {gnd vcc} ? 3.0 : 1.0}] }
 
 # A Metal4 track and a Metal5 line meet: a via of n x n cuts
 proc via4 {x y {n 1}} { via via4 $x $y [expr {0.2 + 0.41 * ($n - 1)}] [expr {0.2 + 0.41 * ($n - 1)}] }
@@ -330,7 +330,7 @@ proc row_tracks {r} {
     global T U
     set y [uy $r]
     foreach net {steer0 steer1 steer2 steer3 vtail gnd} {
-        set w [expr {$net eq "gnd" ? 1.0 : 0.5}]
+        set w [expr {$net eq "gnd" ? 1.6 : 0.5}]
         set xs [spine $net]
         hwire metal4 [expr {$y + $T($net)}] [expr {[ux 1] + $U(pin.vtail) - 0.25}] [expr {$xs + [wide $net] / 2.0}] $w
         via4 $xs [expr {$y + $T($net)}] [expr {$net eq "gnd" ? 2 : 1}]
@@ -364,14 +364,14 @@ proc dummy {x y} {
         via4 [spine $net] [expr {$y + $T($net)}]
     }
     foreach name {ifp ifn} { via via3 [expr {$x + $U(pin.$name)}] [expr {$y + $U($name)}] }
-    rect metal4 [expr {$x + $U(pin.ifp) - 0.3}] [expr {$y + $U(ifp) - 0.25}] [expr {[spine vcc] + 0.8}] [expr {$y + $U(ifn) + 0.25}]
+    rect metal4 [expr {$x + $U(pin.ifp) - 0.3}] [expr {$y + $U(ifp) - 0.25}] [expr {[spine vcc] + 1.5}] [expr {$y + $U(ifn) + 0.25}]
     via4 [spine vcc] [expr {$y + ($U(ifp) + $U(ifn)) / 2.0}] 2
 }
 
 # The right spine: one Metal5 line for each quiet port, labelled at the top
 proc spine_lines {} {
     global YTOP YBOT
-    foreach net $::SPINE {
+    foreach net [dict keys $::SPINE] {
         set bottom [expr {$net eq "vcc" ? $YBOT + 0.4 : [uy 4] + 0.8}]
         vwire metal5 [spine $net] $bottom $YTOP [wide $net]
         pin $net metal5 [spine $net] [expr {$YTOP - 0.5}]
@@ -387,28 +387,28 @@ proc if_and_loads {rl} {
     foreach c {1 2 3 4} {
         foreach name {ifp ifn} ybus [list $YP $YN] {
             set x [expr {[ux $c] + $U(pin.$name)}]
-            vwire metal5 $x [expr {$YN - 0.5}] $top 1.0
-            via4 $x $ybus 2
+            vwire metal5 $x [expr {$YN - 1.5}] $top 2.0
+            via4 $x $ybus 3
         }
     }
-    hwire metal4 $YP [expr {[ux 1] + $U(pin.ifp) - 0.5}] [expr {[ux 4] + $U(pin.ifp) + 0.5}] 1.0
-    hwire metal4 $YN [expr {[ux 1] + $U(pin.ifn) - 0.5}] [expr {[ux 4] + $U(pin.ifn) + 0.5}] 1.0
+    hwire metal4 $YP [expr {[ux 1] + $U(pin.ifp) - 1.0}] [expr {[ux 4] + $U(pin.ifp) + 1.0}] 3.0
+    hwire metal4 $YN [expr {[ux 1] + $U(pin.ifn) - 1.0}] [expr {[ux 4] + $U(pin.ifn) + 1.0}] 3.0
     set yhead [expr {$YL + 1.665}]
     foreach x {-24 -8 8 24} net {ifmp ifmn ifmp ifmn} {
         place $rl $x $YL
         set ybus [expr {$net eq "ifmp" ? $YP : $YN}]
         set bottom [expr {$x in {-8 8} ? $YBOT : $yhead - 0.2}]
-        vwire metal5 $x $bottom [expr {$YP + 0.5}] 2.0
-        via4 $x $ybus 2
-        foreach layer {metal3 metal4} { hwire $layer $yhead [expr {$x - 1.0}] [expr {$x + 1.0}] 0.4 }
-        foreach type {via2 via3 via4} { via $type $x $yhead 1.84 0.2 }
+        vwire metal5 $x $bottom [expr {$YP + 1.5}] 3.0
+        via4 $x $ybus 3
+        foreach layer {metal3 metal4} { hwire $layer $yhead [expr {$x - 1.5}] [expr {$x + 1.5}] 0.4 }
+        foreach type {via2 via3 via4} { via $type $x $yhead 2.84 0.2 }
         if {$x in {-8 8}} { pin $net metal5 $x [expr {$YBOT + 0.3}] }
     }
     # vcc under the fingers, out to the spine
     set xv [spine vcc]
-    rect metal2 -31.43 [expr {$YL - 2.6}] [expr {$xv + 0.8}] [expr {$YL - 1.48}]
-    foreach type {via2 via3 via4} { via $type $xv [expr {$YL - 2.04}] 1.05 0.82 }
-    foreach layer {metal3 metal4} { rect $layer [expr {$xv - 0.8}] [expr {$YL - 2.6}] [expr {$xv + 0.8}] [expr {$YL - 1.48}] }
+    rect metal2 -31.43 [expr {$YL - 2.6}] [expr {$xv + 1.5}] [expr {$YL - 1.48}]
+    foreach type {via2 via3 via4} { via $type $xv [expr {$YL - 2.04}] 2.6 0.82 }
+    foreach layer {metal3 metal4} { rect $layer [expr {$xv - 1.5}] [expr {$YL - 2.6}] [expr {$xv + 1.5}] [expr {$YL - 1.48}] }
 }
 
 proc mixer_core {rl} {
