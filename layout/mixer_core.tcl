@@ -198,8 +198,6 @@ proc unit_half {r8} {
 # The parts on the axis: tail device, its resistor, substrate ties, the tracks that cross over, and the pins
 proc unit_middle {r5} {
     global U
-    set yA $U(rowA)
-    set yB $U(rowB)
     # Metal2 tracks that join both halves
     hwire metal2 $U(lop)   -11.025 11.025 0.4
     hwire metal2 $U(lon)   -4.325  4.325  0.4
