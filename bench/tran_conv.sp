@@ -44,7 +44,6 @@ Rc0 codesrc code0 500
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop) v(xfe.lon)
 
 .control
-option klu
 option trtol=$&truncation reltol=$&relative
 tran 0.4p 17n $&save_from $&max_step
 let vif = v(ifp) - v(ifn)

@@ -39,7 +39,6 @@ Rif ifp ifn 10k
 .save v(ifmp) v(ifmn) v(rfp) v(rfm)
 
 .control
-option klu
 tran 0.4p 14.1n 3.5n
 let vif = v(ifmp) - v(ifmn)
 let vrf = v(rfp) - v(rfm)

@@ -27,7 +27,6 @@ Rc0 codesrc code0 500
 .save v(xfe.lop) v(xfe.lon) @q.xfe.xlo.xq2.qnpn13g2[ic] @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic]
 
 .control
-option klu
 tran 0.4p 3n 1.5n
 let vlo = v(xfe.lop) - v(xfe.lon)
 meas tran lo_swing_vpp pp vlo from=1.5n to=3n

@@ -42,7 +42,6 @@ Rc0 c0src code0 500
 .csparam stop = {stop}
 
 .control
-option klu
 tran 0.4p $&stop 2.5n
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)

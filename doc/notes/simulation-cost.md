@@ -62,7 +62,11 @@ the 0.05 dB that would allow them, and every bench keeps tran's step at 0.4 ps.
 
 ### KLU
 
-KLU serves the transients of conv, codes, trim, loswing and core. Its operating point failed where Sparse's
-succeeded: at the fast corner ("singular matrix" at a unit's tail emitter after a NaN in an npn13G2's self-heating
-limiter), also with noopiter, gminsteps = 100, srcsteps = 50 or rshunt = 1e9, with the bias core's nodeset, and when a
-Sparse operating point was run first in the same deck (a transient redoes its own).
+KLU's operating point fails where Sparse's succeeds. At the fast corner the whole chain stopped with "singular
+matrix" at a unit's tail emitter after a NaN in an npn13G2's self-heating limiter, also with noopiter,
+gminsteps = 100, srcsteps = 50 or rshunt = 1e9, with the bias core's nodeset, and when a Sparse operating point was
+run first in the same deck (a transient redoes its own). The extracted core's bench failed at tt too, singular at
+the internal noise node of an hv PMOS (PSP) and at an npn13G2's emitter during gmin stepping. ngspice voids a run on
+that error, so a bench can't fall back to Sparse. KLU therefore serves only the codes bench, which runs at tt, where
+the operating point converged for the nominal circuit and each of the five mismatch samples (an operating-point
+check with the sample seeds of the monotonic row). Every other transient keeps Sparse.
