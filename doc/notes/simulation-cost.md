@@ -68,5 +68,5 @@ gminsteps = 100, srcsteps = 50 or rshunt = 1e9, with the bias core's nodeset, an
 run first in the same deck (a transient redoes its own). The extracted core's bench failed at tt too, singular at
 the internal noise node of an hv PMOS (PSP) and at an npn13G2's emitter during gmin stepping. ngspice voids a run on
 that error, so a bench can't fall back to Sparse. KLU therefore serves only the codes bench, which runs at tt, where
-the operating point converged for the nominal circuit and each of the five mismatch samples (an operating-point
-check with the sample seeds of the monotonic row). Every other transient keeps Sparse.
+the operating point converged for the nominal circuit and each of the five mismatch samples (a scratch deck that
+ran the operating point alone with the row's sample seeds, not kept). Every other transient keeps Sparse.
