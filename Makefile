@@ -29,15 +29,21 @@ build/netlist/%.spice: design/%.sch $(wildcard design/*.sym)
 clean:
 	rm -rf build
 
-# collector-emitter probes of the whole front end, for the chain benches
-PROBE_SOURCES := $(NETLISTS) netlist/mixer_core.spice netlist/rawmix_fe.spice
+# collector-emitter probes of the whole front end, for the chain benches, with the extracted core that they simulate
+PROBE_SOURCES := $(NETLISTS) build/extracted/mixer_core.spice netlist/rawmix_fe.spice
 
 probes: build/probe/rawmix_fe.save build/probe/rawmix_wake.save
 
-# the wake bench's released copy is xwake, beside its forced reference xfe
-build/probe/rawmix_fe.save build/probe/rawmix_wake.save: build/probe/rawmix_%.save: $(PROBE_SOURCES) rawmix/probes.py
+PROBE_PORTS := "vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0"
+
+build/probe/rawmix_fe.save: $(PROBE_SOURCES) rawmix/probes.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix x$* --nodes "vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0" --save $@ --control build/probe/rawmix_$*.ctl $(PROBE_SOURCES)
+	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix xfe --nodes $(PROBE_PORTS) --save $@ --control build/probe/rawmix_fe.ctl $(PROBE_SOURCES)
+
+# The wake bench's released copy is xwake, beside its forced twin xfe; two unit tails are read in both
+build/probe/rawmix_wake.save: $(PROBE_SOURCES) rawmix/probes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix xwake --nodes $(PROBE_PORTS) --save $@ --control build/probe/rawmix_wake.ctl --tails xwake.vtail xfe build/probe/wake_tails $(PROBE_SOURCES)
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -86,6 +92,9 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
 	$(PYTHON) layout/extblock.py $(@D)/mixer_core_magic.gds $@
 
 # xschem comments out the .subckt and .ends lines of the schematic that it netlists
+build/extracted/mixer_core.spice: build/layout/mixer_core.gds build/layout/mixer_core_schematic.spice signoff/mixer_core.toml
+	signoff extract signoff/mixer_core.toml mixer_core
+
 build/layout/mixer_core_schematic.spice: netlist/mixer_core.spice build/netlist/mixer_unit.spice
 	@mkdir -p $(@D)
 	{ cat netlist/mixer_core.spice; sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/mixer_unit.spice; } > $@

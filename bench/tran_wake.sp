@@ -43,8 +43,7 @@ Rc0 codesrc code0 500
 .save @q.xwake.xlna.xq3.qnpn13g2[ic] @q.xfe.xlna.xq3.qnpn13g2[ic]
 .save @q.xwake.xlo.xq1.qnpn13g2[ic] @q.xfe.xlo.xq1.qnpn13g2[ic]
 .save @q.xwake.xlo.xq2.qnpn13g2[ic] @q.xfe.xlo.xq2.qnpn13g2[ic]
-.save @q.xwake.xcore.xr1c1.xq5.qnpn13g2[ic] @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic]
-.save @q.xwake.xcore.xr2c1.xq5.qnpn13g2[ic] @q.xfe.xcore.xr2c1.xq5.qnpn13g2[ic]
+.include ../build/probe/wake_tails.save
 .save @q.xwake.xif.xqref.qnpn13g2[ic] @q.xfe.xif.xqref.qnpn13g2[ic]
 .save @q.xwake.xif.xqtail0.qnpn13g2[ic] @q.xfe.xif.xqtail0.qnpn13g2[ic]
 
@@ -54,7 +53,7 @@ let pd = v(pd)
 let ifp = v(ifp)
 let ifn = v(ifn)
 
-* bias core, block references and the main currents of every block
+* bias core, block references and the main currents of every block, two unit tails among them
 let i_core = @q.xwake.xbias.xqa.qnpn13g2[ic]
 let f_core = @q.xfe.xbias.xqa.qnpn13g2[ic]
 let i_lna_ref = @q.xwake.xlna.xqref.qnpn13g2[ic]
@@ -67,10 +66,7 @@ let i_lo_ref = @q.xwake.xlo.xq1.qnpn13g2[ic]
 let f_lo_ref = @q.xfe.xlo.xq1.qnpn13g2[ic]
 let i_lo_tail = @q.xwake.xlo.xq2.qnpn13g2[ic]
 let f_lo_tail = @q.xfe.xlo.xq2.qnpn13g2[ic]
-let i_unit_tail8 = @q.xwake.xcore.xr1c1.xq5.qnpn13g2[ic]
-let f_unit_tail8 = @q.xfe.xcore.xr1c1.xq5.qnpn13g2[ic]
-let i_unit_tail1 = @q.xwake.xcore.xr2c1.xq5.qnpn13g2[ic]
-let f_unit_tail1 = @q.xfe.xcore.xr2c1.xq5.qnpn13g2[ic]
+.include ../build/probe/wake_tails.ctl
 let i_if_ref = @q.xwake.xif.xqref.qnpn13g2[ic]
 let f_if_ref = @q.xfe.xif.xqref.qnpn13g2[ic]
 let i_if_tail = @q.xwake.xif.xqtail0.qnpn13g2[ic]
@@ -78,7 +74,7 @@ let f_if_tail = @q.xfe.xif.xqtail0.qnpn13g2[ic]
 
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt pd ifp ifn i_core f_core i_lna_ref f_lna_ref i_lna_stage1 f_lna_stage1 i_lna_stage2 f_lna_stage2 i_lo_ref f_lo_ref i_lo_tail f_lo_tail i_unit_tail8 f_unit_tail8 i_unit_tail1 f_unit_tail1 i_if_ref f_if_ref i_if_tail f_if_tail
+wrdata wake.txt pd ifp ifn i_core f_core i_lna_ref f_lna_ref i_lna_stage1 f_lna_stage1 i_lna_stage2 f_lna_stage2 i_lo_ref f_lo_ref i_lo_tail f_lo_tail i_tail1 f_tail1 i_tail2 f_tail2 i_if_ref f_if_ref i_if_tail f_if_tail
 
 .include ../build/probe/rawmix_wake.ctl
 .endc

@@ -120,6 +120,21 @@ def control_lines(devices):
     return lines
 
 
+def tail_lines(devices, base, twin, count=2):
+    """.save and .control lines for the first count npn13G2 whose base is on node base, and the same devices under
+    the instance twin: current i_tailN and its twin f_tailN, as the wake bench reads them."""
+    tails = [path for path, _, node, _ in devices if node == base][:count]
+    if len(tails) < count:
+        raise NetlistError(f"{len(tails)} npn13G2 have their base on {base}, fewer than {count}")
+    prefix = tails[0].split(".")[0]
+    saves, lets = [], []
+    for number, path in enumerate(tails, 1):
+        other = twin + path[len(prefix):]
+        saves.append(f".save {collector_current(path)} {collector_current(other)}")
+        lets += [f"let i_tail{number} = {collector_current(path)}", f"let f_tail{number} = {collector_current(other)}"]
+    return saves, lets
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rawmix.probes", description=__doc__)
     parser.add_argument("netlists", nargs="+")
@@ -128,6 +143,8 @@ def main(argv=None):
     parser.add_argument("--nodes", required=True, help="the benches' nodes on its ports, in order")
     parser.add_argument("--save", required=True, help="file for the .save lines")
     parser.add_argument("--control", required=True, help="file for the .control commands")
+    parser.add_argument("--tails", nargs=3, metavar=("BASE", "TWIN", "STEM"),
+                        help="also write STEM.save and STEM.ctl for two npn13G2 with their base on BASE and their twins in TWIN")
     args = parser.parse_args(argv)
     try:
         devices = transistors(read_subcircuits(args.netlists), args.top.lower(), args.prefix.lower(), args.nodes.split())
@@ -139,6 +156,16 @@ def main(argv=None):
         stream.write(note + "\n".join(save_lines(devices)) + "\n")
     with open(args.control, "w", encoding="utf-8") as stream:
         stream.write(note + "\n".join(control_lines(devices)) + "\n")
+    if args.tails:
+        base, twin, stem = args.tails
+        try:
+            saves, lets = tail_lines(devices, base.lower(), twin.lower())
+        except NetlistError as error:
+            print(f"probes: {error}", file=sys.stderr)
+            return 2
+        for suffix, lines in (("save", saves), ("ctl", lets)):
+            with open(f"{stem}.{suffix}", "w", encoding="utf-8") as stream:
+                stream.write(note + "\n".join(lines) + "\n")
     return 0
 
 

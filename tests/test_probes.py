@@ -78,3 +78,13 @@ def test_probe_skips_devices_that_are_off(tmp_path, order):
 def test_xschem_top_cell_is_read():
     found = probes.transistors(probes.read_subcircuits([CASES / "probe_xschem.spice"]), "leaf", "xdut", ["vdd", "0", "a", "b"])
     assert found == [("xdut.xq1", "b", "a", "xdut.tail")]
+
+
+def test_tail_lines_pick_devices_by_base_and_name_their_twins():
+    found = probes.transistors(probes.read_subcircuits([CASES / "probe_hierarchy.spice"]), "top", "xwake", ["supply", "0", "in1", "in2"])
+    saves, lets = probes.tail_lines(found, "in2", "xfe")
+    assert saves == [".save @q.xwake.xright.xq1.qnpn13g2[ic] @q.xfe.xright.xq1.qnpn13g2[ic]",
+                     ".save @q.xwake.xright.xq2.qnpn13g2[ic] @q.xfe.xright.xq2.qnpn13g2[ic]"]
+    assert lets[:2] == ["let i_tail1 = @q.xwake.xright.xq1.qnpn13g2[ic]", "let f_tail1 = @q.xfe.xright.xq1.qnpn13g2[ic]"]
+    with pytest.raises(probes.NetlistError, match="fewer than 2"):
+        probes.tail_lines(found, "in9", "xfe")
