@@ -91,10 +91,10 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
 	@test -s $(@D)/mixer_core_magic.gds || { grep -m5 ERROR $(@D)/magic.log; echo "magic wrote no GDS; see $(@D)/magic.log" >&2; exit 1; }
 	$(PYTHON) layout/extblock.py $(@D)/mixer_core_magic.gds $@
 
-# xschem comments out the .subckt and .ends lines of the schematic that it netlists
 build/extracted/mixer_core.spice: build/layout/mixer_core.gds build/layout/mixer_core_schematic.spice signoff/mixer_core.toml
 	signoff extract signoff/mixer_core.toml mixer_core
 
+# xschem comments out the .subckt and .ends lines of the schematic that it netlists
 build/layout/mixer_core_schematic.spice: netlist/mixer_core.spice build/netlist/mixer_unit.spice
 	@mkdir -p $(@D)
 	{ cat netlist/mixer_core.spice; sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/mixer_unit.spice; } > $@

@@ -1,23 +1,4 @@
-########################################################################
-# mixer_core: the drawn, segmented Gilbert-cell core of rawmix.
-#
-# Run from the project's root (make layout does):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mixer_core.tcl
-# It writes $LAYOUT_OUT/mixer_core_magic.gds (default build/layout), which holds mixer_unit too.
-# Magic leaves EXTBlock (111/0) off its rppd resistors: layout/extblock.py adds it and writes
-# mixer_core.gds, the layout that sign-off reads.
-#
-# One mixer_unit (netlist: design/mixer_unit.sch) is 11 npn13G2, the kit's own cell read
-# from sg13g2_pr.gds, and 5 rppd from Magic's generator with 'bar 0'. Its right half is
-# drawn once and mirrored onto the left with p and n exchanged. Sixteen units form the
-# 4 x 4 array of netlist/mixer_core.spice; each row gets its LO and RF feeds from the
-# left edge through a tree that gives every unit the same length. The IF columns and
-# the two shared loads (four interdigitated fingers) are mirror images of each other.
-#
-# Layers: Metal1 and Metal2 inside the unit, Metal3 for the unit's pins (vertical
-# stubs) and emitter jumpers, Metal4 for the row tracks, Metal5 for the columns.
-# All coordinates are in um.
-########################################################################
+# mixer_core: the drawn Gilbert-cell core of rawmix, for Magic
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -56,16 +37,6 @@ proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x 
 # One via cut (Magic draws a 0.19 um cut in a 0.2 um contact area); the wires around it are drawn apart
 proc via {type x y {w 0.2} {h 0.2}} {
     rect $type [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# A via from Metal2 up to Metal5 with pads on Metal3 and Metal4 (stacked cuts are legal here)
-proc stack {x y from to} {
-    set names {{} {} via2 via3 via4}
-    set metals {{} {} metal2 metal3 metal4 metal5}
-    for {set m $from} {$m < $to} {incr m} {
-        if {$m > $from} { rect [lindex $metals $m] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
-        via [lindex $names $m] $x $y
-    }
 }
 
 # A kit cell or a generated one, its origin at (x, y); orient as Magic's getcell takes it
@@ -128,23 +99,18 @@ set U(lop)     17.2
 set U(quad)    18.0
 set U(ifp)     22.2
 set U(ifn)     23.0
-# The unit's pins: Metal3 stubs at these x, reaching the Metal4 row tracks
-set U(pin.lop)   -0.6
-set U(pin.lon)    0.6
-set U(pin.rfp)   -0.6
-set U(pin.rfm)    0.6
+# The unit's quiet pins: Metal3 stubs at these x, reaching the Metal4 row tracks
 set U(pin.steer)  0.0
 set U(pin.vtail) -1.0
 set U(pin.gnd)    1.0
 set U(pin.ifp)   -1.5
 set U(pin.ifn)    1.5
 
-# Metal4 row tracks over a unit (its own y), each 0.5 um wide but gnd (1.6)
-array set T {
-    gnd 1.1 vtail 2.5 steer0 3.5 steer1 4.5 steer2 5.5 steer3 6.5 vrf 7.5
-    rfp.2 8.5 rfm.2 9.5 rfp.1 10.5 rfm.1 11.5 rfp.0 12.5 rfm.0 13.5
-    vquad 14.5 lop.2 15.5 lon.2 16.5 lop.1 17.5 lon.1 18.5 lop.0 19.5 lon.0 20.5
-}
+# Its feed pins: Metal3 pads across the axis (x within PADX), each over its own Metal2 track.
+# The rfp pad also has two legs down to LEG, either side of the steer stub.
+set PADX 2.95
+set LEG  7.3
+array set PAD {rfp {10.1 10.7} rfm {10.95 13.95} lon {14.35 16.7} lop {17.0 20.7}}
 
 # One half of the unit, drawn for the right (n) side; sx = -1 mirrors it onto the left (p) side.
 # Right: Q9 (ifn lop quad_n), Q8 (ifp lon quad_n); Q10 (quad_n rfp rfp), Q2 (quad_n rfm rf_e_n),
@@ -225,23 +191,25 @@ proc unit_middle {r5} {
     hwire metal1 $yg -1.8 1.8 0.29
     rect metal2 0.5 [expr {$U(r5) - 0.87}] 1.2 [expr {$U(r5) - 0.5}]
     via via2 $U(pin.gnd) $yg
-    # pins: Metal3 stubs from the unit's own tracks to where the row's Metal4 tracks pass
+    # quiet pins: Metal3 stubs down to where the row's Metal4 tracks pass
     vwire metal3 $U(pin.gnd)   [expr {$yg - 0.15}] 1.9 0.3
     vwire metal3 $U(pin.vtail) 0.85 3.35 0.3
     vwire metal3 $U(pin.steer) 3.35 [expr {$U(steer) + 0.15}] 0.3
     via via2 $U(pin.steer) $U(steer)
-    vwire metal3 $U(pin.rfp) 7.35 [expr {$U(rfp) + 0.15}] 0.3
-    via via2 $U(pin.rfp) $U(rfp)
-    vwire metal3 $U(pin.rfm) 7.35 [expr {$U(rfm) + 0.15}] 0.3
-    via via2 $U(pin.rfm) $U(rfm)
-    vwire metal3 $U(pin.lop) 14.35 [expr {$U(lop) + 0.15}] 0.3
-    via via2 $U(pin.lop) $U(lop)
-    vwire metal3 $U(pin.lon) 14.35 16.75 0.3
-    via via2 $U(pin.lon) $U(lon)
     foreach name {ifp ifn} {
         rect metal3 [expr {$U(pin.$name) - 0.2}] [expr {$U($name) - 0.2}] [expr {$U(pin.$name) + 0.2}] [expr {$U($name) + 0.2}]
         via via2 $U(pin.$name) $U($name)
     }
+    # feed pins: a Metal3 pad over each LO and RF track, joined to it by a row of Via2
+    foreach net {rfp rfm lon lop} {
+        lassign $::PAD($net) y1 y2
+        rect metal3 -$::PADX $y1 $::PADX $y2
+        via via2 0 $U($net) [expr {2 * $::PADX - 0.4}] 0.2
+    }
+    # rfp also reaches down either side of the steer stub, where its Via3 land
+    lassign $::PAD(rfp) y1
+    rect metal3 -$::PADX $::LEG -0.4 $y1
+    rect metal3 0.4 $::LEG $::PADX $y1
 }
 
 proc mixer_unit {r8 r5} {
@@ -254,16 +222,15 @@ proc mixer_unit {r8 r5} {
     }
     set sx 1
     unit_middle $r5
-    # labels for the unit alone (LVS of the unit); the core's own labels are on its tracks
-    foreach {name x y layer} [list ifp $::U(pin.ifp) $::U(ifp) metal3 ifn $::U(pin.ifn) $::U(ifn) metal3 \
-            lop $::U(pin.lop) 14.5 metal3 lon $::U(pin.lon) 14.5 metal3 rfp $::U(pin.rfp) 7.5 metal3 \
-            rfm $::U(pin.rfm) 7.5 metal3 steer 0 3.5 metal3 vtail $::U(pin.vtail) 2.5 metal3 gnd $::U(pin.gnd) 1.4 metal3] {
-        pin $name $layer $x $y
+    # labels for the unit alone (LVS of the unit); the core's own labels are on its feeds and spine
+    foreach {name x y} [list ifp $::U(pin.ifp) $::U(ifp) ifn $::U(pin.ifn) $::U(ifn) steer 0 3.5 \
+            vtail $::U(pin.vtail) 2.5 gnd $::U(pin.gnd) 1.4 rfp -1.7 7.8 rfm 0 13.5 lon 0 15.0 lop 0 20.2] {
+        pin $name metal3 $x $y
     }
 }
 
 #----------------------------------------------------------------
-# The core: 4 x 4 units, the row feeds, the IF columns and the loads.
+# The core: 4 x 4 units, the feeds, the quiet tracks and spine, the IF columns and the loads.
 # Origin: the array's centre, about which the slices are point-symmetric.
 #----------------------------------------------------------------
 
@@ -272,19 +239,35 @@ set Q $U(height)
 # Slices as the array map in netlist/mixer_core.spice has them, row 1 at the top; D is the dummy
 set MAP {{8 4 2 8} {1 8 8 4} {4 8 8 D} {8 2 4 8}}
 set STEER {8 steer3 4 steer2 2 steer1 1 steer0}
-set XE [expr {-2 * $P - 3.0}]                 ;# left edge, where the row feeds leave
-set SPINE {vquad 0 vrf 2 steer0 4 steer1 6 steer2 8 steer3 10 vtail 12 gnd 15 vcc 19}
-set XS [expr {2 * $P + 2.0}]                  ;# right spine (Metal5): its lines' centres from here
+set XE [expr {2 * $P}]                        ;# LO feeds enter at -XE, RF feeds at +XE
+set SPINE {vquad 0 vrf 0.9 steer0 1.8 steer1 2.7 steer2 3.6 steer3 4.5 vtail 5.4 gnd 7.5 vcc 10.8}
+set XS [expr {1.5 * $P + 7.7}]                ;# spine (Metal5) over the right of column 4, well clear of its IF columns
 set YTOP [expr {2 * $Q}]
 set YP [expr {-2 * $Q - 2.2}]                 ;# IF buses (Metal4, 3 um) under the array
 set YN [expr {-2 * $Q - 5.7}]
 set YL -59.0                                  ;# load fingers
 set YBOT -62.0
 
+# Quiet Metal4 tracks over a row (its own y), 0.5 um wide but gnd (1.6); vrf and vquad only at the dummy
+array set T {gnd 1.1 vtail 2.5 steer0 3.5 steer1 4.5 steer2 5.5 steer3 6.5 vrf 7.5 vquad 15.5}
+
+# Feeds over a row (its own y). Each net's TopMetal2 trunk and TopMetal1 first branch share a band;
+# its Metal4 second branch lies over the unit's pad. A junction drops from band to branch through
+# Via4 rows (first pair) and TopVia1 rows (second pair) on one Metal5 pad.
+array set BAND   {rfp {4.1 7.1} rfm {9.1 12.1} lon {14.2 17.2} lop {19.2 22.2}}
+array set BRANCH {rfp {7.55 9.15} rfm {11.0 12.6} lon {14.6 16.2} lop {18.0 19.6}}
+array set DROP   {rfp {7.65 9.05 4.42 6.78} rfm {11.1 12.5 9.42 11.78} lon {14.7 16.1 14.52 16.88} lop {18.1 19.5 19.52 21.88}}
+# A gnd shield on both top metals lies between the rows, so that no LO line runs beside rfp
+set SHIELD {0.1 2.1}
+set SHIELDX 48.0
+set TRUNKEND 8.8                              ;# TopVia2 from -TRUNKEND to +TRUNKEND, under the trunk's end
+set DROPX 2.4                                 ;# half width of a junction
+
 proc ux {c} { return [expr {($c - 2.5) * $::P}] }
 proc uy {r} { return [expr {(2 - $r) * $::Q}] }
+proc slice {r c} { return [lindex $::MAP [expr {$r - 1}] [expr {$c - 1}]] }
 proc spine {net} { return [expr {$::XS + [dict get $::SPINE $net]}] }
-proc wide {net} { return [expr {$net in {gnd vcc} ? 3.0 : 1.0}] }
+proc wide {net} { return [expr {$net in {gnd vcc} ? 3.0 : 0.6}] }
 
 # A Metal4 track and a Metal5 line meet: a via of n x n cuts
 proc via4 {x y {n 1}} { via via4 $x $y [expr {0.2 + 0.41 * ($n - 1)}] [expr {0.2 + 0.41 * ($n - 1)}] }
@@ -299,31 +282,81 @@ proc array_units {} {
     }
 }
 
-# One row's feed for one net (lop, lon, rfp or rfm): Metal4 from the left edge to the row's middle,
-# then a tree (Metal5 jogs, Metal4 branches) with equal lengths to the four units' pins.
+# One row's feed for one net: the trunk from the core's edge (LO at the left, RF at the right) to the
+# row's middle, the first branch on to x = -P and +P, and there the second branches on to the units
 proc feed {r net} {
-    global P T U XE
+    global P BAND XE TRUNKEND
     set y [uy $r]
-    set off $U(pin.$net)
-    lassign [list [expr {$y + $T($net.0)}] [expr {$y + $T($net.1)}] [expr {$y + $T($net.2)}]] y0 y1 y2
-    hwire metal4 $y0 $XE [expr {$off + 0.25}] 0.5
-    vwire metal5 $off [expr {$y1 - 0.25}] [expr {$y0 + 0.25}] 0.5
-    via4 $off $y0
-    via4 $off $y1
-    hwire metal4 $y1 [expr {-$P + $off - 0.25}] [expr {$P + $off + 0.25}] 0.5
-    foreach x [list [expr {-$P + $off}] [expr {$P + $off}]] {
-        vwire metal5 $x [expr {$y2 - 0.25}] [expr {$y1 + 0.25}] 0.5
-        via4 $x $y1
-        via4 $x $y2
-        hwire metal4 $y2 [expr {$x - $P / 2.0 - 0.25}] [expr {$x + $P / 2.0 + 0.25}] 0.5
+    lassign $BAND($net) b1 b2
+    set edge [expr {$net in {lop lon} ? -$XE : $XE}]
+    set inward [expr {$edge < 0 ? 1.0 : -1.0}]
+    set reach [expr {$P + $::DROPX + 0.32}]
+    rect metal7 $edge [expr {$y + $b1}] [expr {$inward * $TRUNKEND}] [expr {$y + $b2}]
+    rect metal6 -$reach [expr {$y + $b1}] $reach [expr {$y + $b2}]
+    rect via6 -$TRUNKEND [expr {$y + $b1}] $TRUNKEND [expr {$y + $b2}]
+    pin $net metal7 [expr {$edge + $inward}] [expr {$y + ($b1 + $b2) / 2.0}]
+    foreach half {-1 1} {
+        second_branch $r $half $net
+        junction [expr {$half * $P}] $y $net
     }
-    for {set c 1} {$c <= 4} {incr c} {
-        if {[lindex $::MAP [expr {$r - 1}] [expr {$c - 1}]] ne "D"} { via via3 [expr {[ux $c] + $off}] $y2 }
-    }
-    pin $net metal4 [expr {$XE + 0.5}] $y0
 }
 
-# One row's quiet tracks: steer0..3, vtail and gnd over all four units, out to the right spine
+proc junction {x y net} {
+    lassign $::DROP($net) v1 v2 t1 t2
+    set a [expr {$x - $::DROPX}]
+    set b [expr {$x + $::DROPX}]
+    rect metal5 $a [expr {$y + min($v1, $t1)}] $b [expr {$y + max($v2, $t2)}]
+    rect via4 $a [expr {$y + $v1}] $b [expr {$y + $v2}]
+    rect via5 $a [expr {$y + $t1}] $b [expr {$y + $t2}]
+}
+
+# The shield under a row's rfp band, tied to the row's gnd track away from the IF columns and junctions
+proc shield {r} {
+    global SHIELD SHIELDX T
+    set y [uy $r]
+    lassign $SHIELD s1 s2
+    rect metal6 -$SHIELDX [expr {$y + $s1}] $SHIELDX [expr {$y + $s2}]
+    rect metal7 -$SHIELDX [expr {$y + $s1}] $SHIELDX [expr {$y + $s2}]
+    foreach x {-20 0 20} { rect via6 [expr {$x - 1.0}] [expr {$y + $s1}] [expr {$x + 1.0}] [expr {$y + $s2}] }
+    foreach x {-30 -10 10 30} {
+        rect metal5 [expr {$x - 0.7}] [expr {$y + $T(gnd) - 0.7}] [expr {$x + 0.7}] [expr {$y + $T(gnd) + 0.7}]
+        rect via4 [expr {$x - 0.7}] [expr {$y + $T(gnd) - 0.7}] [expr {$x + 0.7}] [expr {$y + $T(gnd) + 0.7}]
+        rect via5 [expr {$x - 0.7}] [expr {$y + $s1 + 0.32}] [expr {$x + 0.7}] [expr {$y + $s2 - 0.32}]
+    }
+}
+
+# Metal4 from a junction on to the units either side, with a leaf into each one's pad.
+# The dummy's pads carry its own ties, so a branch stops short of it.
+proc second_branch {r half net} {
+    lassign $::BRANCH($net) b1 b2
+    set y [uy $r]
+    set columns [expr {$half < 0 ? {1 2} : {3 4}}]
+    set ends {}
+    foreach c $columns sign {-1 1} {
+        set shift [expr {[slice $r $c] eq "D" ? -($::PADX + 0.35) : $::PADX - 0.1}]
+        lappend ends [expr {[ux $c] + $sign * $shift}]
+    }
+    rect metal4 [lindex $ends 0] [expr {$y + $b1}] [lindex $ends 1] [expr {$y + $b2}]
+    foreach c $columns {
+        if {[slice $r $c] ne "D"} { leaf [ux $c] $y $net }
+    }
+}
+
+# Via3 where a branch crosses its pad (for rfp, the two legs)
+proc leaf {x y net} {
+    global PAD PADX LEG
+    lassign $::BRANCH($net) b1 b2
+    lassign [expr {$net eq "rfp" ? [list $LEG [lindex $PAD(rfp) 0]] : $PAD($net)}] p1 p2
+    set y1 [expr {$y + max($b1, $p1) + 0.1}]
+    set y2 [expr {$y + min($b2, $p2) - 0.1}]
+    if {$net eq "rfp"} {
+        foreach side {-1 1} { rect via3 [expr {$x + $side * 0.6}] $y1 [expr {$x + $side * ($PADX - 0.2)}] $y2 }
+    } else {
+        rect via3 [expr {$x - $PADX + 0.2}] $y1 [expr {$x + $PADX - 0.2}] $y2
+    }
+}
+
+# One row's quiet tracks: steer0..3, vtail and gnd over all four units, out to the spine
 proc row_tracks {r} {
     global T U
     set y [uy $r]
@@ -335,9 +368,9 @@ proc row_tracks {r} {
     }
     for {set c 1} {$c <= 4} {incr c} {
         set x [ux $c]
-        set slice [lindex $::MAP [expr {$r - 1}] [expr {$c - 1}]]
-        if {$slice eq "D"} { dummy $x $y; continue }
-        via via3 [expr {$x + $U(pin.steer)}] [expr {$y + $T([dict get $::STEER $slice])}]
+        set kind [slice $r $c]
+        if {$kind eq "D"} { dummy $x $y; continue }
+        via via3 [expr {$x + $U(pin.steer)}] [expr {$y + $T([dict get $::STEER $kind])}]
         via via3 [expr {$x + $U(pin.vtail)}] [expr {$y + $T(vtail)}]
         via via3 [expr {$x + $U(pin.gnd)}] [expr {$y + $T(gnd)}]
         # IF pins up to the unit's column lines
@@ -350,23 +383,29 @@ proc row_tracks {r} {
     }
 }
 
-# The dummy: tail off (vtail on gnd), RF and steer on vrf, LO on vquad, collectors on vcc
+# The dummy: tail off (vtail on gnd), RF pads and steer on vrf, LO pads on vquad, collectors on vcc.
+# vrf and vquad each come in on a Metal4 track and rise over the pads at x + 1.7.
 proc dummy {x y} {
-    global T U
+    global PAD T U
     via via3 [expr {$x + $U(pin.vtail)}] [expr {$y + $T(gnd)}]
     via via3 [expr {$x + $U(pin.gnd)}] [expr {$y + $T(gnd)}]
-    foreach pin {steer rfp rfm} { via via3 [expr {$x + $U(pin.$pin)}] [expr {$y + $T(vrf)}] }
-    foreach pin {lop lon} { via via3 [expr {$x + $U(pin.$pin)}] [expr {$y + $T(vquad)}] }
-    foreach net {vrf vquad} {
-        hwire metal4 [expr {$y + $T($net)}] [expr {$x + $U(pin.lop) - 0.25}] [expr {[spine $net] + 0.5}] 0.5
-        via4 [spine $net] [expr {$y + $T($net)}]
+    set riser [expr {$x + 1.7}]
+    foreach net {vrf vquad} start [list [expr {$x - 0.3}] [expr {$riser - 0.25}]] pads {{rfp rfm} {lon lop}} {
+        set level [expr {$y + $T($net)}]
+        hwire metal4 $level $start [expr {[spine $net] + 0.5}] 0.5
+        via4 [spine $net] $level
+        set top [expr {$y + ([lindex $PAD([lindex $pads 1]) 0] + [lindex $PAD([lindex $pads 1]) 1]) / 2.0}]
+        vwire metal4 $riser [expr {$level - 0.25}] [expr {$top + 0.25}] 0.5
+        via via3 $riser $level
+        via via3 $riser $top
     }
+    via via3 [expr {$x + $U(pin.steer)}] [expr {$y + $T(vrf)}]
     foreach name {ifp ifn} { via via3 [expr {$x + $U(pin.$name)}] [expr {$y + $U($name)}] }
     rect metal4 [expr {$x + $U(pin.ifp) - 0.3}] [expr {$y + $U(ifp) - 0.25}] [expr {[spine vcc] + 1.5}] [expr {$y + $U(ifn) + 0.25}]
     via4 [spine vcc] [expr {$y + ($U(ifp) + $U(ifn)) / 2.0}] 2
 }
 
-# The right spine: one Metal5 line for each quiet port, labelled at the top
+# The spine: one Metal5 line for each quiet port, labelled at the top
 proc spine_lines {} {
     global YTOP YBOT
     foreach net [dict keys $::SPINE] {
@@ -416,6 +455,7 @@ proc mixer_core {rl} {
     array_units
     for {set r 1} {$r <= 4} {incr r} {
         foreach net {lop lon rfp rfm} { feed $r $net }
+        shield $r
         row_tracks $r
     }
     spine_lines
