@@ -60,6 +60,23 @@ The two looser settings that had cut the step count by 30% were measured against
 Gear integration damps a 94 GHz resonance when it takes only ten steps a period, so both settings are far outside
 the 0.05 dB that would allow them, and every bench keeps tran's step at 0.4 ps.
 
+### Codes read by fit against static runs
+
+`make fitcheck` ran the codes bench's nominal stepped run and static runs of codes 1, 8 and 15 read by whole-period
+Fourier (bench static, 14 ns), all at tt on the schematic core with the estimated wire loads of that time:
+
+| Code | Stepped, by fit | Static, by Fourier | Difference |
+|---|---|---|---|
+| 1 | -9.366 dB | -9.357 dB | -0.009 dB |
+| 8 | 9.175 dB | 9.040 dB | +0.135 dB |
+| 15 | 14.989 dB | 14.970 dB | +0.019 dB |
+
+Codes 1 and 15 agree within 0.05 dB, code 8 does not. Code 8 follows the step from code 7, which switches every
+slice and moves the IF's DC from 12.4 to 15.0 mV, and the fit's scatter with the IF phase reaches 0.1 dB on its own,
+so 1.5 ns of settle and a 3 ns fit do not give 0.05 dB at every code. The smallest step of the run was 0.59 dB (code
+13 to 14), far above both errors, so the monotonic row is still read by the fit, and the miss at code 8 is listed in
+signoff/pending.
+
 ### KLU
 
 KLU's operating point fails where Sparse's succeeds. At the fast corner the whole chain stopped with "singular
