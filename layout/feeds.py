@@ -60,6 +60,13 @@ class Layout:
         return value * self.dbu
 
 
+def alike(first, second):
+    """Cut counts must agree exactly, squares of wire within 0.1%."""
+    if isinstance(first, float):
+        return abs(first - second) <= 1e-3 * abs(first)
+    return first == second
+
+
 def mean(values):
     return sum(values) / len(values)
 
@@ -75,29 +82,48 @@ def clusters(points, gap):
     return groups
 
 
+def squares(layout, shape, start, end, y):
+    """Squares of a horizontal wire from x = start to x = end along y, its width taken every 0.1 um."""
+    region = db.Region(shape)
+    start, end, y = round(start), round(end), round(y)
+    count = max(1, round(abs(end - start) * layout.dbu / 0.1))
+    step = abs(end - start) / count
+    total, narrowest = 0.0, None
+    for index in range(count):
+        x = round(min(start, end) + (index + 0.5) * step)
+        strip = region & db.Region(db.Box(x - 1, y - 10**7, x + 1, y + 10**7))
+        height = next(p.bbox().height() for p in strip.each() if p.bbox().bottom <= y <= p.bbox().top)
+        total += step / height
+        narrowest = height if narrowest is None else min(narrowest, height)
+    return total, layout.um(narrowest)
+
+
 def follow(layout, x, y):
-    """One row's tree of one phase, from its label: the segments and each unit's path length."""
+    """One row's tree of one phase, from its label: the segments and each unit's path length.
+    A wire segment is (length, narrowest width, squares), a via row (0, None, cuts)."""
     segments = defaultdict(list)
     here = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
 
-    # trunk
+    # trunk, wider towards the edge
     trunk = layout.one("TopMetal2", here)
     box = trunk.bbox()
     edge = box.left if abs(x - box.left) < abs(x - box.right) else box.right
     cuts = layout.cuts("TopVia2", db.Region(trunk))
     middle = mean([c.x for c in cuts])
+    level = round(mean([c.y for c in cuts]))
     base = layout.um(abs(middle - edge))
-    segments["trunk"].append((base, layout.um(box.height()), 0))
+    count, width = squares(layout, trunk, edge, middle, level)
+    segments["trunk"].append((base, width, count))
     segments["trunk to first branch"].append((0.0, None, len(cuts)))
 
     # first branch and its two junctions
-    branch = layout.one("TopMetal1", db.Region(db.Box(middle - 1, box.bottom, middle + 1, box.top)))
-    width = layout.um(branch.bbox().height())
+    branch = layout.one("TopMetal1", db.Region(db.Box(middle - 1, level - 1, middle + 1, level + 1)))
     lengths = []
     for group in clusters(layout.cuts("TopVia1", db.Region(branch)), 2000):
-        junction_x = mean([c.x for c in group])
+        junction_x = round(mean([c.x for c in group]))
         arm = layout.um(abs(junction_x - middle))
-        segments["first branch"].append((arm, width, 0))
+        count, width = squares(layout, branch, middle, junction_x, level)
+        segments["first branch"].append((arm, width, count))
         pad = layout.one("Metal5", db.Region(db.Box(group[0], group[0]).enlarged(1)))
         drops = layout.cuts("Via4", db.Region(pad))
         jog = layout.um(abs(mean([c.y for c in group]) - mean([c.y for c in drops])))
@@ -105,9 +131,12 @@ def follow(layout, x, y):
 
         # second branch and its leaves
         second = layout.one("Metal4", db.Region(db.Box(drops[0], drops[0]).enlarged(1)))
+        lane = round(mean([c.y for c in drops]))
         for leaf in clusters(layout.cuts("Via3", db.Region(second)), 2000):
-            reach = layout.um(abs(mean([c.x for c in leaf]) - junction_x))
-            segments["second branch"].append((reach, layout.um(second.bbox().height()), 0))
+            leaf_x = round(mean([c.x for c in leaf]))
+            reach = layout.um(abs(leaf_x - junction_x))
+            count, width = squares(layout, second, junction_x, leaf_x, lane)
+            segments["second branch"].append((reach, width, count))
             segments["leaf"].append((0.0, None, len(leaf)))
             lengths.append(base + arm + jog + reach)
     return segments, lengths
@@ -123,11 +152,16 @@ def capacitance(path):
             value = float(match.group(1)) * PREFIX.get(match.group(2), 1e15)
             pairs[fields[1], fields[2]] += value
             pairs[fields[2], fields[1]] += value
-    print("| Net | Wiring C (fF) | to gnd | to lop | to lon | to rfp | to rfm | to ifmp | to ifmn |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    named = ("gnd",) + PHASES + ("ifmp", "ifmn")
+    steer = ("steer0", "steer1", "steer2", "steer3")
+    print("| Net | Wiring C (fF) | to gnd | to lop | to lon | to rfp | to rfm | to ifmp | to ifmn "
+          "| to steer0 to steer3 | to other nets |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for phase in PHASES:
         total = sum(value for (net, _), value in pairs.items() if net == phase)
-        others = [pairs[phase, other] for other in ("gnd",) + PHASES + ("ifmp", "ifmn")]
+        others = [pairs[phase, other] for other in named]
+        others.append(sum(pairs[phase, other] for other in steer))
+        others.append(total - sum(others))
         print(f"| {phase} | {total:.0f} | " + " | ".join("" if value == 0 else f"{value:.1f}" for value in others) + " |")
 
 
@@ -136,12 +170,10 @@ SEGMENTS = {"trunk": "TopMetal2", "trunk to first branch": "TopVia2", "first bra
 
 
 def resistance(kind, piece, sheet):
-    length, width, cuts = piece
+    length, width, count = piece
     if kind == "junction":
-        return sheet["TopVia1"] / cuts[0] + sheet["Metal5"] * length / width + sheet["Via4"] / cuts[1]
-    if width is None:
-        return sheet[SEGMENTS[kind]] / cuts
-    return sheet[SEGMENTS[kind]] * length / width
+        return sheet["TopVia1"] / count[0] + sheet["Metal5"] * length / width + sheet["Via4"] / count[1]
+    return sheet[SEGMENTS[kind]] / count if width is None else sheet[SEGMENTS[kind]] * count
 
 
 def main(gds="build/layout/mixer_core.gds", extracted="build/extracted/mixer_core.spice"):
@@ -163,7 +195,7 @@ def main(gds="build/layout/mixer_core.gds", extracted="build/extracted/mixer_cor
         for kind, layer in SEGMENTS.items():
             pieces = [piece for segments, _ in rows for piece in segments[kind]]
             piece = pieces[0]
-            if any(abs(other[0] - piece[0]) > 0.01 or other[2] != piece[2] for other in pieces):
+            if any(abs(other[0] - piece[0]) > 0.01 or not alike(other[2], piece[2]) for other in pieces):
                 sys.exit(f"{phase}: the {kind} pieces differ")
             length, width, cuts = piece
             count = len(pieces)

@@ -91,12 +91,13 @@ set U(rlow)    5.7   ;# lower of each resistor stack (RF or bypass emitter at it
 set U(rup)     8.14  ;# upper of each stack (emitter at its top head)
 set U(rx)      7.9   ;# resistor stacks, each side
 set U(tail)    7.5
-set U(steer)   9.7
-set U(rfp)     10.45
-set U(rfm)     11.2
-set U(lon)     16.4
-set U(lop)     17.2
-set U(quad)    18.0
+set U(steer)   8.3   ;# Metal1 below the RF tracks, up beside the stacks to the bypass bases at steer.up
+set U(steer.up) 9.35
+set U(rfp)     10.0
+set U(rfm)     11.3
+set U(lon)     14.9
+set U(lop)     16.9
+set U(quad)    18.45
 set U(ifp)     22.2
 set U(ifn)     23.0
 # The unit's quiet pins: Metal3 stubs at these x, reaching the Metal4 row tracks
@@ -106,11 +107,10 @@ set U(pin.gnd)    1.0
 set U(pin.ifp)   -1.5
 set U(pin.ifn)    1.5
 
-# Its feed pins: Metal3 pads across the axis (x within PADX), each over its own Metal2 track.
-# The rfp pad also has two legs down to LEG, either side of the steer stub.
-set PADX 2.95
-set LEG  7.3
-array set PAD {rfp {10.1 10.7} rfm {10.95 13.95} lon {14.35 16.7} lop {17.0 20.7}}
+# Its feed pins: Metal3 pads across the axis (x within the half width PADX), each over its own
+# Metal2 track. The RF pads stop short of the bypass emitter jumpers at x = 3.35.
+array set PADX {rfp 2.6 rfm 2.6 lop 2.95 lon 2.95}
+array set PAD  {rfp {8.66 10.3} rfm {11.0 12.5} lon {13.7 15.1} lop {16.65 17.9}}
 
 # One half of the unit, drawn for the right (n) side; sx = -1 mirrors it onto the left (p) side.
 # Right: Q9 (ifn lop quad_n), Q8 (ifp lon quad_n); Q10 (quad_n rfp rfp), Q2 (quad_n rfm rf_e_n),
@@ -134,13 +134,16 @@ proc unit_half {r8} {
     # lower row: neutraliser, RF and bypass devices; collectors rise to the quad track
     set yneut [expr {$right ? $U(rfp) : $U(rfm)}]
     set yrf   [expr {$right ? $U(rfm) : $U(rfp)}]
-    foreach x {16.75 10.05 3.35} ybase [list $yneut $yrf $U(steer)] {
+    foreach x {16.75 10.05 3.35} ybase [list $yneut $yrf $U(steer.up)] {
         npn $x $yB
         vwire metal1 [expr {$x - 0.675}] [expr {$yB + 1.01}] [expr {$U(quad) + 0.2}] 0.5
         via via1 [expr {$x - 0.675}] $U(quad)
         vwire metal1 [expr {$x + 0.725}] [expr {$ybase - 0.2}] [expr {$yB - 1.02}] 0.5
-        via via1 [expr {$x + 0.725}] $ybase
+        if {$x != 3.35} { via via1 [expr {$x + 0.725}] $ybase }
     }
+    # steer: the bypass base meets the Metal1 line from the axis, which climbs past the stack's head
+    rect metal1 3.3 [expr {$U(steer.up) - 0.2}] 4.325 [expr {$U(steer.up) + 0.2}]
+    rect metal1 3.3 [expr {$U(steer) - 0.2}] 3.7 [expr {$U(steer.up) + 0.2}]
     # neutraliser: emitter tied to its own base
     vwire metal2 16.75 [expr {$yB - 1.29}] $yB 0.3
     via via1 16.75 [expr {$yB - 1.14}]
@@ -167,7 +170,7 @@ proc unit_middle {r5} {
     # Metal2 tracks that join both halves
     hwire metal2 $U(lop)   -11.025 11.025 0.4
     hwire metal2 $U(lon)   -4.325  4.325  0.4
-    hwire metal2 $U(steer) -4.325  4.325  0.4
+    hwire metal1 $U(steer) -3.7    3.7    0.4
     hwire metal2 $U(rfp)   -11.025 17.725 0.4
     hwire metal2 $U(rfm)   -17.725 11.025 0.4
     hwire metal2 $U(ifp)   -9.625  2.925  0.4
@@ -194,8 +197,11 @@ proc unit_middle {r5} {
     # quiet pins: Metal3 stubs down to where the row's Metal4 tracks pass
     vwire metal3 $U(pin.gnd)   [expr {$yg - 0.15}] 1.9 0.3
     vwire metal3 $U(pin.vtail) 0.85 3.35 0.3
-    vwire metal3 $U(pin.steer) 3.35 [expr {$U(steer) + 0.15}] 0.3
+    vwire metal3 $U(pin.steer) 2.95 [expr {$U(steer) + 0.15}] 0.3
     via via2 $U(pin.steer) $U(steer)
+    # the stub reaches the steer line through Via2 and a Via1 beside it
+    rect metal2 -0.2 [expr {$U(steer) - 0.2}] 0.65 [expr {$U(steer) + 0.2}]
+    via via1 0.45 $U(steer)
     foreach name {ifp ifn} {
         rect metal3 [expr {$U(pin.$name) - 0.2}] [expr {$U($name) - 0.2}] [expr {$U(pin.$name) + 0.2}] [expr {$U($name) + 0.2}]
         via via2 $U(pin.$name) $U($name)
@@ -203,13 +209,9 @@ proc unit_middle {r5} {
     # feed pins: a Metal3 pad over each LO and RF track, joined to it by a row of Via2
     foreach net {rfp rfm lon lop} {
         lassign $::PAD($net) y1 y2
-        rect metal3 -$::PADX $y1 $::PADX $y2
-        via via2 0 $U($net) [expr {2 * $::PADX - 0.4}] 0.2
+        rect metal3 -$::PADX($net) $y1 $::PADX($net) $y2
+        via via2 0 $U($net) [expr {2 * $::PADX($net) - 0.4}] 0.2
     }
-    # rfp also reaches down either side of the steer stub, where its Via3 land
-    lassign $::PAD(rfp) y1
-    rect metal3 -$::PADX $::LEG -0.4 $y1
-    rect metal3 0.4 $::LEG $::PADX $y1
 }
 
 proc mixer_unit {r8 r5} {
@@ -224,7 +226,7 @@ proc mixer_unit {r8 r5} {
     unit_middle $r5
     # labels for the unit alone (LVS of the unit); the core's own labels are on its feeds and spine
     foreach {name x y} [list ifp $::U(pin.ifp) $::U(ifp) ifn $::U(pin.ifn) $::U(ifn) steer 0 3.5 \
-            vtail $::U(pin.vtail) 2.5 gnd $::U(pin.gnd) 1.4 rfp -1.7 7.8 rfm 0 13.5 lon 0 15.0 lop 0 20.2] {
+            vtail $::U(pin.vtail) 2.5 gnd $::U(pin.gnd) 1.4 rfp 0 9.2 rfm 0 12.2 lon 0 14.2 lop 0 17.7] {
         pin $name metal3 $x $y
     }
 }
@@ -249,19 +251,19 @@ set YL -59.0                                  ;# load fingers
 set YBOT -62.0
 
 # Quiet Metal4 tracks over a row (its own y), 0.5 um wide but gnd (1.6); vrf and vquad only at the dummy
-array set T {gnd 1.1 vtail 2.5 steer0 3.5 steer1 4.5 steer2 5.5 steer3 6.5 vrf 7.5 vquad 15.5}
+array set T {gnd 1.1 vtail 2.4 steer0 3.2 steer1 4.0 steer2 4.8 steer3 5.6 vrf 6.4 vquad 16.0}
 
-# Feeds over a row (its own y). Each net's TopMetal2 trunk and TopMetal1 first branch share a band;
-# its Metal4 second branch lies over the unit's pad. A junction drops from band to branch through
-# Via4 rows (first pair) and TopVia1 rows (second pair) on one Metal5 pad.
-array set BAND   {rfp {4.1 7.1} rfm {9.1 12.1} lon {14.2 17.2} lop {19.2 22.2}}
-array set BRANCH {rfp {7.55 9.15} rfm {11.0 12.6} lon {14.6 16.2} lop {18.0 19.6}}
-array set DROP   {rfp {7.65 9.05 4.42 6.78} rfm {11.1 12.5 9.42 11.78} lon {14.7 16.1 14.52 16.88} lop {18.1 19.5 19.52 21.88}}
-# A gnd shield on both top metals lies between the rows, so that no LO line runs beside rfp
-set SHIELD {0.1 2.1}
-set SHIELDX 48.0
+# Feeds over a row (its own y), in the order of the unit's pads. Each net's TopMetal2 trunk lies
+# over its TopMetal1 first branch in BAND, and the trunk widens to OUTER where no first branch runs.
+# The Metal4 second branch lies over the unit's pad, and a junction drops from band to branch through
+# one Metal5 pad. The junctions of a row share x, so the four spans from band to branch must not overlap.
+array set BAND   {lop {20.2 22.2} lon {14.3 16.3} rfm {10.3 12.3} rfp {6.3 8.3}}
+array set OUTER  {lop {20.2 23.2} lon {13.3 16.3} rfm {10.3 13.3} rfp {6.3 8.3}}
+array set BRANCH {lop {16.7 17.9} lon {13.75 14.95} rfm {11.2 12.4} rfp {8.4 9.8}}
+# TopMetal1 at a junction reaches over its own Metal5 pad as far as the next band allows
+array set LANDING {lop {17.94 22.2} lon {13.94 16.3} rfm {10.12 12.3} rfp {6.3 8.48}}
 set TRUNKEND 8.8                              ;# TopVia2 from -TRUNKEND to +TRUNKEND, under the trunk's end
-set DROPX 2.4                                 ;# half width of a junction
+set DROPX 3.0                                 ;# half width of a junction
 
 proc ux {c} { return [expr {($c - 2.5) * $::P}] }
 proc uy {r} { return [expr {(2 - $r) * $::Q}] }
@@ -285,14 +287,17 @@ proc array_units {} {
 # One row's feed for one net: the trunk from the core's edge (LO at the left, RF at the right) to the
 # row's middle, the first branch on to x = -P and +P, and there the second branches on to the units
 proc feed {r net} {
-    global P BAND XE TRUNKEND
+    global P BAND OUTER XE TRUNKEND
     set y [uy $r]
     lassign $BAND($net) b1 b2
+    lassign $OUTER($net) o1 o2
     set edge [expr {$net in {lop lon} ? -$XE : $XE}]
     set inward [expr {$edge < 0 ? 1.0 : -1.0}]
     set reach [expr {$P + $::DROPX + 0.32}]
+    rect metal7 $edge [expr {$y + $o1}] [expr {-$inward * $reach}] [expr {$y + $o2}]
     rect metal7 $edge [expr {$y + $b1}] [expr {$inward * $TRUNKEND}] [expr {$y + $b2}]
-    rect metal6 -$reach [expr {$y + $b1}] $reach [expr {$y + $b2}]
+    rect metal6 -$reach [expr {$y + $b1 + 0.18}] $reach [expr {$y + $b2 - 0.18}]
+    rect metal6 [expr {-$TRUNKEND - 0.5}] [expr {$y + $b1}] [expr {$TRUNKEND + 0.5}] [expr {$y + $b2}]
     rect via6 -$TRUNKEND [expr {$y + $b1}] $TRUNKEND [expr {$y + $b2}]
     pin $net metal7 [expr {$edge + $inward}] [expr {$y + ($b1 + $b2) / 2.0}]
     foreach half {-1 1} {
@@ -301,28 +306,20 @@ proc feed {r net} {
     }
 }
 
+# Via4 rows under the branch and TopVia1 rows inside the band, on one Metal5 pad
 proc junction {x y net} {
-    lassign $::DROP($net) v1 v2 t1 t2
+    lassign $::LANDING($net) t1 t2
+    lassign $::BRANCH($net) m1 m2
     set a [expr {$x - $::DROPX}]
     set b [expr {$x + $::DROPX}]
+    set v1 [expr {$m1 + 0.1}]
+    set v2 [expr {$m2 - 0.1}]
+    set t1 [expr {$t1 + 0.32}]
+    set t2 [expr {$t2 - 0.32}]
+    rect metal6 [expr {$a - 0.32}] [expr {$y + $t1 - 0.32}] [expr {$b + 0.32}] [expr {$y + $t2 + 0.32}]
     rect metal5 $a [expr {$y + min($v1, $t1)}] $b [expr {$y + max($v2, $t2)}]
     rect via4 $a [expr {$y + $v1}] $b [expr {$y + $v2}]
     rect via5 $a [expr {$y + $t1}] $b [expr {$y + $t2}]
-}
-
-# The shield under a row's rfp band, tied to the row's gnd track away from the IF columns and junctions
-proc shield {r} {
-    global SHIELD SHIELDX T
-    set y [uy $r]
-    lassign $SHIELD s1 s2
-    rect metal6 -$SHIELDX [expr {$y + $s1}] $SHIELDX [expr {$y + $s2}]
-    rect metal7 -$SHIELDX [expr {$y + $s1}] $SHIELDX [expr {$y + $s2}]
-    foreach x {-20 0 20} { rect via6 [expr {$x - 1.0}] [expr {$y + $s1}] [expr {$x + 1.0}] [expr {$y + $s2}] }
-    foreach x {-30 -10 10 30} {
-        rect metal5 [expr {$x - 0.7}] [expr {$y + $T(gnd) - 0.7}] [expr {$x + 0.7}] [expr {$y + $T(gnd) + 0.7}]
-        rect via4 [expr {$x - 0.7}] [expr {$y + $T(gnd) - 0.7}] [expr {$x + 0.7}] [expr {$y + $T(gnd) + 0.7}]
-        rect via5 [expr {$x - 0.7}] [expr {$y + $s1 + 0.32}] [expr {$x + 0.7}] [expr {$y + $s2 - 0.32}]
-    }
 }
 
 # Metal4 from a junction on to the units either side, with a leaf into each one's pad.
@@ -333,27 +330,23 @@ proc second_branch {r half net} {
     set columns [expr {$half < 0 ? {1 2} : {3 4}}]
     set ends {}
     foreach c $columns sign {-1 1} {
-        set shift [expr {[slice $r $c] eq "D" ? -($::PADX + 0.35) : $::PADX - 0.1}]
+        set shift [expr {[slice $r $c] eq "D" ? -($::PADX($net) + 0.35) : 0.3}]
         lappend ends [expr {[ux $c] + $sign * $shift}]
     }
     rect metal4 [lindex $ends 0] [expr {$y + $b1}] [lindex $ends 1] [expr {$y + $b2}]
-    foreach c $columns {
-        if {[slice $r $c] ne "D"} { leaf [ux $c] $y $net }
+    foreach c $columns sign {-1 1} {
+        if {[slice $r $c] ne "D"} { leaf [ux $c] $y $net $sign }
     }
 }
 
-# Via3 where a branch crosses its pad (for rfp, the two legs)
-proc leaf {x y net} {
-    global PAD PADX LEG
+# Via3 where a branch lies over its pad. A branch stops at the unit's axis, short of the far IF
+# column, so each pad takes its Via3 on the half towards the junction.
+proc leaf {x y net side} {
     lassign $::BRANCH($net) b1 b2
-    lassign [expr {$net eq "rfp" ? [list $LEG [lindex $PAD(rfp) 0]] : $PAD($net)}] p1 p2
+    lassign $::PAD($net) p1 p2
     set y1 [expr {$y + max($b1, $p1) + 0.1}]
     set y2 [expr {$y + min($b2, $p2) - 0.1}]
-    if {$net eq "rfp"} {
-        foreach side {-1 1} { rect via3 [expr {$x + $side * 0.6}] $y1 [expr {$x + $side * ($PADX - 0.2)}] $y2 }
-    } else {
-        rect via3 [expr {$x - $PADX + 0.2}] $y1 [expr {$x + $PADX - 0.2}] $y2
-    }
+    rect via3 [expr {$x - $side * ($::PADX($net) - 0.2)}] $y1 [expr {$x + $side * 0.1}] $y2
 }
 
 # One row's quiet tracks: steer0..3, vtail and gnd over all four units, out to the spine
@@ -363,7 +356,7 @@ proc row_tracks {r} {
     foreach net {steer0 steer1 steer2 steer3 vtail gnd} {
         set w [expr {$net eq "gnd" ? 1.6 : 0.5}]
         set xs [spine $net]
-        hwire metal4 [expr {$y + $T($net)}] [expr {[ux 1] + $U(pin.vtail) - 0.25}] [expr {$xs + [wide $net] / 2.0}] $w
+        hwire metal4 [expr {$y + $T($net)}] [expr {[ux 1] + $U(pin.ifp) - 1.25}] [expr {$xs + [wide $net] / 2.0}] $w
         via4 $xs [expr {$y + $T($net)}] [expr {$net eq "gnd" ? 2 : 1}]
     }
     for {set c 1} {$c <= 4} {incr c} {
@@ -384,20 +377,20 @@ proc row_tracks {r} {
 }
 
 # The dummy: tail off (vtail on gnd), RF pads and steer on vrf, LO pads on vquad, collectors on vcc.
-# vrf and vquad each come in on a Metal4 track and rise over the pads at x + 1.7.
+# vrf and vquad each come in on a Metal4 track and rise over their two pads on the axis, between
+# the IF columns.
 proc dummy {x y} {
     global PAD T U
     via via3 [expr {$x + $U(pin.vtail)}] [expr {$y + $T(gnd)}]
     via via3 [expr {$x + $U(pin.gnd)}] [expr {$y + $T(gnd)}]
-    set riser [expr {$x + 1.7}]
-    foreach net {vrf vquad} start [list [expr {$x - 0.3}] [expr {$riser - 0.25}]] pads {{rfp rfm} {lon lop}} {
+    foreach net {vrf vquad} pads {{rfp rfm} {lop lon}} {
         set level [expr {$y + $T($net)}]
-        hwire metal4 $level $start [expr {[spine $net] + 0.5}] 0.5
+        hwire metal4 $level [expr {$x - 0.25}] [expr {[spine $net] + 0.5}] 0.5
         via4 [spine $net] $level
-        set top [expr {$y + ([lindex $PAD([lindex $pads 1]) 0] + [lindex $PAD([lindex $pads 1]) 1]) / 2.0}]
-        vwire metal4 $riser [expr {$level - 0.25}] [expr {$top + 0.25}] 0.5
-        via via3 $riser $level
-        via via3 $riser $top
+        set centres [lmap pad $pads { expr {$y + ([lindex $PAD($pad) 0] + [lindex $PAD($pad) 1]) / 2.0} }]
+        set span [lsort -real [concat $level $centres]]
+        vwire metal4 $x [expr {[lindex $span 0] - 0.25}] [expr {[lindex $span end] + 0.25}] 0.5
+        foreach centre $centres { via via3 $x $centre }
     }
     via via3 [expr {$x + $U(pin.steer)}] [expr {$y + $T(vrf)}]
     foreach name {ifp ifn} { via via3 [expr {$x + $U(pin.$name)}] [expr {$y + $U($name)}] }
@@ -455,7 +448,6 @@ proc mixer_core {rl} {
     array_units
     for {set r 1} {$r <= 4} {incr r} {
         foreach net {lop lon rfp rfm} { feed $r $net }
-        shield $r
         row_tracks $r
     }
     spine_lines
