@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance clean
 
-all: netlists probes layout
+all: netlists probes layout build/extracted/mixer_core.spice
 
 deps: build/deps.stamp
 
@@ -29,8 +29,8 @@ build/netlist/%.spice: design/%.sch $(wildcard design/*.sym)
 clean:
 	rm -rf build
 
-# collector-emitter probes of the whole front end, for the chain benches, with the extracted core that they simulate
-PROBE_SOURCES := $(NETLISTS) build/extracted/mixer_core.spice netlist/rawmix_fe.spice
+# collector-emitter probes of the whole front end, for the chain benches
+PROBE_SOURCES := $(NETLISTS) netlist/mixer_core.spice netlist/rawmix_fe.spice
 
 probes: build/probe/rawmix_fe.save build/probe/rawmix_wake.save
 
@@ -73,11 +73,15 @@ fitcheck: deps all
 sensitivity: deps all
 	signoff sim sweeps/sensitivity.toml sparam unit loswing --out build/sensitivity
 
-# conv at tt with the step cap lifted and looser tolerances, against the 0.4 ps run from 0.1 ns (settling)
+# conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved
 tolerance: deps all
 	signoff sim signoff/rawmix.toml conv --corner tt --at save_from=0.1n --out build/tolerance/reference
-	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=2p --at truncation=20 --out build/tolerance/trtol
-	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=2p --at relative=3e-3 --out build/tolerance/reltol
+	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=0.2p --out build/tolerance/half_step
+	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=2p --out build/tolerance/trapezoidal_2p
+	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --out build/tolerance/gear
+	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=0.2p --out build/tolerance/gear_half_step
+	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=2p --at truncation=20 --out build/tolerance/gear_trtol
+	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=2p --at relative=3e-3 --out build/tolerance/gear_reltol
 
 # mixer_core drawn in Magic (layout/mixer_core.tcl), EXTBlock added to its resistors, and the
 # schematic that LVS holds it to: netlist/mixer_core.spice with the xschem netlist of mixer_unit

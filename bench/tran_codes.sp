@@ -34,7 +34,8 @@ Rc3 c3src code3 500
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0)
 
 .control
-option klu
+* Trapezoidal integration: Gear damps the 94 GHz tanks at this step
+option klu method=trap
 tran 0.4p 76.7n 3n
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)

@@ -8,14 +8,16 @@ rawmix conversion gain at full code, then code 0
 .param rf_open = {sqrt(8 * 50 * 1e-7)}
 .param lo_open = {sqrt(8 * 50 * 1e-3)}
 
-* Largest time step, tolerances and start of the saved data
+* Largest time step, tolerances, integration method and start of the saved data
 .param max_step = 0.4p
 .param truncation = 7
 .param relative = 1e-3
+.param gear = 0
 .param save_from = 3.5n
 .csparam max_step = {max_step}
 .csparam truncation = {truncation}
 .csparam relative = {relative}
+.csparam gear = {gear}
 .csparam save_from = {save_from}
 
 Vsup vcc 0 {vdd}
@@ -44,7 +46,11 @@ Rc0 codesrc code0 500
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop) v(xfe.lon)
 
 .control
-option trtol=$&truncation reltol=$&relative
+* Gear damps the 94 GHz tanks by about 0.6 dB at a 0.4 ps step, trapezoidal integration does not
+option trtol=$&truncation reltol=$&relative method=trap
+if gear > 0
+option method=gear
+end
 tran 0.4p 17n $&save_from $&max_step
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)

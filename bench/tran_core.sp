@@ -1,6 +1,13 @@
-rawmix mixer core at full code, LO from the LO buffer, IF amplifier as load
+rawmix mixer core at full code, LO from the LO buffer through the core's trees, IF amplifier as load
 
 .include ../netlist/mixer_core.spice
+
+* The core's LO and RF trees, four rows in parallel from its edge to every unit, which the capacitance-only
+* extraction leaves out (layout/feeds.py, typical metal)
+.subckt feed near far l=13.5p r=0.37
+L1 near mid {l}
+R1 mid far {r}
+.ends feed
 
 .param rf_open = {sqrt(8 * 50 * 1e-7)}
 .param lo_open = {sqrt(8 * 50 * 1e-3)}
@@ -9,7 +16,11 @@ Vsup vcc 0 {vdd}
 Vpd pd 0 0
 Xbias vcc 0 pd ilna ilo iif vtail vrf vquad von voff bias_ptat
 Xlo vcc 0 loin lop lon vquad ilo lo_buffer
-Xcore vcc 0 rfp rfm lop lon ifmp ifmn vtail steer0 steer1 steer2 steer3 vrf vquad mixer_core
+Xcore vcc 0 rfp_core rfm_core lop_core lon_core ifmp ifmn vtail steer0 steer1 steer2 steer3 vrf vquad mixer_core
+Xfeed_lop lop lop_core feed l=13.5p r=0.364
+Xfeed_lon lon lon_core feed l=13.4p r=0.371
+Xfeed_rfp rfp rfp_core feed l=13.4p r=0.373
+Xfeed_rfm rfm rfm_core feed l=13.4p r=0.379
 Xif vcc 0 ifmp ifmn ifp ifn iif if_amp
 
 * The LNA's reference current into about its diode's level
@@ -36,15 +47,19 @@ Cifp ifp 0 1p
 Cifn ifn 0 1p
 Rif ifp ifn 10k
 
-.save v(ifmp) v(ifmn) v(rfp) v(rfm)
+.save v(ifmp) v(ifmn) v(rfp_core) v(rfm_core) v(lop_core) v(lon_core)
 
 .control
+* Trapezoidal integration: Gear damps the 94 GHz tanks at this step
+option method=trap
 tran 0.4p 14.1n 3.5n
 let vif = v(ifmp) - v(ifmn)
-let vrf = v(rfp) - v(rfm)
+let vrf = v(rfp_core) - v(rfm_core)
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt vif vrf
+let vlo = v(lop_core) - v(lon_core)
+meas tran lo_swing_vpp pp vlo from=4.1n to=14.1n
 .endc
 
 .end

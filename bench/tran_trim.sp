@@ -42,6 +42,8 @@ Rc0 c0src code0 500
 .csparam stop = {stop}
 
 .control
+* Trapezoidal integration: Gear damps the 94 GHz tanks at this step
+option method=trap
 tran 0.4p $&stop 2.5n
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)

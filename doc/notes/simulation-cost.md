@@ -30,8 +30,8 @@ LO and its harmonics do not leak into the fit.
 
 ### Settling
 
-`make tolerance` runs conv at tt three times. Its first run saves from 0.1 ns, and `rawmix.measure.settling` fits
-successive 3 ns windows of the IF from 0.11 ns (runs of 2026-12-20 on the benches committed with this note):
+A run of conv at tt saved from 0.1 ns (Gear, schematic core of commit 92bc03a; `make tolerance` repeats it as its
+first run), and `rawmix.measure.settling` fitted successive 3 ns windows of the IF from 0.11 ns:
 
 | Window from | DC (mV) | IF amplitude (mV) | Gain (dB) |
 |---|---|---|---|
@@ -49,7 +49,8 @@ fit's error on this chain.
 
 ### Looser time-step control
 
-The two looser settings that had cut the step count by 30% were measured against the 0.4 ps run:
+The two looser settings that had cut the step count by 30% were measured against the 0.4 ps run (Gear, same
+circuit):
 
 | Setting | Mean step | Gain at full code | LO swing |
 |---|---|---|---|
@@ -59,6 +60,24 @@ The two looser settings that had cut the step count by 30% were measured against
 
 Gear integration damps a 94 GHz resonance when it takes only ten steps a period, so both settings are far outside
 the 0.05 dB that would allow them, and every bench keeps tran's step at 0.4 ps.
+
+### Integration method and step
+
+The same chain (schematic core, conv at tt) was run with Gear and with trapezoidal integration at two step caps:
+
+| Method | Step cap | Gain at full code |
+|---|---|---|
+| Gear | 0.4 ps | 14.97 dB |
+| Gear | 0.2 ps | 15.60 dB |
+| trapezoidal | 2 ps | 15.51 dB |
+| trapezoidal | 0.4 ps | 15.74 dB |
+| trapezoidal | 0.2 ps | 15.67 dB |
+
+Gear's numerical damping takes 0.6 dB off the 94 GHz tanks at a 0.4 ps step, while trapezoidal integration at 0.4
+ps lies within 0.1 dB of both 0.2 ps runs, at the same cost. The benches that run the LO therefore use trapezoidal
+integration at a 0.4 ps cap, and the others keep the configuration's Gear. These runs were made on the schematic
+core of commit 92bc03a with the method changed in a copy of the conv deck. conv now takes the method as a parameter
+(gear = 1), and `make tolerance` repeats them on the current circuit.
 
 ### Codes read by fit against static runs
 
