@@ -69,9 +69,13 @@ fitcheck: deps all
 	signoff sim sweeps/codes.toml codes --corner tt --samples 0 --out build/fitcheck/codes
 	signoff sim sweeps/codes.toml static --corner tt --at code=1,8,15 --at stop=14n --out build/fitcheck/static
 
-# Each corner factor alone and the crossings: LNA gain, unit conversion and LO swing
+# Each corner factor alone and the crossings: LNA gain, unit conversion and LO swing, then the other blocks'
+# shortest benches at the crossings
+CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,fast_cold_high,hbt_wcs_passive_bcs,hbt_bcs_passive_wcs
+
 sensitivity: deps all
 	signoff sim sweeps/sensitivity.toml sparam unit loswing --out build/sensitivity
+	signoff sim sweeps/sensitivity.toml ifac startup biasloop --corner $(CROSSINGS) --out build/crossings
 
 # conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved
 tolerance: deps all
