@@ -49,7 +49,7 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 typical: deps all
-	@echo "conv: the whole front end at the typical corner, 17 ns of 94 GHz transient on one core (about 6 minutes)"
+	@echo "conv: the whole front end at the typical corner, 17 ns of 94 GHz transient on one core (about 10 minutes)"
 	signoff sim signoff/rawmix.toml conv --corner tt -j 1
 
 signoff: deps all

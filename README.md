@@ -83,7 +83,7 @@ outside the reachable range.
 | mixer_unit | xschem, design/mixer_unit.sch | 1.0 mA each, 15 on |
 | trim_driver | xschem, design/trim_driver.sch | leakage only |
 | if_amp | xschem, design/if_amp.sch | 2.9 mA |
-| mixer_core | SPICE, netlist/mixer_core.spice | 15 mA |
+| mixer_core | SPICE, netlist/mixer_core.spice, and drawn in Magic, layout/mixer_core.tcl | 15 mA |
 | rawmix_fe | SPICE, netlist/rawmix_fe.spice | |
 
 The currents are those of the block benches at the typical corner. The hv MOS in the schematics give no junction
@@ -92,7 +92,8 @@ failure met on the way, with its cause and fix, and doc/design_review.rst the re
 
 ## Set-up and use
 
-The machine needs the EDA tools and the kit that the chip image carries: ngspice, xschem, the IHP SG13G2 kit under
+The machine needs the EDA tools and the kit that the chip image carries: ngspice, xschem, Magic, netgen, KLayout with
+its Python module, the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which the project needs and does not ship.
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
@@ -101,11 +102,20 @@ On a fresh machine, from the top of a clone:
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, netlists every schematic, and simulates the whole front end at the typical corner (bench `conv`), printing its figures |
+| `make typical` | installs the Python packages, netlists every schematic, draws the core, and simulates the whole front end at the typical corner (bench `conv`, about 10 minutes on one core), printing its figures |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` calls `make check` and prints `signoff/pending`. Single benches run while designing with
-`signoff sim signoff/rawmix.toml BENCH --corner tt`.
+`signoff sim signoff/rawmix.toml BENCH --corner tt`. Longer runs are make targets whose results are recorded in
+doc/notes/:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | draws mixer_core in Magic and writes its GDS and the schematic that LVS holds it to |
+| `make sensitivity` | each corner factor alone and the crossings (LNA gain, unit conversion, LO swing), then the other blocks' shortest benches at the crossings |
+| `make tolerance` | conv at tt with other integration methods and step controls, and saved from 0.1 ns for its settling |
+| `make fitcheck` | the codes bench's nominal stepped run and static runs of codes 1, 8 and 15 |
+| `make codes`, `make mismatch` | the codes bench of the nominal circuit, and its 30-sample mismatch run |
 
 ## Layout of the repository
 
@@ -113,8 +123,10 @@ On a fresh machine, from the top of a clone:
 |---|---|
 | design/ | xschem leaf schematics and the coil symbol |
 | netlist/ | coil model, mixer_core and rawmix_fe in SPICE |
+| layout/ | the Magic script of mixer_core, its EXTBlock fix, the feed measurement and the plot of the layout |
 | bench/ | ngspice testbenches |
 | rawmix/ | trim script, waveform measurements and the trim bench in Python |
+| sweeps/ | configurations of the runs kept out of CI (codes, mismatch, sensitivity and crossings) |
 | tests/ | pytest, tests/cases, tests/faults with planted-fault patches |
-| signoff/ | rawmix.toml, the locked rawmix.limits.toml and pending |
+| signoff/ | rawmix.toml and mixer_core.toml, the locked limits files and pending |
 | doc/ | design review table and design notes |
