@@ -57,9 +57,9 @@ signoff: deps all
 
 check: test signoff
 
-# The codes bench of the nominal circuit, and the 30-sample mismatch run
+# The codes bench with the five mismatch samples of the monotonic row, and the 30-sample run
 codes: deps all
-	signoff sim sweeps/codes.toml codes --corner tt --samples 0 --out build/codes
+	signoff sim sweeps/codes.toml codes --corner tt --out build/codes
 
 mismatch: deps all
 	signoff sim sweeps/codes.toml codes --corner tt --samples 30 --out build/mismatch

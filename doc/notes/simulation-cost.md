@@ -24,9 +24,19 @@ LO and its harmonics do not leak into the fit.
 | Bench | Simulated time | Runs in CI |
 |---|---|---|
 | conv | 17 ns: code 15 to 14 ns, read over the IF period from 4 ns, then code 0 | 3 corners |
-| codes | 76.7 ns: 3 ns, then 16 codes of 4.6 ns (1.5 ns settle, 3 ns fit, half an LO period of margin) | 5 samples at tt |
+| codes | 76.7 ns: 3 ns, then 16 codes of 4.6 ns (1.5 ns settle, 3 ns fit, half an LO period of margin) | none, `make codes` |
 | trim | six runs of 7.5 ns (fit from 4 ns), one after another | 3 corners |
 | core (mixer_core) | 14.1 ns, read over the IF period from 4 ns | 3 corners |
+
+### Cost of the codes bench
+
+The nominal codes run of `make fitcheck` (76.7 ns, KLU, Gear) took about 50 minutes on one core while four to six
+other simulations shared the machine, about 39 CPU seconds per simulated nanosecond. Five samples then cost about
+250 CPU minutes, as much as the rest of the sign-off together, and one sample is twice the 25 CPU minutes allowed a
+run. A profile of 0.3 ns of the chain (ngspice's rusage) put 63% of the transient time in loading the matrix, that
+is evaluating the devices, for 3680 equations and about 3.8 Newton iterations a time point, so the solver is not
+where the time goes. The codes bench therefore stays out of CI again, runs as `make codes` (five samples) and `make
+mismatch` (thirty), and the monotonic row is listed in signoff/pending.
 
 ### Settling
 
