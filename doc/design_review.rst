@@ -95,7 +95,9 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
      - wrong gain and code steps on silicon
      - The core's layout must bring LO and RF feeds out per row, and the lines are modelled in rawmix_fe as RLC
        sections sized from the layout before the tank is tuned.
-     - not built yet: the layout of mixer_core, listed in ``signoff/pending``
+     - the drawn core's trees are measured by ``layout/feeds.py`` and modelled as series RL in the core bench of
+       ``signoff/mixer_core.toml``; the front end is not yet judged on the extracted core, listed in
+       ``signoff/pending``
    * - 13
      - A 3.5 ns code slot can't hold a settle and a 3 ns fit. The IF's DC moves with the code (28 mV at code 15,
        0.7 mV at code 0), and a DC step still decaying in the fit window can make a legal 0-to-1 step read negative.
@@ -103,7 +105,8 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
      - 4.6 ns a code: 1.5 ns of settle, a 3 ns fit of DC, in-phase and quadrature, and the half LO period that the
        fit's smoothing reaches past the window. DC is fitted per code.
      - tests of the fit in ``tests/test_fit.py`` (decaying step, LO interferer, factor of 2, sign, short window);
-       ``make fitcheck``, the stepped nominal run against static runs of codes 1, 8 and 15
+       ``make fitcheck``, the stepped nominal run against static runs of codes 1, 8 and 15, which agreed within
+       0.02 dB at codes 1 and 15 and missed by 0.135 dB at code 8 (listed in ``signoff/pending``)
    * - 14
      - A 1 ns mean of the IF can never settle within 1% of the IF amplitude while the tone is there, so settle
        windows set from it were unverified.
@@ -116,17 +119,20 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
        about 1.5 times from slow to fast, so holding 1.5 V at fast would cap the slow swing near 0.5 V.
      - blocks vce_max at fast and caps the slow gain
      - LO tail current flat over temperature and the rppd corner, VCE budgeted at the largest swing of any corner.
-     - rows ``vce_max`` and ``lo_swing`` at every corner; ``make sensitivity`` at the crossings
+     - rows ``vce_max`` and ``lo_swing`` at every corner; ``make sensitivity`` at the crossings. Not built yet:
+       ``vce_max`` is still missed at fast and listed in ``signoff/pending``
    * - 16
      - Tails that wait for the levels above them make the wake-up serial, 980 ns with 60 ns distribution time
        constants, and 1220 ns with the IF amplifier as a third tier.
      - blocks wakeup, or breaks 1.5 V on the edges
      - Distribution time constants of at most 30 ns, the IF amplifier's tail on its own ramp.
-     - rows ``wakeup`` and ``pd_edge_vce`` at every corner (bench ``wake``)
+     - rows ``wakeup`` and ``pd_edge_vce`` at every corner (bench ``wake``). Not built yet: ``pd_edge_vce`` is
+       still missed and listed in ``signoff/pending``
    * - 17
      - The CPU budget left out the model bench's own whole-chain run and used too low a cost per nanosecond. The
        sum is about 250 CPU minutes, over 30 minutes on 8 cores.
      - blocks CI on small machines, misses the 30-minute aim
-     - Every bench one run on one core, no run over 25 CPU minutes, KLU for every transient, looser step
-       control only where the gain holds within 0.05 dB.
-     - the wall and CPU time of ``.ci/run`` on a clean clone, in ``doc/notes/simulation-cost.md``
+     - Every bench one run on one core, trim runs one after another, looser step control only where the gain
+       holds within 0.05 dB (it did not, so none is used), KLU only where its operating point converges.
+     - the wall and CPU time of ``.ci/run`` on a clean clone, in ``doc/notes/simulation-cost.md``; one codes
+       sample costs about 50 CPU minutes, so the codes bench is still out of CI and listed in ``signoff/pending``
