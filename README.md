@@ -20,22 +20,25 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `signoff run signoff/rawmix.toml` inside `.ci/run` on a clean clone of commit a448bd0
-(2026-12-19), whose report is build/signoff/rawmix/spec/values.csv, except where a note names another run. Every block is the schematic (xschem netlist) with estimated wire loads, since mixer_core is not
-drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with wcs passives and HBTs,
-2.375 V, 0 C) and fast (ff with bcs passives and HBTs, 2.625 V, 70 C).
+The figures below come from `.ci/run` on a clean clone of commit 279f410 (2026-12-20), whose reports are
+build/signoff/rawmix/spec/values.csv and build/signoff/mixer_core/spec/values.csv and the run logs beside them,
+except where a note names another run. The front end is judged on the schematics, with the mixer core as its
+schematic and estimated wire loads (see the drawn core below). The benches that run the LO use trapezoidal
+integration, which reads the full-code gain 0.8 dB above the Gear runs of the first circuit
+(doc/notes/simulation-cost.md). Worst values are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with
+wcs passives and HBTs, 2.375 V, 0 C) and fast (ff with bcs passives and HBTs, 2.625 V, 70 C).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at full code, tt (function_tt) | at least 12 dB | 14.96 dB | | | met |
-| Conversion gain at full code (gain_full) | at least 12 dB | 14.96 dB | 7.22 dB | 19.45 dB | missed at slow, pending |
-| Trimmed gain over supply and temperature | 8.5 to 11.5 dB | code 9, the 70 C run loses its operating point | trim refuses (6.2 dB at code 15) | code 6, the 70 C run loses its operating point | pending (trim bench log) |
-| Monotonic gain in code over mismatch | step at least 0 dB | 0.67 dB without mismatch (note 1) | | | pending, not in CI |
+| Conversion gain at full code, tt (function_tt) | at least 12 dB | 15.74 dB | | | met |
+| Conversion gain at full code (gain_full) | at least 12 dB | 15.74 dB | 8.58 dB | 19.39 dB | missed at slow, pending |
+| Trimmed gain over supply and temperature (note 2) | 8.5 to 11.5 dB | code 8: 9.91 dB at 2.375 V and 0 C, 8.02 dB at 2.375 V and 70 C, the 2.625 V and 0 C run loses its operating point | trim refuses (7.76 dB at code 15) | code 6: 10.61 dB at 2.375 V and 0 C, the 2.375 V and 70 C run loses its operating point | pending |
+| Monotonic gain in code over mismatch | step at least 0 dB | 0.59 dB without mismatch (note 1) | | | pending, not in CI |
 | S11 from 92 to 96 GHz | at most -8 dB | -11.3 dB | -10.5 dB | -11.3 dB | met |
 | Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 155 ns | met |
 | Power-down supply current, LO off and running | at most 1 uA | 0.021 uA | 0.020 uA | 0.169 uA | met |
 | Supply power at tt | at most 120 mW | 102.3 mW | | | met |
-| Highest VCE while converting | at most 1.5 V | 1.43 V | 1.36 V | 1.54 V | missed at fast, pending |
+| Highest VCE while converting | at most 1.5 V | 1.43 V | 1.37 V | 1.54 V | missed at fast, pending |
 | IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.060 dB | 0.060 dB | 0.061 dB | met |
 | PTAT current after a slow ramp against a forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 113 deg | met |
@@ -43,18 +46,28 @@ drawn yet. Worst values are over the three corners: typical (tt, 2.5 V, 27 C), s
 | DSB NF at 100 Hz (model, stretch) | at most 20 dB | | | | not built |
 | Model against transistors | at most 1 dB | | | | pending, model not built |
 | LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.047 | 1.047 | 1.047 | met |
-| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.408 V | 0.46 V | 0.36 V | missed at fast, pending |
-| Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | not measured | | | pending |
-| Quad-base LO swing (project) | at least 0.4 V | 0.69 V | 0.43 V | 0.84 V | met |
+| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.409 V | 0.456 V | 0.363 V | missed at fast, pending |
+| Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | not measured, the bench stops | | | pending |
+| Quad-base LO swing (project) | at least 0.4 V | 0.668 V | 0.457 V | 0.775 V | met |
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
-| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.38 V | 2.26 V | 2.51 V | missed, pending |
+| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.37 V | 2.26 V | 2.51 V | missed, pending |
 
-Note 1: one codes run of the nominal circuit, `signoff sim sweeps/codes.toml codes --corner tt --samples 0`, which
-took 84 CPU minutes. The gain rises from -34.7 dB at code 0 through 10.2 dB at code 9 to 14.96 dB at code 15, and the
-smallest step is 0.67 dB (code 14 to 15). The five mismatch samples that the row asks for have not been run.
+The drawn core (signoff/mixer_core.toml, extracted with capacitance only) passes DRC and LVS, and its planted
+crossed-LO fault fails LVS. Its own row, the core's conversion gain at full code with the LO buffer and the IF
+amplifier around it (at least 2 dB), is missed: -4.81 dB at tt and -9.48 dB at slow, and at fast the operating point
+fails. The drawn LO trees load each LO phase with about 190 fF and 13.4 pH, which the LO buffer was not designed for,
+so the quad-base swing falls to 0.108 V pp at tt. The front end goes onto the extracted core once the LO buffer is
+redesigned for that load.
 
-The chain costs 27 CPU seconds per simulated nanosecond at tt (doc/notes/simulation-cost.md), so a CI run took
-52 minutes on 8 cores (.ci/run on a clean clone, 2026-12-19). What is open, and why, is listed in `signoff/pending`, which CI prints.
+Note 1: the codes bench's nominal stepped run of `make fitcheck` (Gear, schematic core, before the switch to
+trapezoidal integration). The gain rises from -36.2 dB at code 0 through 9.2 dB at code 8 to 15.0 dB at code 15, and
+the smallest step is 0.59 dB (code 13 to 14). The five mismatch samples that the row asks for have not been run.
+
+Note 2: the trim bench prints no figure when a run fails, so the drift gains above were read from its runs' waveforms
+in the same CI run with `rawmix.measure.fits_by_code`.
+
+A codes sample costs about 50 CPU minutes on this machine, so the codes bench is still out of CI
+(doc/notes/simulation-cost.md). That CI run took 77 minutes and 264 CPU minutes on 8 cores, while other simulations shared the machine at low priority. What is open, and why, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 

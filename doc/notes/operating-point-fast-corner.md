@@ -20,3 +20,10 @@ and then lets go. Bench wake then ran at the fast corner (155 ns wake-up). The t
 but its drift run at 2.375 V and 70 C still loses the operating point at tt and fast, so that failure is still open
 and the trim rows are listed in signoff/pending. A source ramp in place of the operating point, with the bias cell
 started on the ramp, is the next thing to try.
+
+## Still open
+
+The clean-clone CI run of commit 279f410 lost the operating point in two more trim runs: at tt in the run at
+2.625 V and 0 C (the NaN now named the bias core's xqa) and at fast in the run at 2.375 V and 70 C. The bias cell
+alone starts at every corner and crossing (bench startup), so the search fails only with the whole chain around it.
+The extracted core's bench lost it at fast as well.
