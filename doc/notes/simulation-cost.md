@@ -121,6 +121,6 @@ ran the operating point alone with the row's sample seeds, not kept). Every othe
 
 `.ci/run` on a clean clone of commit 279f410 with an empty HOME took 77 minutes and 264 CPU minutes on 8 cores
 (2026-12-20), with the codes bench out, while other simulations ran beside it at low priority for most of the run.
-The rawmix spec step alone took 43 minutes and mixer_core's configuration 13. That is over the 40 minutes and within
+The rawmix spec step alone took 43 minutes and mixer_core's configuration 13. That is over both the 40 minutes and
 the 250 CPU minutes that CI is held to. The power-down bench (25 ns with the LO running, about 15 CPU minutes a
 corner, three corners and three more for its planted fault) and the trim bench are the longest after the codes bench.
