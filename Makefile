@@ -29,8 +29,8 @@ build/netlist/%.spice: design/%.sch $(wildcard design/*.sym)
 clean:
 	rm -rf build
 
-# collector-emitter probes of the whole front end, for the chain benches
-PROBE_SOURCES := $(NETLISTS) netlist/mixer_core.spice netlist/rawmix_fe.spice
+# collector-emitter probes of the whole front end, for the chain benches, on the extracted core
+PROBE_SOURCES := $(NETLISTS) build/extracted/mixer_core.spice netlist/rawmix_fe.spice
 
 probes: build/probe/rawmix_fe.save build/probe/rawmix_wake.save
 

@@ -2,12 +2,7 @@ rawmix mixer core at full code, LO from the LO buffer through the core's trees, 
 
 .include ../netlist/mixer_core.spice
 
-* The core's LO and RF trees, four rows in parallel from its edge to every unit, which the capacitance-only
-* extraction leaves out (layout/feeds.py, typical metal)
-.subckt feed near far l=13.5p r=0.37
-L1 near mid {l}
-R1 mid far {r}
-.ends feed
+.include ../netlist/feed.spice
 
 .param rf_open = {sqrt(8 * 50 * 1e-7)}
 .param lo_open = {sqrt(8 * 50 * 1e-3)}
