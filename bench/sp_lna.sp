@@ -28,7 +28,7 @@ ac lin 41 92e9 96e9
 let s11 = db(v(rfin) - 1)
 let s11max = vecmax(s11)
 echo s11_max_db = $&s11max
-let lna_gain = db(v(xfe.rfp))
+let lna_gain = db(v(xfe.rfp_core))
 meas ac lna_gain_db find lna_gain at=94.1e9
 .endc
 

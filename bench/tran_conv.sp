@@ -43,7 +43,7 @@ Rc2 codesrc code2 500
 Rc1 codesrc code1 500
 Rc0 codesrc code0 500
 
-.save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop) v(xfe.lon)
+.save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop_core) v(xfe.lon_core)
 
 .control
 * Gear damps the 94 GHz tanks by about 0.6 dB at a 0.4 ps step, trapezoidal integration does not
@@ -67,7 +67,7 @@ meas tran power_w avg supply_power from=4n to=14n
 let power_mw = power_w * 1e3
 print power_mw
 
-let vlo = v(xfe.lop) - v(xfe.lon)
+let vlo = v(xfe.lop_core) - v(xfe.lon_core)
 meas tran lo_swing_vpp pp vlo from=4n to=14n
 
 .include ../build/probe/rawmix_fe.ctl

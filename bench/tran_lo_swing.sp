@@ -24,13 +24,13 @@ Rc2 codesrc code2 500
 Rc1 codesrc code1 500
 Rc0 codesrc code0 500
 
-.save v(xfe.lop) v(xfe.lon) @q.xfe.xlo.xq2.qnpn13g2[ic]
+.save v(xfe.lop_core) v(xfe.lon_core) @q.xfe.xlo.xq2.qnpn13g2[ic]
 
 .control
 * Trapezoidal integration: Gear damps the 94 GHz tanks at this step
 option method=trap
 tran 0.4p 3n 1.5n
-let vlo = v(xfe.lop) - v(xfe.lon)
+let vlo = v(xfe.lop_core) - v(xfe.lon_core)
 meas tran lo_swing_vpp pp vlo from=1.5n to=3n
 let lo_tail = @q.xfe.xlo.xq2.qnpn13g2[ic] * 1e3
 meas tran lo_tail_ma avg lo_tail from=1.5n to=3n
