@@ -29,19 +29,20 @@ Rc0 codesrc code0 500
 .save v(supply) v(vcc)
 
 .control
-* LO off first, then running; 470 LO periods from 20 ns to 25 ns
+* LO off first, averaged from 20 to 25 ns
 tran 10p 25n
 let drawn = (v(supply) - v(vcc)) / 10
 meas tran drawn_lo_off avg drawn from=20n to=25n
 let ivcc_ua = drawn_lo_off * 1e6
 print ivcc_ua
 
-* 0 dBm available from 50 ohm
+* 0 dBm available from 50 ohm. The LO-on reading falls slowly after the LO starts (0.213 uA over 2 to 4
+* ns, 0.164 uA over 20 to 25 ns at fast), so the window from 6 ns reads high, and the run stops at 10 ns.
 let lo_open = sqrt(8 * 50 * 1e-3)
 alter @vlo[sin] = [ 0 $&lo_open 94G ]
-tran 0.4p 25n
+tran 0.4p 10n
 let drawn = (v(supply) - v(vcc)) / 10
-meas tran drawn_lo_on avg drawn from=20n to=25n
+meas tran drawn_lo_on avg drawn from=6n to=10n
 let ivcc_ua = drawn_lo_on * 1e6
 print ivcc_ua
 .endc
