@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := bias_ptat lna lo_buffer mixer_unit trim_driver if_amp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance clean
+.PHONY: signoff-mixer_core signoff-rawmix all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance clean
 
 all: netlists probes layout build/extracted/mixer_core.spice
 
@@ -52,8 +52,18 @@ typical: deps all
 	@echo "conv: the whole front end at the typical corner, 17 ns of 94 GHz transient on one core (about 10 minutes)"
 	signoff sim signoff/rawmix.toml conv --corner tt -j 1
 
+# The two configurations run side by side: the drawn core's on two cores, the front end's on the rest
+CORES := $(shell nproc)
+FRONT_END_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo 1)
+
 signoff: deps all
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+	$(MAKE) -j2 --output-sync=target signoff-mixer_core signoff-rawmix
+
+signoff-mixer_core:
+	signoff run signoff/mixer_core.toml -j 2
+
+signoff-rawmix:
+	signoff run signoff/rawmix.toml -j $(FRONT_END_CORES)
 
 check: test signoff
 
