@@ -117,6 +117,15 @@ that error, so a bench can't fall back to Sparse. KLU therefore serves only the 
 the operating point converged for the nominal circuit and each of the five mismatch samples (a scratch deck that
 ran the operating point alone with the row's sample seeds, not kept). Every other transient keeps Sparse.
 
+### Power-down bench
+
+The power-down bench's LO-on run was 25 ns long and read from 20 ns. A run of 25 ns at fast on commit 33cdb4c
+(scratch deck, the pd deck's LO-on run with averages over successive windows) gave 0.213, 0.211, 0.202, 0.193 and
+0.181 uA over 2 to 4, 4 to 6, 6 to 8, 8 to 10 and 10 to 15 ns, and 0.170 and 0.164 uA over 15 to 20 and 20 to 25 ns.
+The reading falls slowly after the LO starts and is far below the 1 uA limit, so an early window reads high. The
+run now stops at 10 ns and averages over the 376 LO periods from 6 ns, which saves 15 ns of 94 GHz transient in
+each of its six runs (three corners and the planted leak).
+
 ### CI
 
 `.ci/run` on a clean clone of commit 279f410 with an empty HOME took 77 minutes and 264 CPU minutes on 8 cores
