@@ -1,13 +1,17 @@
-rawmix LNA stability, two-port from rfin with its pad to rfp, loaded by the mixer's RF input
+rawmix LNA stability, two-port from rfin with its pad to rfp, loaded by the drawn mixer core's RF input
 
-* RF pair and tail of one mixer unit, as they load rfp and rfm
+.include ../netlist/feed.spice
+
+* RF pair, tail and neutralising junctions of one mixer unit, as they load rfp and rfm
 .subckt rfpair_replica rfp rfm col vtail gnd
 xqp col rfp emitp gnd npn13G2 Nx=1
 xqm col rfm emitm gnd npn13G2 Nx=1
-xrp emitp tail gnd rppd w=5u l=0.73u b=0 m=1
-xrm emitm tail gnd rppd w=5u l=0.73u b=0 m=1
+xrp emitp tail gnd rppd w=8u l=0.716u b=0 m=1
+xrm emitm tail gnd rppd w=8u l=0.716u b=0 m=1
 xqt tail vtail emitt gnd npn13G2 Nx=1
-xrt emitt gnd gnd rppd w=2u l=0.886u b=0 m=1
+xrt emitt gnd gnd rppd w=2u l=0.887u b=0 m=1
+xnp col rfp rfp gnd npn13G2 Nx=1
+xnm col rfm rfm gnd npn13G2 Nx=1
 .ends rfpair_replica
 
 * supplies and bias
@@ -30,22 +34,29 @@ vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 * The bench's own DC block keeps port 2 from pulling rfp off its vrf bias.
 cblock port2 rfp 100p
 
+* The drawn core loads rfp through the route, its row feeds and its own wiring (extraction of mixer_core).
+xcroute rfp 0 cparasitic c=20f
+xfeedp rfp rfp_core feed l=13.4p r=0.373
+xfeedm rfm rfm_core feed l=13.4p r=0.379
+xcwirep rfp_core 0 cparasitic c=244f
+xcwirem rfm_core 0 cparasitic c=234f
+
 * 15 active units
-xunit1 rfp rfm col vtail 0 rfpair_replica
-xunit2 rfp rfm col vtail 0 rfpair_replica
-xunit3 rfp rfm col vtail 0 rfpair_replica
-xunit4 rfp rfm col vtail 0 rfpair_replica
-xunit5 rfp rfm col vtail 0 rfpair_replica
-xunit6 rfp rfm col vtail 0 rfpair_replica
-xunit7 rfp rfm col vtail 0 rfpair_replica
-xunit8 rfp rfm col vtail 0 rfpair_replica
-xunit9 rfp rfm col vtail 0 rfpair_replica
-xunit10 rfp rfm col vtail 0 rfpair_replica
-xunit11 rfp rfm col vtail 0 rfpair_replica
-xunit12 rfp rfm col vtail 0 rfpair_replica
-xunit13 rfp rfm col vtail 0 rfpair_replica
-xunit14 rfp rfm col vtail 0 rfpair_replica
-xunit15 rfp rfm col vtail 0 rfpair_replica
+xunit1 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit2 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit3 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit4 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit5 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit6 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit7 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit8 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit9 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit10 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit11 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit12 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit13 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit14 rfp_core rfm_core col vtail 0 rfpair_replica
+xunit15 rfp_core rfm_core col vtail 0 rfpair_replica
 
 .control
 set num_threads=1

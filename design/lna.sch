@@ -94,10 +94,10 @@ C {coil.sym} 720 -300 0 0 {name=LEMIT spiceprefix=X l=18p}
 C {lab_pin.sym} 720 -330 3 0 {name=l44 sig_type=std_logic lab=emitter1}
 C {lab_pin.sym} 720 -270 1 0 {name=l45 sig_type=std_logic lab=emitter1_mid}
 T {emitter coil, real part of the input} 765 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RDEG1 w=42.5u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RDEG1 w=34.9u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -330 3 0 {name=l46 sig_type=std_logic lab=emitter1_mid}
 C {lab_pin.sym} 1000 -270 1 0 {name=l47 sig_type=std_logic lab=emitter1_bypass}
-T {unbypassed, flattens the gain over corners} 1045 -310 0 0 0.2 0.2 {}
+T {unbypassed, 6 ohm, trades gain for less fT spread} 1045 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 -300 0 0 {name=RMIRROR1 w=10u l=1.92u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -330 3 0 {name=l48 sig_type=std_logic lab=emitter1_bypass}
 C {lab_pin.sym} 1280 -270 1 0 {name=l49 sig_type=std_logic lab=gnd}
@@ -112,38 +112,38 @@ C {lab_pin.sym} 1820 -300 0 0 {name=l53 sig_type=std_logic lab=cascode1}
 C {lab_pin.sym} 1860 -270 0 1 {name=l54 sig_type=std_logic lab=collector1}
 C {lab_pin.sym} 1860 -300 0 1 {name=l55 sig_type=std_logic lab=gnd}
 T {stage 1 cascode} 1885 -310 0 0 0.2 0.2 {}
-C {coil.sym} 2120 -300 0 0 {name=LLOAD1 spiceprefix=X l=62p}
+C {coil.sym} 2120 -300 0 0 {name=LLOAD1 spiceprefix=X l=61.5p}
 C {lab_pin.sym} 2120 -330 3 0 {name=l56 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2120 -270 1 0 {name=l57 sig_type=std_logic lab=load1}
 T {interstage coil, tuned with Q2 and Q3} 2165 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 -300 0 0 {name=RLOAD1 w=4u l=1.69u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -300 0 0 {name=RLOAD1 w=4u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -330 3 0 {name=l58 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2400 -270 1 0 {name=l59 sig_type=std_logic lab=load1}
-T {shunt, sets stage 1 gain} 2445 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 2680 -300 0 0 {name=CCOUPLE1 model=cap_rfcmim lvs_model=rfcmim w=7.1u l=7.1u wfeed=5u spiceprefix=X}
+T {shunt, 500 ohm, lowers the interstage Q} 2445 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 2680 -300 0 0 {name=CCOUPLE1 model=cap_rfcmim lvs_model=rfcmim w=7.6u l=7.6u wfeed=5u spiceprefix=X}
 C {lab_pin.sym} 2680 -330 3 0 {name=l60 sig_type=std_logic lab=load1}
 C {lab_pin.sym} 2680 -270 1 0 {name=l61 sig_type=std_logic lab=base2}
 C {lab_pin.sym} 2650 -300 0 0 {name=l62 sig_type=std_logic lab=gnd}
-T {interstage coupling, smallest rfcmim} 2725 -310 0 0 0.2 0.2 {}
+T {interstage coupling, about 120 fF at 94 GHz} 2725 -310 0 0 0.2 0.2 {}
 T {stage 2, drives the RF pair bases} -460 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 50 0 0 {name=RBIAS2 w=1u l=0.99u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 50 0 0 {name=RBIAS2 w=1u l=6.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 20 3 0 {name=l63 sig_type=std_logic lab=ilna}
 C {lab_pin.sym} -400 80 1 0 {name=l64 sig_type=std_logic lab=base2}
-T {base feed and gain-setting shunt} -355 40 0 0 0.2 0.2 {}
+T {base feed, 1.6 kohm keeps the interstage Q} -355 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -120 50 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} -100 20 0 1 {name=l65 sig_type=std_logic lab=collector2}
 C {lab_pin.sym} -140 50 0 0 {name=l66 sig_type=std_logic lab=base2}
 C {lab_pin.sym} -100 80 0 1 {name=l67 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} -100 50 0 1 {name=l68 sig_type=std_logic lab=gnd}
-T {stage 2 device, 3.9 mA, 1 mA per emitter} -75 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RDEG2 w=13.5u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {stage 2 device, 4.7 mA, 1.2 mA per emitter} -75 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RDEG2 w=13.1u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 20 3 0 {name=l69 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} 160 80 1 0 {name=l70 sig_type=std_logic lab=emitter2_bypass}
-T {unbypassed degeneration, sets stage 2 gain} 205 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 50 0 0 {name=RMIRROR2 w=10u l=1.69u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {unbypassed, 15 ohm, sets stage 2 gain against fT} 205 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 440 50 0 0 {name=RMIRROR2 w=10u l=1.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 20 3 0 {name=l71 sig_type=std_logic lab=emitter2_bypass}
 C {lab_pin.sym} 440 80 1 0 {name=l72 sig_type=std_logic lab=gnd}
-T {with RDEG2 sets 3.9 mA against RREF} 485 40 0 0 0.2 0.2 {}
+T {with RDEG2 sets 4.7 mA against RREF} 485 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 50 0 0 {name=CBYPASS2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 20 3 0 {name=l73 sig_type=std_logic lab=emitter2_bypass}
 C {lab_pin.sym} 720 80 1 0 {name=l74 sig_type=std_logic lab=gnd}
@@ -154,19 +154,15 @@ C {lab_pin.sym} 980 50 0 0 {name=l76 sig_type=std_logic lab=cascode2}
 C {lab_pin.sym} 1020 80 0 1 {name=l77 sig_type=std_logic lab=collector2}
 C {lab_pin.sym} 1020 50 0 1 {name=l78 sig_type=std_logic lab=gnd}
 T {stage 2 cascode} 1045 40 0 0 0.2 0.2 {}
-C {coil.sym} 1280 50 0 0 {name=LLOAD2 spiceprefix=X l=44p}
+C {coil.sym} 1280 50 0 0 {name=LLOAD2 spiceprefix=X l=56.5p}
 C {lab_pin.sym} 1280 20 3 0 {name=l79 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1280 80 1 0 {name=l80 sig_type=std_logic lab=load2}
-T {output coil, tuned with the RF pair bases} 1325 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 50 0 0 {name=RLOAD2 w=4u l=3.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 20 3 0 {name=l81 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1560 80 1 0 {name=l82 sig_type=std_logic lab=load2}
-T {shunt, sets stage 2 gain} 1605 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 1840 50 0 0 {name=COUT model=cap_rfcmim lvs_model=rfcmim w=7.1u l=7.1u wfeed=5u spiceprefix=X}
+T {output coil, L match into the feed and the core} 1325 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 1840 50 0 0 {name=COUT model=cap_rfcmim lvs_model=rfcmim w=4.8u l=4.8u wfeed=5u spiceprefix=X}
 C {lab_pin.sym} 1840 20 3 0 {name=l83 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1840 80 1 0 {name=l84 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1810 50 0 0 {name=l85 sig_type=std_logic lab=gnd}
-T {output coupling, smallest rfcmim} 1885 40 0 0 0.2 0.2 {}
+T {series arm of the L match, about 40 fF at 94 GHz} 1885 40 0 0 0.2 0.2 {}
 T {RF pair base bias} -460 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 400 0 0 {name=RRFP w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 370 3 0 {name=l86 sig_type=std_logic lab=vrf}
