@@ -89,7 +89,7 @@ C {lab_pin.sym} 460 -330 0 1 {name=l40 sig_type=std_logic lab=collector1}
 C {lab_pin.sym} 420 -300 0 0 {name=l41 sig_type=std_logic lab=base1}
 C {lab_pin.sym} 460 -270 0 1 {name=l42 sig_type=std_logic lab=emitter1}
 C {lab_pin.sym} 460 -300 0 1 {name=l43 sig_type=std_logic lab=gnd}
-T {input device, 3.9 mA, 1 mA per emitter} 485 -310 0 0 0.2 0.2 {}
+T {input device, 3.8 mA, 1 mA per emitter} 485 -310 0 0 0.2 0.2 {}
 C {coil.sym} 720 -300 0 0 {name=LEMIT spiceprefix=X l=18p}
 C {lab_pin.sym} 720 -330 3 0 {name=l44 sig_type=std_logic lab=emitter1}
 C {lab_pin.sym} 720 -270 1 0 {name=l45 sig_type=std_logic lab=emitter1_mid}
@@ -101,7 +101,7 @@ T {unbypassed, 6 ohm, trades gain for less fT spread} 1045 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 -300 0 0 {name=RMIRROR1 w=10u l=1.92u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -330 3 0 {name=l48 sig_type=std_logic lab=emitter1_bypass}
 C {lab_pin.sym} 1280 -270 1 0 {name=l49 sig_type=std_logic lab=gnd}
-T {sets 3.9 mA against RREF} 1325 -310 0 0 0.2 0.2 {}
+T {sets 3.8 mA against RREF} 1325 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 -300 0 0 {name=CBYPASS1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -330 3 0 {name=l50 sig_type=std_logic lab=emitter1_bypass}
 C {lab_pin.sym} 1560 -270 1 0 {name=l51 sig_type=std_logic lab=gnd}
@@ -135,15 +135,15 @@ C {lab_pin.sym} -100 20 0 1 {name=l65 sig_type=std_logic lab=collector2}
 C {lab_pin.sym} -140 50 0 0 {name=l66 sig_type=std_logic lab=base2}
 C {lab_pin.sym} -100 80 0 1 {name=l67 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} -100 50 0 1 {name=l68 sig_type=std_logic lab=gnd}
-T {stage 2 device, 4.7 mA, 1.2 mA per emitter} -75 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RDEG2 w=13.1u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {stage 2 device, 4.6 mA, 1.1 mA per emitter} -75 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RDEG2 w=11.6u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 20 3 0 {name=l69 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} 160 80 1 0 {name=l70 sig_type=std_logic lab=emitter2_bypass}
-T {unbypassed, 15 ohm, sets stage 2 gain against fT} 205 40 0 0 0.2 0.2 {}
+T {unbypassed, 17 ohm, sets stage 2 gain against fT} 205 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 50 0 0 {name=RMIRROR2 w=10u l=1.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 20 3 0 {name=l71 sig_type=std_logic lab=emitter2_bypass}
 C {lab_pin.sym} 440 80 1 0 {name=l72 sig_type=std_logic lab=gnd}
-T {with RDEG2 sets 4.7 mA against RREF} 485 40 0 0 0.2 0.2 {}
+T {with RDEG2 sets 4.6 mA against RREF} 485 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 50 0 0 {name=CBYPASS2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 20 3 0 {name=l73 sig_type=std_logic lab=emitter2_bypass}
 C {lab_pin.sym} 720 80 1 0 {name=l74 sig_type=std_logic lab=gnd}
