@@ -136,10 +136,10 @@ C {lab_pin.sym} -140 50 0 0 {name=l66 sig_type=std_logic lab=base2}
 C {lab_pin.sym} -100 80 0 1 {name=l67 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} -100 50 0 1 {name=l68 sig_type=std_logic lab=gnd}
 T {stage 2 device, 4.6 mA, 1.1 mA per emitter} -75 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RDEG2 w=11.6u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RDEG2 w=11u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 20 3 0 {name=l69 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} 160 80 1 0 {name=l70 sig_type=std_logic lab=emitter2_bypass}
-T {unbypassed, 17 ohm, sets stage 2 gain against fT} 205 40 0 0 0.2 0.2 {}
+T {unbypassed, 18 ohm, sets stage 2 gain against fT} 205 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 50 0 0 {name=RMIRROR2 w=10u l=1.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 20 3 0 {name=l71 sig_type=std_logic lab=emitter2_bypass}
 C {lab_pin.sym} 440 80 1 0 {name=l72 sig_type=std_logic lab=gnd}
@@ -158,11 +158,10 @@ C {coil.sym} 1280 50 0 0 {name=LLOAD2 spiceprefix=X l=56.5p}
 C {lab_pin.sym} 1280 20 3 0 {name=l79 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1280 80 1 0 {name=l80 sig_type=std_logic lab=load2}
 T {output coil, L match into the feed and the core} 1325 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 1840 50 0 0 {name=COUT model=cap_rfcmim lvs_model=rfcmim w=4.8u l=4.8u wfeed=5u spiceprefix=X}
-C {lab_pin.sym} 1840 20 3 0 {name=l83 sig_type=std_logic lab=load2}
-C {lab_pin.sym} 1840 80 1 0 {name=l84 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 1810 50 0 0 {name=l85 sig_type=std_logic lab=gnd}
-T {series arm of the L match, about 40 fF at 94 GHz} 1885 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1840 50 0 0 {name=COUT model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1840 20 3 0 {name=l83 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1840 80 1 0 {name=l84 sig_type=std_logic lab=load2}
+T {L match series arm, 38 fF cmim (rfcmim starts at 7 um), bottom plate on load2} 1885 40 0 0 0.2 0.2 {}
 T {RF pair base bias} -460 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 400 0 0 {name=RRFP w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 370 3 0 {name=l86 sig_type=std_logic lab=vrf}
