@@ -135,7 +135,7 @@ C {lab_pin.sym} -100 20 0 1 {name=l65 sig_type=std_logic lab=collector2}
 C {lab_pin.sym} -140 50 0 0 {name=l66 sig_type=std_logic lab=base2}
 C {lab_pin.sym} -100 80 0 1 {name=l67 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} -100 50 0 1 {name=l68 sig_type=std_logic lab=gnd}
-T {stage 2 device, 4.6 mA, 1.1 mA per emitter} -75 40 0 0 0.2 0.2 {}
+T {stage 2 device, 4.5 mA, 1.1 mA per emitter} -75 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RDEG2 w=11u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 20 3 0 {name=l69 sig_type=std_logic lab=emitter2}
 C {lab_pin.sym} 160 80 1 0 {name=l70 sig_type=std_logic lab=emitter2_bypass}
@@ -143,7 +143,7 @@ T {unbypassed, 18 ohm, sets stage 2 gain against fT} 205 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 50 0 0 {name=RMIRROR2 w=10u l=1.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 20 3 0 {name=l71 sig_type=std_logic lab=emitter2_bypass}
 C {lab_pin.sym} 440 80 1 0 {name=l72 sig_type=std_logic lab=gnd}
-T {with RDEG2 sets 4.6 mA against RREF} 485 40 0 0 0.2 0.2 {}
+T {with RDEG2 sets 4.5 mA against RREF} 485 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 50 0 0 {name=CBYPASS2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 20 3 0 {name=l73 sig_type=std_logic lab=emitter2_bypass}
 C {lab_pin.sym} 720 80 1 0 {name=l74 sig_type=std_logic lab=gnd}

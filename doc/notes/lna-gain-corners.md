@@ -2,66 +2,66 @@
 
 ## Design
 
-The LNA is two cascode stages of npn13G2 with Nx = 4. Stage 1 runs at 3.8 mA and is matched to 50 Ω through the pad by CIN, LBASE (140 pH) and LEMIT (18 pH), with 6 Ω of unbypassed degeneration (RDEG1). Its load is LLOAD1 (61.5 pH) with a 500 Ω shunt (RLOAD1), and CCOUPLE1 (about 120 fF at 94 GHz) couples it into stage 2. The 1.6 kΩ base feed of stage 2 (RBIAS2) no longer acts as a gain-setting shunt, because the interstage has little gain to spare. Stage 2 runs at 4.6 mA with 17 Ω of unbypassed degeneration (RDEG2). The LNA draws 8.5 mA at tt, 6.4 mA at slow and 12.0 mA at fast, since ilna is PTAT.
+The LNA is two cascode stages of npn13G2 with Nx = 4. Stage 1 runs at 3.8 mA and is matched to 50 Ω through the pad by CIN, LBASE (140 pH) and LEMIT (18 pH), with 6 Ω of unbypassed degeneration (RDEG1). Its load is LLOAD1 (61.5 pH) with a 500 Ω shunt (RLOAD1), and CCOUPLE1 (about 120 fF at 94 GHz) couples it into stage 2. The 1.6 kΩ base feed of stage 2 (RBIAS2) is no longer a gain-setting shunt, because the interstage has no gain to spare. Stage 2 runs at 4.5 mA with 18 Ω of unbypassed degeneration (RDEG2). The LNA draws 8.5 mA at tt, 6.3 mA at slow and 11.9 mA at fast, since ilna is PTAT.
 
-The output drives rfp through an L match. rfp looks into the route, the RF row feeds and the core, which is 4.6 + j1.4 Ω at 94 GHz (see lna-extracted-core-load.md). COUT (4.8 µm rfcmim, about 40 fF at 94 GHz) is the series arm and LLOAD2 (56.5 pH) the shunt arm. By hand, the match lifts the core's resistance to about 370 Ω at load2, in parallel with the coil's own 500 Ω. LLOAD2 would resonate 51 fF at 94 GHz, and the series arm with the core behind it makes up about 40 fF of that, so the output tank is mostly fixed capacitance (MIM and extracted wiring), with a loaded Q near 6. The interstage is the opposite case. LLOAD1 tunes mostly device capacitance (Q2's collector and Q3's input seen through CCOUPLE1), and RLOAD1 with the coil's own 545 Ω holds its Q to about 7 or less.
+The output drives rfp through an L match. rfp looks into the route, the RF row feeds and the core, which is 4.6 + j1.4 Ω at 94 GHz (see lna-extracted-core-load.md). COUT (a 5 µm cap_cmim, 38 fF) is the series arm and LLOAD2 (56.5 pH) the shunt arm. By hand, the match lifts the core's resistance to about 370 Ω at load2, in parallel with the coil's own 500 Ω. LLOAD2 would resonate 51 fF at 94 GHz, and the series arm with the core behind it makes up about 40 fF of that, so the output tank is mostly fixed capacitance (MIM and extracted wiring), with a loaded Q near 6. The interstage is the opposite case. LLOAD1 tunes mostly device capacitance (Q2's collector and Q3's input seen through CCOUPLE1), and RLOAD1 with the coil's own 545 Ω holds its Q to about 7 or less.
 
-The gain is set by the output match, by RDEG2, and by RLOAD1 as a plain scale. Flattening costs gain, and the L match has to find 18.6 dB of power gain into the core, so we could not flatten much. We tuned the output response to peak near 98 GHz at tt rather than at 94 GHz, because settings of LLOAD2 and COUT that centred it gave 0.8 to 2 dB more spread between hbt_wcs and hbt_bcs. The gain at tt runs from 10.5 dB at 92 GHz to 13.8 dB at 96 GHz.
+The gain is set by the output match, by RDEG2, and by RLOAD1 as a plain scale. Flattening costs gain, and the match must find about 18.6 dB of power gain into the core, so we could not flatten much. The output response peaks near 98 GHz at tt rather than at 94 GHz, because settings of LLOAD2 and COUT that centred it gave 0.8 to 2 dB more spread between hbt_wcs and hbt_bcs. At tt the gain therefore rises from 10.4 dB at 92 GHz to 14.1 dB at 96 GHz.
 
 ## Where the spread comes from
 
-Node voltages at 94.1 GHz, read in a scratch copy of the sparam deck on this circuit, split the step from hbt_wcs to hbt_bcs as follows.
+Node voltages at 94.1 GHz, read in a scratch copy of the sparam deck on this circuit, split the step from hbt_wcs to hbt_bcs as follows (levels in dB).
 
 | Part | tt | hbt_wcs | hbt_bcs |
 |---|---|---|---|
-| stage 1 emitter current (v(emitter1) against the incident wave) | -4.47 dB | -6.20 dB | -2.93 dB |
-| interstage, emitter1 to base2 | 16.55 dB | 16.40 dB | 16.15 dB |
-| stage 2 transconductance, base2 to emitter2 | -5.60 dB | -6.56 dB | -4.74 dB |
-| cascode and output match, emitter2 to rfp_core | 6.07 dB | 5.65 dB | 6.19 dB |
-| lna_gain_db | 12.55 dB | 9.29 dB | 14.67 dB |
+| stage 1 emitter current, v(emitter1) over the incident wave | -4.46 | -6.19 | -2.93 |
+| interstage, emitter1 to base2 | 16.52 | 16.42 | 16.09 |
+| stage 2 transconductance, base2 to emitter2 | -5.41 | -6.34 | -4.57 |
+| cascode and output match, emitter2 to rfp_core | 5.92 | 5.59 | 5.92 |
+| lna_gain_db | 12.57 | 9.48 | 14.51 |
 
-The tanks hardly move with the HBT corner. What moves is the current that each stage delivers. The matched input gives a collector current in proportion to fT, and stage 2's transconductance still carries its base resistance over β(f). In the retune, 1 dB of gain given up to degeneration in stage 2 bought about 0.7 dB less spread. A larger LEMIT lowered stage 1's share only at the cost of S11 (-6.8 dB at tt with 35 pH). The MIM corner moves the output match. At cap_bcs (MIM 10% low) the gain falls 2.1 dB, 1.85 dB of it from emitter2 to rfp_core, while cap_wcs costs nothing.
+The tanks hardly move with the HBT corner. What moves is the current that each stage delivers. The matched input gives a collector current in proportion to fT, and stage 2's transconductance still carries its base resistance over β(f). While retuning, each dB of gain given up to degeneration in stage 2 bought about 0.7 dB less spread. A larger LEMIT lowered stage 1's share only at the cost of S11 (-6.8 dB at tt with 35 pH). The MIM corner moves the output match. At cap_bcs (MIM 10% low) the gain falls 2.3 dB, 2.0 dB of it from emitter2 to rfp_core, while cap_wcs adds 0.4 dB.
 
 ## Results
 
-Circuit of commit 7c5f0e4, run with `signoff sim sweeps/sensitivity.toml sparam -j 2 --out /tmp/lna/s1b` and `signoff sim signoff/rawmix.toml sparam lnastab --corner tt,slow,fast -j 2 --out /tmp/lna/s2b`. The window for lna_gain_db is 11.5 to 13.5 dB. S11 is the worst value from 92 to 96 GHz.
+Circuit of commit d5421c8, run with `signoff sim sweeps/sensitivity.toml sparam -j 2 --out /tmp/lna/s1d` and `signoff sim signoff/rawmix.toml sparam lnastab --corner tt,slow,fast -j 2 --out /tmp/lna/s2d`. The window for lna_gain_db is 11.5 to 13.5 dB. S11 is the worst value from 92 to 96 GHz.
 
 | Corner | lna_gain_db (dB) | S11 (dB) | In window |
 |---|---|---|---|
-| tt | 12.56 | -11.02 | yes |
-| slow | 8.68 | -10.85 | no |
-| fast | 12.80 | -10.76 | yes |
-| hbt_wcs | 9.29 | -11.97 | no |
-| hbt_bcs | 14.67 | -9.35 | no |
-| res_wcs | 11.85 | -10.86 | yes |
-| res_bcs | 13.27 | -11.16 | yes |
-| cap_wcs | 12.61 | -10.27 | yes |
-| cap_bcs | 10.48 | -11.68 | no |
-| cold | 12.83 | -10.54 | yes |
-| hot | 11.97 | -11.64 | yes |
-| vdd_low | 12.46 | -11.22 | yes |
-| vdd_high | 12.65 | -10.85 | yes |
-| slow_cold_high | 8.95 | -10.78 | no |
+| tt | 12.58 | -11.01 | yes |
+| slow | 9.14 | -10.86 | no |
+| fast | 12.51 | -10.76 | yes |
+| hbt_wcs | 9.48 | -11.97 | no |
+| hbt_bcs | 14.51 | -9.34 | no |
+| res_wcs | 11.87 | -10.86 | yes |
+| res_bcs | 13.29 | -11.15 | yes |
+| cap_wcs | 13.01 | -10.26 | yes |
+| cap_bcs | 10.29 | -11.67 | no |
+| cold | 12.83 | -10.53 | yes |
+| hot | 12.03 | -11.63 | yes |
+| vdd_low | 12.49 | -11.21 | yes |
+| vdd_high | 12.66 | -10.84 | yes |
+| slow_cold_high | 9.40 | -10.77 | no |
 | fast_hot_low | no operating point | | |
 | slow_hot_low | no operating point | | |
-| fast_cold_high | 13.05 | -9.34 | yes |
-| hbt_wcs_passive_bcs | 8.52 | -13.37 | no |
-| hbt_bcs_passive_wcs | 14.60 | -8.69 | no |
+| fast_cold_high | 12.77 | -9.34 | yes |
+| hbt_wcs_passive_bcs | 8.46 | -13.36 | no |
+| hbt_bcs_passive_wcs | 14.80 | -8.69 | no |
 
-The two crossings at 2.375 V and 70 C stop in the operating point, as they did before this change, for reasons in the bias cell.
+The two crossings at 2.375 V and 70 C stop in the operating point, as they did before this change, with a NaN in an npn13G2's self-heating temperature.
 
-From 0 to 70 C at tt the gain moves from 12.83 to 11.97 dB, within ±0.43 dB of its mean. The stability factor µ from 1 to 200 GHz is at least 1.0178 at tt, 1.0184 at slow and 1.0173 at fast. The lnastab bench now loads rfp through the 20 fF route, the row feeds and the core's 244 fF and 234 fF of wiring, with RF-pair replicas that carry the unit's present emitter resistors and neutralising junctions.
+From 0 to 70 C at tt the gain moves from 12.83 to 12.03 dB, within ±0.40 dB of its mean. The stability factor µ from 1 to 200 GHz is at least 1.0178 at tt, 1.0183 at slow and 1.0172 at fast. The lnastab bench now loads rfp through the 20 fF route, the row feeds and the core's 244 fF and 234 fF of wiring, with RF pair replicas that carry the unit's present emitter resistors and neutralising junctions.
 
-An operating point of the sparam deck's front end, printed from a scratch copy, puts every conducting npn13G2 of the LNA between 0.85 V and 1.34 V collector to emitter at slow and fast, inside the 0.4 to 1.5 V range. QREF is diode-connected, so its VCE is its VBE.
+An operating point of the sparam deck's front end, printed from a scratch copy, puts every conducting npn13G2 of the LNA between 0.85 V and 1.34 V collector to emitter at slow and fast. QREF is diode-connected, so its VCE is its VBE.
 
 | Device | VCE at slow | VCE at fast | IC at tt |
 |---|---|---|---|
-| Q1 | 0.94 V | 0.98 V | 3.77 mA |
-| Q2 | 1.24 V | 1.33 V | 3.76 mA |
-| Q3 | 0.93 V | 0.97 V | 4.57 mA |
-| Q4 | 1.26 V | 1.34 V | 4.56 mA |
-| QLEVEL1, QLEVEL2 | 1.14 to 1.15 V | 0.85 to 0.86 V | 0.085 mA |
+| Q1 | 0.935 V | 0.977 V | 3.78 mA |
+| Q2 | 1.24 V | 1.33 V | 3.77 mA |
+| Q3 | 0.925 V | 0.968 V | 4.51 mA |
+| Q4 | 1.26 V | 1.34 V | 4.50 mA |
+| QLEVEL1, QLEVEL2 | 1.14 to 1.15 V | 0.851 to 0.859 V | 0.086 mA |
 
 ## What still misses
 
-The HBT corner alone still moves the gain from 9.29 to 14.67 dB. Every corner with hbt wcs or hbt bcs, and cap_bcs, falls outside 11.5 to 13.5 dB. This topology and current can't close that, because the core's 4.6 Ω load uses up the gain that resistive setting would need. Options outside the LNA are a core with less RF wiring capacitance or a shorter RF feed, so that rfp is no longer near series resonance.
+The HBT corner alone still moves the gain from 9.48 to 14.51 dB. Every corner with hbt wcs or hbt bcs, and cap_bcs, falls outside 11.5 to 13.5 dB. This topology and current can't close that, because the core's 4.6 Ω load uses up the gain that resistive setting would need. Options outside the LNA are less RF wiring capacitance in the core or a shorter RF feed, so that rfp no longer looks into a near series resonance.
