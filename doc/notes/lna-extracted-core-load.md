@@ -12,4 +12,4 @@ Note that 12.5 dB at rfp_core into this load takes about 0.56 A of RF current pe
 
 ## Fix
 
-The output is now an L match: COUT was cut to 4.8 µm (about 40 fF at 94 GHz) as the series arm and LLOAD2 raised to 56.5 pH as the shunt arm, which lifts the core's 4.6 Ω to a few hundred ohms at load2. RLOAD2 was removed, since the core's own loss now loads the tank. The rest of the retune and the figures at every corner are in lna-gain-corners.md.
+The output is now an L match. COUT, cut to about 40 fF (a 5 µm cap_cmim, see lna-output-capacitor-size.md), is the series arm and LLOAD2, raised to 56.5 pH, the shunt arm, which lifts the core's 4.6 Ω to a few hundred ohms at load2. RLOAD2 was removed, since the core's own loss now loads the tank. The rest of the retune and the figures at every corner are in lna-gain-corners.md.
