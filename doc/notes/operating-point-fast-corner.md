@@ -1,29 +1,60 @@
-# Operating point lost at the fast corner and at 70 C
+# Operating point lost at 2.375 V and 70 C
 
 ## What was seen
 
-In the whole run, bench wake stopped at the fast corner with "Transient op failed, timestep too small", and one drift
-run of the trim bench (2.375 V, 70 C) stopped the same way. ngspice reported a NaN in the self-heating temperature of
-an npn13G2 after gmin and source stepping had failed.
+The whole front end loses its operating point at 2.375 V and 70 C at every process, and the trim bench stops there.
+ngspice first fails the plain Newton, then dynamic and true gmin stepping and source stepping, and last its
+transient operating point, which stops with "timestep too small" and names the bias core's xqa. On the extracted
+core (commit 44838d4) `signoff sim /tmp/bias/sens.toml sparam` (a scratch copy of sweeps/sensitivity.toml with
+added corners) gave no operating point at fast_hot_low and slow_hot_low, and found it at tt_hot_low, at the three
+cold, high-supply corners and at tt, slow and fast.
 
-## Cause
+An earlier form of this failure was the wake bench's reference copy, forced with .ic on the bias core. ngspice
+enforces .ic through the whole search, and the search from those nodes ran the core's HBTs into the thermal limit.
+That copy now uses the nodeset in bench/bias_nodeset.inc, and bench wake runs at every corner.
 
-The wake bench held its reference copy of the front end in the running state with .ic on the bias core. ngspice
-enforces .ic through the whole search for the transient's operating point, and at 70 C the search from those forced
-nodes ran the core's HBTs into the thermal limit. A plain .op of the same deck, which ignores .ic, converged. The
-trim run had no .ic, and its search from zero wandered into the same state.
+## What we know
+
+The cell has a valid state there. A 30 us supply ramp from zero with the LO off and full code (a scratch deck of
+the whole front end, `tran 20n 30u 0 20n uic`) settles at fast_hot_low to the values below, which are the ones the
+search finds whenever it converges. The bias cell alone, with the loads of bench biasloop, finds its operating point
+without any nodeset at every corner we ran, hot and low supply included.
+
+| Corner | Search | ilo | vtail | vrf | vquad | von | voff | Lowest VCE, LO off |
+|---|---|---|---|---|---|---|---|---|
+| tt (2.5 V, 27 C) | converges | 99.4 uA | 1.032 V | 1.460 V | 2.206 V | 1.248 V | 1.682 V | 0.428 V |
+| slow (2.375 V, 0 C) | converges | 80.0 uA | 1.025 V | 1.497 V | 2.205 V | 1.298 V | 1.721 V | 0.469 V |
+| fast (2.625 V, 70 C) | converges | 132.1 uA | 1.048 V | 1.436 V | 2.210 V | 1.206 V | 1.662 V | 0.389 V |
+| tt, 2.375 V, 70 C | converges, fails at 66 and 73 C | 111.9 uA | 1.023 V | 1.443 V | 2.156 V | 1.234 V | 1.678 V | 0.413 V |
+| ff, 2.375 V, 70 C | fails, values from the ramp | 125.8 uA | 1.029 V | 1.412 V | 2.137 V | 1.186 V | 1.633 V | not read |
+| tt, 2.625 V, 0 C | converges | 92.0 uA | 1.037 V | 1.469 V | 2.224 V | 1.256 V | 1.685 V | 0.436 V |
+| ss, 2.625 V, 0 C | converges | 82.3 uA | 1.034 V | 1.507 V | 2.260 V | 1.307 V | 1.734 V | 0.469 V |
+| ff, 2.625 V, 0 C | converges | 103.6 uA | 1.041 V | 1.428 V | 2.186 V | 1.206 V | 1.638 V | 0.395 V |
+
+ilna and iif follow ilo within 0.1%. The lowest VCE is a unit tail of the mixer core in every row.
+
+The failure follows temperature more than supply. At tt it failed at 2.375 V and 55, 66 and 73 C, at 2.385 and
+2.45 V and 70 C, and at 2.5 V and 85 C, and converged at 2.375 V and 40 C and at 2.39 and 2.4 V and 70 C. The
+device that ngspice names is not the cause. The transient operating point is only the last fallback, and it stops
+at xqa at every corner, tt included, for the bias cell alone too and with the self-heating of xqa turned off: its
+first step from all nodes at zero fails, and the retries never recover. Near the answer the search fails as well. A
+nodeset on the core (bench/bias_nodeset.inc), the same with vtail added, or on all 993 nodes of the ramp's state
+did not let the plain Newton converge at 2.375 V and 70 C. Scratch runs that converged more often were the mixer
+tails' base line vtail held by an ideal source (5 of 6 points at 2.375 V and 66 or 73 C over tt, ff and ss), every
+HBT without self-heating (3 of 4), and a wider switch ahead of Rhelp (3 of 6). None of them converged everywhere,
+and several changes that helped at 70 C lost the operating point at fast instead, so the search sits near its limit
+at every hot corner and a small change moves it either way.
+
+A supply sweep (`dc vsup 0 2.375 0.01`) shows the core starved until about 1.75 V and then jumping to its running
+state within one 10 mV step, with every tail and mirror of the chain following it. Source stepping has to cross that
+fold, and it drags about 40 mA of chain current with it.
 
 ## Fix
 
-The reference copy is now forced with .nodeset on the same core nodes, which starts the search in the running state
-and then lets go. Bench wake then ran at the fast corner (155 ns wake-up). The trim template got the same nodeset,
-but its drift run at 2.375 V and 70 C still loses the operating point at tt and fast, so that failure is still open
-and the trim rows are listed in signoff/pending. A source ramp in place of the operating point, with the bias cell
-started on the ramp, is the next thing to try.
-
-## Still open
-
-The clean-clone CI run of commit 279f410 lost the operating point in two more trim runs: at tt in the run at
-2.625 V and 0 C (the NaN now named the bias core's xqa) and at fast in the run at 2.375 V and 70 C. The bias cell
-alone starts at every corner and crossing (bench startup), so the search fails only with the whole chain around it.
-The extracted core's bench lost it at fast as well.
+None yet, and bench/bias_nodeset.inc is unchanged. Three changes of the bias cell were tried on the schematic and
+each lost the operating point at the fast corner (2.625 V, 70 C), where it is found today: the output copies dumped
+into an NMOS instead of a PMOS (`signoff sim signoff/rawmix.toml sparam --corner tt,slow,fast`, no operating point
+at fast), a replica of the unit tail at its own current density, and a stiffer tail base line (Qhelp with four
+emitters at 200 uA). The last one converged at 5 of 9 hot points against 1 of 9 before. The next things to try are
+a start-up that brings the core up continuously with the supply, so that source stepping meets no fold, and a tail
+base line whose drive cannot carry the 16 tails far from their current during the search.
