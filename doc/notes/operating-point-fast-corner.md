@@ -5,9 +5,9 @@
 The whole front end loses its operating point at 2.375 V and 70 C at every process, and the trim bench stops there.
 ngspice first fails the plain Newton, then dynamic and true gmin stepping and source stepping, and last its
 transient operating point, which stops with "timestep too small" and names the bias core's xqa. On the extracted
-core (commit 44838d4) `signoff sim /tmp/bias/sens.toml sparam` (a scratch copy of sweeps/sensitivity.toml with
-added corners) gave no operating point at fast_hot_low and slow_hot_low, and found it at tt_hot_low, at the three
-cold, high-supply corners and at tt, slow and fast.
+core (commit 44838d4), `signoff sim` of bench sparam, on a copy of sweeps/sensitivity.toml with the tt corners
+at 2.375 V and 70 C and at 2.625 V and 0 C added, gave no operating point at fast_hot_low and slow_hot_low. It found
+one at tt at 2.375 V and 70 C, at the three cold, high-supply corners, and at tt, slow and fast.
 
 An earlier form of this failure was the wake bench's reference copy, forced with .ic on the bias core. ngspice
 enforces .ic through the whole search, and the search from those nodes ran the core's HBTs into the thermal limit.
