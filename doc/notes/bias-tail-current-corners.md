@@ -4,7 +4,9 @@
 
 The LO tail ran 8.45, 10.23 and 11.88 mA at hbt_wcs, tt and hbt_bcs, and a unit tail 0.929, 1.000 and 1.063 mA
 (doc/notes/gain-sensitivity.md), although the bias core is a ΔVBE/R cell. At fast (2.625 V, 70 C) conv read the
-lowest VCE of a conducting npn13G2 as 0.363 V on a unit tail, below 0.4 V.
+lowest VCE of a conducting npn13G2 as 0.363 V on a unit tail, below 0.4 V, on the schematic core. On the
+extracted core (commit 44838d4) `signoff sim signoff/rawmix.toml conv --corner fast -j 1` reads 0.348 V, again on a
+unit tail (xfe.xcore.x114).
 
 ## Cause
 
