@@ -55,6 +55,7 @@ None yet, and bench/bias_nodeset.inc is unchanged. Three changes of the bias cel
 each lost the operating point at the fast corner (2.625 V, 70 C), where it is found today: the output copies dumped
 into an NMOS instead of a PMOS (`signoff sim signoff/rawmix.toml sparam --corner tt,slow,fast`, no operating point
 at fast), a replica of the unit tail at its own current density, and a stiffer tail base line (Qhelp with four
-emitters at 200 uA). The last one converged at 5 of 9 hot points against 1 of 9 before. The next things to try are
+emitters at 200 uA). The last one converged at 5 of 9 hot points against 1 of 9 before. Rhelp cut to a 0.2 V drop with a wider switch kept tt, slow and fast and
+converged at 4 of 12 hot points, against 1 of 12 before, which is not enough to keep it. The next things to try are
 a start-up that brings the core up continuously with the supply, so that source stepping meets no fold, and a tail
 base line whose drive cannot carry the 16 tails far from their current during the search.
