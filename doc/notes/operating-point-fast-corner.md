@@ -37,7 +37,10 @@ The failure follows temperature more than supply. At tt it failed at 2.375 V and
 2.45 V and 70 C, and at 2.5 V and 85 C, and converged at 2.375 V and 40 C and at 2.39 and 2.4 V and 70 C. The
 device that ngspice names is not the cause. The transient operating point is only the last fallback, and it stops
 at xqa at every corner, tt included, for the bias cell alone too and with the self-heating of xqa turned off: its
-first step from all nodes at zero fails, and the retries never recover. Near the answer the search fails as well. A
+first step from all nodes at zero fails, and the retries never recover. For the bias cell alone that fallback
+converged only with the self-heating of every HBT turned off. With it off in the tail base line's three HBTs (Qdrop,
+Qrep, Qhelp) the failure moved from xqa to the iif load's diode, at the moment the PTAT outputs switch from their
+dump to the pins. In the whole front end it still stopped at xqa with every HBT's self-heating off. Near the answer the search fails as well. A
 nodeset on the core (bench/bias_nodeset.inc), the same with vtail added, or on all 993 nodes of the ramp's state
 did not let the plain Newton converge at 2.375 V and 70 C. Scratch runs that converged more often were the mixer
 tails' base line vtail held by an ideal source (5 of 6 points at 2.375 V and 66 or 73 C over tt, ff and ss), every
