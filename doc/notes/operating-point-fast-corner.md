@@ -5,8 +5,8 @@
 The whole front end loses its operating point at 2.375 V and 70 C at every process, and the trim bench stops there.
 ngspice first fails the plain Newton, then dynamic and true gmin stepping and source stepping, and last its
 transient operating point, which stops with "timestep too small" and names the bias core's xqa. On the extracted
-core (commit 44838d4), `signoff sim` of bench sparam, on a copy of sweeps/sensitivity.toml with the tt corners
-at 2.375 V and 70 C and at 2.625 V and 0 C added, gave no operating point at fast_hot_low and slow_hot_low. It found
+core (commit 44838d4), `signoff sim` of bench sparam, on a copy of sweeps/sensitivity.toml with the tt corners at
+2.375 V and 70 C and at 2.625 V and 0 C added, gave no operating point at fast_hot_low and slow_hot_low. It found
 one at tt at 2.375 V and 70 C, at the three cold, high-supply corners, and at tt, slow and fast.
 
 An earlier form of this failure was the wake bench's reference copy, forced with .ic on the bias core. ngspice
@@ -15,8 +15,8 @@ That copy now uses the nodeset in bench/bias_nodeset.inc, and bench wake runs at
 
 ## What we know
 
-The cell has a valid state there. A 30 us supply ramp from zero with the LO off and full code (a scratch deck of
-the whole front end, `tran 20n 30u 0 20n uic`) settles at fast_hot_low to the values below, which are the ones the
+The cell has a valid state there. A 30 us supply ramp from zero with the LO off and full code (a scratch deck of the
+whole front end, `tran 20n 30u 0 20n uic`) settles at fast_hot_low to the values below, which are the ones the
 search finds whenever it converges. The bias cell alone, with the loads of bench biasloop, finds its operating point
 without any nodeset at every corner we ran, hot and low supply included.
 
@@ -34,19 +34,21 @@ without any nodeset at every corner we ran, hot and low supply included.
 ilna and iif follow ilo within 0.1%. The lowest VCE is a unit tail of the mixer core in every row.
 
 The failure follows temperature more than supply. At tt it failed at 2.375 V and 55, 66 and 73 C, at 2.385 and
-2.45 V and 70 C, and at 2.5 V and 85 C, and converged at 2.375 V and 40 C and at 2.39 and 2.4 V and 70 C. The
-device that ngspice names is not the cause. The transient operating point is only the last fallback, and it stops
-at xqa at every corner, tt included, for the bias cell alone too and with the self-heating of xqa turned off: its
-first step from all nodes at zero fails, and the retries never recover. For the bias cell alone that fallback
+2.45 V and 70 C, and at 2.5 V and 85 C, and converged at 2.375 V and 40 C and at 2.39 and 2.4 V and 70 C.
+
+The device that ngspice names is not the cause. The transient operating point is only the last fallback, and it
+stops at xqa at every corner, tt included, for the bias cell alone too and with the self-heating of xqa turned off:
+its first step from all nodes at zero fails, and the retries never recover. For the bias cell alone that fallback
 converged only with the self-heating of every HBT turned off. With it off in the tail base line's three HBTs (Qdrop,
 Qrep, Qhelp) the failure moved from xqa to the iif load's diode, at the moment the PTAT outputs switch from their
-dump to the pins. In the whole front end it still stopped at xqa with every HBT's self-heating off. Near the answer the search fails as well. A
-nodeset on the core (bench/bias_nodeset.inc), the same with vtail added, or on all 993 nodes of the ramp's state
-did not let the plain Newton converge at 2.375 V and 70 C. Scratch runs that converged more often were the mixer
-tails' base line vtail held by an ideal source (5 of 6 points at 2.375 V and 66 or 73 C over tt, ff and ss), every
-HBT without self-heating (3 of 4), and a wider switch ahead of Rhelp (3 of 6). None of them converged everywhere,
-and several changes that helped at 70 C lost the operating point at fast instead, so the search sits near its limit
-at every hot corner and a small change moves it either way.
+dump to the pins. In the whole front end it still stopped at xqa with every HBT's self-heating off.
+
+Near the answer the search fails as well. A nodeset on the core (bench/bias_nodeset.inc), the same with vtail added,
+or on all 993 nodes of the ramp's state did not let the plain Newton converge at 2.375 V and 70 C. Scratch runs that
+converged more often were the mixer tails' base line vtail held by an ideal source (5 of 6 points at 2.375 V and 66
+or 73 C over tt, ff and ss), every HBT without self-heating (3 of 4), and a wider switch ahead of Rhelp (3 of 6).
+None of them converged everywhere, and several changes that helped at 70 C lost the operating point at fast instead,
+so the search sits near its limit at every hot corner and a small change moves it either way.
 
 A supply sweep (`dc vsup 0 2.375 0.01`) shows the core starved until about 1.75 V and then jumping to its running
 state within one 10 mV step, with every tail and mirror of the chain following it. Source stepping has to cross that
@@ -58,7 +60,8 @@ None yet, and bench/bias_nodeset.inc is unchanged. Three changes of the bias cel
 each lost the operating point at the fast corner (2.625 V, 70 C), where it is found today: the output copies dumped
 into an NMOS instead of a PMOS (`signoff sim signoff/rawmix.toml sparam --corner tt,slow,fast`, no operating point
 at fast), a replica of the unit tail at its own current density, and a stiffer tail base line (Qhelp with four
-emitters at 200 uA). The last one converged at 5 of 9 hot points against 1 of 9 before. Rhelp cut to a 0.2 V drop with a wider switch kept tt, slow and fast and
-converged at 4 of 12 hot points, against 1 of 12 before, which is not enough to keep it. The next things to try are
-a start-up that brings the core up continuously with the supply, so that source stepping meets no fold, and a tail
-base line whose drive cannot carry the 16 tails far from their current during the search.
+emitters at 200 uA). The last one converged at 5 of 9 hot points against 1 of 9 before. Rhelp cut to a 0.2 V drop
+with a wider switch kept tt, slow and fast and converged at 4 of 12 hot points, against 1 of 12 before, which is not
+enough to keep it. The next things to try are a start-up that brings the core up continuously with the supply, so
+that source stepping meets no fold, and a tail base line whose drive cannot carry the 16 tails far from their
+current during the search.
