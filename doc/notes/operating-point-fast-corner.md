@@ -65,3 +65,17 @@ with a wider switch kept tt, slow and fast and converged at 4 of 12 hot points, 
 enough to keep it. The next things to try are a start-up that brings the core up continuously with the supply, so
 that source stepping meets no fold, and a tail base line whose drive cannot carry the 16 tails far from their
 current during the search.
+ngspice's own transient operating point with a supply ramp (`optran`, tried after the classic search fails) was
+run on the sparam deck of commit 7d9a9dc at 2.375 V and 70 C (scratch copies of the deck and configuration). It
+returns a state, but not the same one for different steps and ramps, so it can't stand in for the search:
+
+| optran step, length, ramp | tt | ff | ss |
+|---|---|---|---|
+| 10 ps, 200 ns, 100 ns | LNA 3.12 dB | -0.53 dB | not run |
+| 1 ns, 30 us, 20 us | 11.78 dB | fails | not run |
+| 100 ps, 3 us, 1 us | 9.84 dB | -8.10 dB | 5.71 dB |
+| 200 ps, 10 us, 5 us | 9.30 dB | 11.94 dB | 5.68 dB |
+| 200 ps, 30 us, 20 us | 9.30 dB | 11.94 dB | stopped |
+
+The LNA reads 12.03 dB at 2.5 V and 70 C, so the states near 9.3 dB at tt and near 5.7 dB at ss are not the
+running state. Skipping the classic search (`optran 0 0 0`) failed at the first step at every corner.
