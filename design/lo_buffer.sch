@@ -14,52 +14,52 @@ C {ipin.sym} -600 -280 0 0 {name=p7 lab=ilo}
 C {devices/code.sym} -600 -150 0 0 {name=MODELS only_toplevel=false value=".include netlist/coil.spice"}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 570 0 1 {name=l8 lab=ilo}
-C {lab_pin.sym} -20 600 0 0 {name=l9 lab=ilo}
+C {lab_pin.sym} -20 600 0 0 {name=l9 lab=tail_bias}
 C {lab_pin.sym} 20 630 0 1 {name=l10 lab=reference_emitter}
 C {lab_pin.sym} 20 600 0 1 {name=l11 lab=gnd}
-T {reference for ilo (100 uA)} 40 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 710 0 0 {name=R1 w=0.5e-6 l=9.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {reference for ilo (100 uA), base fed by Q8 so the tails' base current stays off ilo} 40 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 710 0 0 {name=R1 w=1e-6 l=3.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 680 0 0 {name=l12 lab=reference_emitter}
 C {lab_pin.sym} 20 740 0 0 {name=l13 lab=gnd}
-T {5 kohm, 0.4 V of degeneration} 60 645 0 0 0.2 0.2 {}
+T {0.86 kohm, carries ilo and R14's VBE share, 0.22 V} 60 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 320 570 0 1 {name=l14 lab=pair_tail}
-C {lab_pin.sym} 280 600 0 0 {name=l15 lab=ilo}
+C {lab_pin.sym} 280 600 0 0 {name=l15 lab=tail_bias}
 C {lab_pin.sym} 320 630 0 1 {name=l16 lab=tail_emitter}
 C {lab_pin.sym} 320 600 0 1 {name=l17 lab=gnd}
-T {pair tail, 10.4 mA, Nx=10 for 1 mA per emitter} 340 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=1.855e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {pair tail, 12.8 mA flat, Nx=10 for 1.3 mA per emitter} 340 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 680 0 0 {name=l18 lab=tail_emitter}
 C {lab_pin.sym} 320 740 0 0 {name=l19 lab=gnd}
-T {28 ohm, 0.29 V of degeneration} 360 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
+T {10 ohm, 0.13 V, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.3 mA per emitter} 360 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 620 570 0 1 {name=l20 lab=follower_emitter}
-C {lab_pin.sym} 580 600 0 0 {name=l21 lab=ilo}
+C {lab_pin.sym} 580 600 0 0 {name=l21 lab=tail_bias}
 C {lab_pin.sym} 620 630 0 1 {name=l22 lab=sink_emitter}
 C {lab_pin.sym} 620 600 0 1 {name=l23 lab=gnd}
-T {follower sink, 3.8 mA} 640 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 710 0 0 {name=R3 w=4e-6 l=0.886e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {follower sink, 3 mA} 640 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 710 0 0 {name=R3 w=4e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 680 0 0 {name=l24 lab=sink_emitter}
 C {lab_pin.sym} 620 740 0 0 {name=l25 lab=gnd}
-T {75 ohm} 660 645 0 0 0.2 0.2 {}
+T {55 ohm} 660 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 570 0 1 {name=l26 lab=level_sink}
-C {lab_pin.sym} 880 600 0 0 {name=l27 lab=ilo}
+C {lab_pin.sym} 880 600 0 0 {name=l27 lab=tail_bias}
 C {lab_pin.sym} 920 630 0 1 {name=l28 lab=level_emitter}
 C {lab_pin.sym} 920 600 0 1 {name=l29 lab=gnd}
 T {level current, a copy of the reference} 940 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 710 0 0 {name=R4 w=0.5e-6 l=9.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 710 0 0 {name=R4 w=0.5e-6 l=4.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 680 0 0 {name=l30 lab=level_emitter}
 C {lab_pin.sym} 920 740 0 0 {name=l31 lab=gnd}
-T {matches R1} 960 645 0 0 0.2 0.2 {}
+T {2.2 kohm, 0.22 V at 100 uA like R1} 960 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R5 w=0.5e-6 l=5.566e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l32 lab=vcc}
 C {lab_pin.sym} 900 230 0 0 {name=l33 lab=level}
 T {3 kohm, pair bases at vcc - 0.3 V} 940 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=R6 w=0.5e-6 l=2.26e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=R6 w=0.5e-6 l=0.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 370 0 0 {name=l34 lab=level}
 C {lab_pin.sym} 900 430 0 0 {name=l35 lab=level_low}
-T {1.3 kohm, follower base about 0.1 V lower to keep the sink below 1.5 V VCE at the fast corner} 940 335 0 0 0.2 0.2 {}
+T {0.45 kohm, follower base 45 mV lower, splits the follower emitter swing between Q5's and Q3's VCE} 940 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l36 lab=level}
 C {lab_pin.sym} 1100 330 0 0 {name=l37 lab=gnd}
@@ -91,10 +91,10 @@ C {lab_pin.sym} 150 220 0 0 {name=l51 lab=follower_emitter}
 C {lab_pin.sym} 150 280 0 0 {name=l52 lab=pair_base_p}
 C {lab_pin.sym} 120 250 0 0 {name=l53 lab=gnd}
 T {follower to pair coupling} 190 185 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R9 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {coil.sym} 300 0 0 0 {name=L3 spiceprefix=X l=55p}
 C {lab_pin.sym} 300 -30 0 0 {name=l54 lab=level}
 C {lab_pin.sym} 300 30 0 0 {name=l55 lab=pair_base_p}
-T {1 kohm base feeds, equal so base currents match} 340 -65 0 0 0.2 0.2 {}
+T {55 pH, resonates the pair's input so the follower sees a high impedance, and feeds the base} 340 -65 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R10 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l56 lab=level}
 C {lab_pin.sym} 500 30 0 0 {name=l57 lab=pair_base_n}
@@ -113,19 +113,19 @@ C {lab_pin.sym} 520 270 0 1 {name=l64 lab=collector_n}
 C {lab_pin.sym} 480 300 0 0 {name=l65 lab=pair_base_n}
 C {lab_pin.sym} 520 330 0 1 {name=l66 lab=pair_tail}
 C {lab_pin.sym} 520 300 0 1 {name=l67 lab=gnd}
-C {coil.sym} 300 -200 0 0 {name=L1 spiceprefix=X l=14.5p}
+C {coil.sym} 300 -200 0 0 {name=L1 spiceprefix=X l=15p}
 C {lab_pin.sym} 300 -230 0 0 {name=l68 lab=vcc}
 C {lab_pin.sym} 300 -170 0 0 {name=l69 lab=collector_p}
-T {14.5 pH per side, centre tap at vcc, tuned for the slow-corner quad load} 340 -265 0 0 0.2 0.2 {}
-C {coil.sym} 500 -200 0 0 {name=L2 spiceprefix=X l=14.5p}
+T {15 pH per side, centre tap at vcc, resonates the coupling network and extracted core at 94 GHz} 340 -265 0 0 0.2 0.2 {}
+C {coil.sym} 500 -200 0 0 {name=L2 spiceprefix=X l=15p}
 C {lab_pin.sym} 500 -230 0 0 {name=l70 lab=vcc}
 C {lab_pin.sym} 500 -170 0 0 {name=l71 lab=collector_n}
-C {sg13g2_pr/cap_rfcmim.sym} 700 -250 0 0 {name=C6 model=cap_rfcmim lvs_model=rfcmim w=11e-6 l=11e-6 wfeed=5.0e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 700 -250 0 0 {name=C6 model=cap_rfcmim lvs_model=rfcmim w=7e-6 l=7e-6 wfeed=5.0e-6 spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=l72 lab=lon}
 C {lab_pin.sym} 700 -220 0 0 {name=l73 lab=collector_p}
 C {lab_pin.sym} 670 -250 0 0 {name=l74 lab=gnd}
-T {180 fF, a larger MIM turns inductive at 94 GHz} 740 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 900 -250 0 0 {name=C7 model=cap_rfcmim lvs_model=rfcmim w=11e-6 l=11e-6 wfeed=5.0e-6 spiceprefix=X}
+T {7 um, about -13 ohm at 94 GHz, steps the 16 ohm at lop up to about 45 ohm at the collector} 740 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 900 -250 0 0 {name=C7 model=cap_rfcmim lvs_model=rfcmim w=7e-6 l=7e-6 wfeed=5.0e-6 spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 0 {name=l75 lab=lop}
 C {lab_pin.sym} 900 -220 0 0 {name=l76 lab=collector_n}
 C {lab_pin.sym} 870 -250 0 0 {name=l77 lab=gnd}
@@ -154,3 +154,18 @@ C {sg13g2_pr/rppd.sym} 1240 600 0 0 {name=R13 w=0.5e-6 l=11.5e-6 model=rppd body
 C {lab_pin.sym} 1240 570 0 0 {name=l90 lab=level_low}
 C {lab_pin.sym} 1240 630 0 0 {name=l91 lab=level_sink}
 T {6 kohm, takes 0.6 V off Q4's VCE} 1280 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -300 600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} -280 570 0 1 {name=l92 lab=vcc}
+C {lab_pin.sym} -320 600 0 0 {name=l93 lab=ilo}
+C {lab_pin.sym} -280 630 0 1 {name=l94 lab=tail_bias}
+C {lab_pin.sym} -280 600 0 1 {name=l95 lab=gnd}
+T {base-current helper, also sources R14's current from vcc} -260 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -150 710 0 0 {name=R14 w=0.5e-6 l=10.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -150 680 0 0 {name=l96 lab=tail_bias}
+C {lab_pin.sym} -150 740 0 0 {name=l97 lab=reference_emitter}
+T {5.4 kohm across Q1's VBE, adds VBE/R to ilo in R1 so the tail stays flat from 0 to 70 C} -110 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 1500 -250 0 0 {name=C12 model=cap_rfcmim lvs_model=rfcmim w=7e-6 l=7e-6 wfeed=5.0e-6 spiceprefix=X}
+C {lab_pin.sym} 1500 -280 0 0 {name=l98 lab=lop}
+C {lab_pin.sym} 1500 -220 0 0 {name=l99 lab=lon}
+C {lab_pin.sym} 1470 -250 0 0 {name=l100 lab=gnd}
+T {across lop and lon, tunes the feed inductance against the core to about 16 ohm at lop} 1540 -315 0 0 0.2 0.2 {}
