@@ -25,6 +25,7 @@ Rc1 codesrc code1 500
 Rc0 codesrc code0 500
 
 .save v(xfe.lop_core) v(xfe.lon_core) @q.xfe.xlo.xq2.qnpn13g2[ic]
+.save v(xfe.xlo.collector_p) v(xfe.xlo.collector_n) v(xfe.xlo.pair_tail)
 
 .control
 * Trapezoidal integration: Gear damps the 94 GHz tanks at this step
@@ -34,6 +35,12 @@ let vlo = v(xfe.lop_core) - v(xfe.lon_core)
 meas tran lo_swing_vpp pp vlo from=1.5n to=3n
 let lo_tail = @q.xfe.xlo.xq2.qnpn13g2[ic] * 1e3
 meas tran lo_tail_ma avg lo_tail from=1.5n to=3n
+
+* LO pair, highest VCE of each side
+let vce_p = v(xfe.xlo.collector_p) - v(xfe.xlo.pair_tail)
+let vce_n = v(xfe.xlo.collector_n) - v(xfe.xlo.pair_tail)
+meas tran lo_vce_p_v max vce_p from=1.5n to=3n
+meas tran lo_vce_n_v max vce_n from=1.5n to=3n
 .endc
 
 .end
