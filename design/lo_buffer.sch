@@ -13,7 +13,7 @@ C {ipin.sym} -600 -300 0 0 {name=p6 lab=vquad}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=ilo}
 C {devices/code.sym} -600 -150 0 0 {name=MODELS only_toplevel=false value=".include netlist/coil.spice"}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 570 0 1 {name=l8 lab=ilo}
+C {lab_pin.sym} 20 570 0 1 {name=l8 lab=reference_collector}
 C {lab_pin.sym} -20 600 0 0 {name=l9 lab=tail_bias}
 C {lab_pin.sym} 20 630 0 1 {name=l10 lab=reference_emitter}
 C {lab_pin.sym} 20 600 0 1 {name=l11 lab=gnd}
@@ -169,3 +169,7 @@ C {lab_pin.sym} 1500 -280 0 0 {name=l98 lab=lop}
 C {lab_pin.sym} 1500 -220 0 0 {name=l99 lab=lon}
 C {lab_pin.sym} 1470 -250 0 0 {name=l100 lab=gnd}
 T {across lop and lon, tunes the feed inductance against the core to about 16 ohm at lop} 1540 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -150 450 0 0 {name=R15 w=0.5e-6 l=3.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -150 420 0 0 {name=l101 lab=ilo}
+C {lab_pin.sym} -150 480 0 0 {name=l102 lab=reference_collector}
+T {2 kohm, takes 0.2 V off Q1's VCE, which is two VBE with Q8 above it} -110 385 0 0 0.2 0.2 {}
