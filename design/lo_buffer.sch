@@ -155,7 +155,7 @@ C {lab_pin.sym} 1240 570 0 0 {name=l90 lab=level_low}
 C {lab_pin.sym} 1240 630 0 0 {name=l91 lab=level_sink}
 T {6 kohm, takes 0.6 V off Q4's VCE} 1280 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -300 600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} -280 570 0 1 {name=l92 lab=vcc}
+C {lab_pin.sym} -280 570 0 1 {name=l92 lab=helper_collector}
 C {lab_pin.sym} -320 600 0 0 {name=l93 lab=ilo}
 C {lab_pin.sym} -280 630 0 1 {name=l94 lab=tail_bias}
 C {lab_pin.sym} -280 600 0 1 {name=l95 lab=gnd}
@@ -173,3 +173,7 @@ C {sg13g2_pr/rppd.sym} -150 450 0 0 {name=R15 w=0.5e-6 l=3.8e-6 model=rppd body=
 C {lab_pin.sym} -150 420 0 0 {name=l101 lab=ilo}
 C {lab_pin.sym} -150 480 0 0 {name=l102 lab=reference_collector}
 T {2 kohm, takes 0.2 V off Q1's VCE, which is two VBE with Q8 above it} -110 385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -450 450 0 0 {name=R16 w=0.5e-6 l=1.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -450 420 0 0 {name=l103 lab=vcc}
+C {lab_pin.sym} -450 480 0 0 {name=l104 lab=helper_collector}
+T {1 kohm, takes 0.18 V off Q8's VCE, its emitter is only a VBE and 0.22 V above ground} -410 385 0 0 0.2 0.2 {}
