@@ -136,9 +136,15 @@ the only change, and it moves the swing by less than 0.003 V:
 
 fast_hot_low found an operating point in the first sweep but not in this one.
 
-`signoff sim signoff/rawmix.toml conv --corner tt -j 1` on commit 1fc6f07:
+`signoff sim signoff/rawmix.toml conv --corner tt -j 1` on commit 0dfd63d:
 
-CONV_PENDING
+| Figure | tt |
+|---|---|
+| lo_swing_vpp | 0.604 V |
+| vce_max_v | 1.492 V (xlo.xq5, the follower) |
+| vce_min_v | 0.376 V (xcore.x114) |
+| power_mw | 107.5 mW |
+| gain_full_db | -10.9 dB |
 
 ## Open
 
@@ -156,4 +162,6 @@ CONV_PENDING
 - The level sink Q4 on the pd edges (lo-level-pd-edge.md) is not changed, and the tail Q2 has the same hazard: at a
   small current its collector sits at vcc - 0.3 V less a small VBE, about 1.8 V above its emitter at 2.625 V. A
   cascode on a ground-referenced base would split that. Bench wake was not run on this commit.
-- The buffer draws about 16.5 mA at tt (the front end 42.9 mA from 2.5 V, 107 mW).
+- The buffer draws about 16.5 mA at tt (the front end 107.5 mW in conv).
+- With 0.6 V pp now reaching the quads, conv at tt reads the lowest VCE, 0.376 V, in the core (xcore.x114), and the
+  full-code gain at -10.9 dB. The core's headroom table assumed a 0.15 V LO peak.
