@@ -161,7 +161,10 @@ fast_hot_low found an operating point in the first sweep but not in this one.
   and the rows of conv at fast are not measured.
 - The level sink Q4 on the pd edges (lo-level-pd-edge.md) is not changed, and the tail Q2 has the same hazard: at a
   small current its collector sits at vcc - 0.3 V less a small VBE, about 1.8 V above its emitter at 2.625 V. A
-  cascode on a ground-referenced base would split that. Bench wake was not run on this commit.
+  cascode on a ground-referenced base would split that. `signoff sim signoff/rawmix.toml wake --corner tt -j 1` on
+  commit 0dfd63d found no operating point (trouble with xwake.xbias.xqa, the copy that starts in power-down), so
+  wakeup and pd_edge_vce are not measured. In power-down the ilo node now has no path to ground but Q8's base, since
+  Q1 hangs below it. A 200 kohm from ilo to tail_bias did not bring the operating point back at 70 C in a scratch deck.
 - The buffer draws about 16.5 mA at tt (the front end 107.5 mW in conv).
 - With 0.6 V pp now reaching the quads, conv at tt reads the lowest VCE, 0.376 V, in the core (xcore.x114), and the
   full-code gain at -10.9 dB. The core's headroom table assumed a 0.15 V LO peak.
