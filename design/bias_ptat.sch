@@ -651,3 +651,10 @@ C {lab_pin.sym} 5060 1890 0 1 {name=l412 sig_type=std_logic lab=rep_top}
 C {lab_pin.sym} 5020 1920 0 0 {name=l413 sig_type=std_logic lab=tail_kill}
 C {lab_pin.sym} 5060 1950 0 1 {name=l414 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 5060 1920 0 1 {name=l415 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1100 0 0 {name=Moff_ilo l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1070 0 1 {name=l900 sig_type=std_logic lab=ilo}
+C {lab_pin.sym} 2680 1100 0 0 {name=l901 sig_type=std_logic lab=tail_kill}
+C {lab_pin.sym} 2720 1130 0 1 {name=l902 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2720 1100 0 1 {name=l903 sig_type=std_logic lab=gnd}
+T {ilo to gnd in power-down; the LO buffer's
+reference follower leaves it no other path} 2790 1075 0 0 0.2 0.2 {}

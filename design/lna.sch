@@ -171,8 +171,10 @@ C {sg13g2_pr/rppd.sym} -120 400 0 0 {name=RRFM w=1u l=7.47u model=rppd body=gnd 
 C {lab_pin.sym} -120 370 3 0 {name=l88 sig_type=std_logic lab=vrf}
 C {lab_pin.sym} -120 430 1 0 {name=l89 sig_type=std_logic lab=rfm}
 T {equal to RRFP so base-current drops match} -75 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 400 0 0 {name=CRFM model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 400 0 0 {name=CRFM model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 370 3 0 {name=l90 sig_type=std_logic lab=rfm}
 C {lab_pin.sym} 160 430 1 0 {name=l91 sig_type=std_logic lab=gnd}
-T {RF ground at the - bases} 205 390 0 0 0.2 0.2 {}
+T {series-resonates the core's 13.4 pH rfm tree at 94 GHz;
+a 2 pF cap left the - bases resonating
+in parallel, so they followed rfp} 205 390 0 0 0.2 0.2 {}
 C {devices/code.sym} 720 360 0 0 {name=COILS only_toplevel=false value=".include netlist/coil.spice"}
