@@ -52,10 +52,11 @@ C {sg13g2_pr/rppd.sym} 920 710 0 0 {name=R4 w=0.5e-6 l=4.2e-6 model=rppd body=gn
 C {lab_pin.sym} 920 680 0 0 {name=l30 lab=level_emitter}
 C {lab_pin.sym} 920 740 0 0 {name=l31 lab=gnd}
 T {2.2 kohm, 0.22 V at 100 uA like R1} 960 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R5 w=0.5e-6 l=5.566e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R5 w=0.5e-6 l=5.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l32 lab=vcc}
 C {lab_pin.sym} 900 230 0 0 {name=l33 lab=level}
-T {3 kohm, pair bases at vcc - 0.3 V} 940 135 0 0 0.2 0.2 {}
+T {2.6 kohm, pair bases at vcc - 0.26 V;
+conv at tt read 1.504 V on Q6 with 0.3 V} 940 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=R6 w=0.5e-6 l=0.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 370 0 0 {name=l34 lab=level}
 C {lab_pin.sym} 900 430 0 0 {name=l35 lab=level_low}
