@@ -65,3 +65,10 @@ An operating point of the sparam deck's front end, printed from a scratch copy, 
 ## What still misses
 
 The HBT corner alone still moves the gain from 9.48 to 14.51 dB. Every corner with hbt wcs or hbt bcs, and cap_bcs, falls outside 11.5 to 13.5 dB. This topology and current can't close that, because the core's 4.6 Ω load uses up the gain that resistive setting would need. Options outside the LNA are less RF wiring capacitance in the core or a shorter RF feed, so that rfp no longer looks into a near series resonance.
+
+## After the merge
+
+CRFM, the minus bases' decoupling, is now 12 x 12 um, which series-resonates the core's rfm tree, because a 2 pF
+capacitor left the minus bases following rfp (rf-minus-bases-resonance.md). The figures above were taken before
+that change and read v(rfp_core) alone. The differential drive v(rfp_core) - v(rfm_core) now reads 15.3 dB at tt and
+8.1 dB at slow, and the output match has not been tuned again for it.

@@ -168,3 +168,25 @@ fast_hot_low found an operating point in the first sweep but not in this one.
 - The buffer draws about 16.5 mA at tt (the front end 107.5 mW in conv).
 - With 0.6 V pp now reaching the quads, conv at tt reads the lowest VCE, 0.376 V, in the core (xcore.x114), and the
   full-code gain at -10.9 dB. The core's headroom table assumed a 0.15 V LO peak.
+
+## After the merge
+
+Three things changed around this buffer once it was merged. The bias cell pulls ilo to ground in power-down
+(Moff_ilo, gated by tail_kill), which gave wake its operating point at tt again. The RF minus bases are grounded
+at 94 GHz (rf-minus-bases-resonance.md), which took conv at tt from -10.9 dB to 18.24 dB and the lowest VCE to
+0.416 V. R5 is 2.6 kohm, so the pair's bases sit at vcc - 0.26 V, because conv at tt then read 1.504 V on the pair
+(xlo.xq6). On commit caaab53 (`signoff sim signoff/rawmix.toml conv wake --corner tt,slow,fast`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| gain_full_db | 18.24 dB | 8.08 dB | no operating point |
+| lo_swing_vpp | 0.678 V | 0.404 V | no operating point |
+| vce_max_v | 1.470 V | 1.474 V | no operating point |
+| vce_min_v | 0.416 V | 0.459 V | no operating point |
+| power_mw | 108.9 mW | 82.8 mW | no operating point |
+| t_wake_ns | 184 ns | 225 ns | no operating point |
+
+A version with the old reference (Q1 diode-connected, no Q8 or R14) and this tank lost the fast corner too. So did
+the old buffer with only the 7 x 7 um capacitor across lop and lon added, while the old buffer with only the series
+capacitors, coils and L3 changed kept it (scratch sparam decks, commit ac25043). That capacitor has no DC effect,
+so the failure follows the search, not the circuit (operating-point-fast-corner.md).

@@ -79,3 +79,14 @@ returns a state, but not the same one for different steps and ramps, so it can't
 
 The LNA reads 12.03 dB at 2.5 V and 70 C, so the states near 9.3 dB at tt and near 5.7 dB at ss are not the
 running state. Skipping the classic search (`optran 0 0 0`) failed at the first step at every corner.
+
+## The fast corner lost with the LO buffer for the drawn core
+
+With the LO buffer redesigned for the extracted load (lo-buffer-extracted-load.md), the whole front end finds no
+operating point at the fast corner either (conv, wake and sparam at fast on commit caaab53), while the core bench,
+which has no LNA, converges there. The direct Newton iteration already reports the NaN in the self-heating
+limiter, then dynamic and true gmin stepping fail. Options tried on the sparam deck at fast and at 2.375 V and
+70 C (scratch copies): itl1 = 2000, gminsteps = 200, srcsteps = 200 with noopiter, rshunt = 1e9, 1e10 and 1e11,
+gmin = 1e-11 and 1e-13, and ngspice's transient operating point with a 20 us supply ramp. None converged at fast.
+The failure flips with components that have no DC effect (the capacitor across the LO outputs), so the search, not
+the circuit, decides it, and it is listed in signoff/pending as operating_point_hot with the rows it stops.
