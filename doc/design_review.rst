@@ -119,8 +119,9 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
        about 1.5 times from slow to fast, so holding 1.5 V at fast would cap the slow swing near 0.5 V.
      - blocks vce_max at fast and caps the slow gain
      - LO tail current flat over temperature and the rppd corner, VCE budgeted at the largest swing of any corner.
-     - rows ``vce_max`` and ``lo_swing`` at every corner; ``make sensitivity`` at the crossings. Not built yet:
-       ``vce_max`` is still missed at fast and listed in ``signoff/pending``
+     - rows ``vce_max`` and ``lo_swing`` at every corner; ``make sensitivity`` at the crossings. The LO tail is
+       now flat over temperature within 1% but moves 6 to 7% with the rppd corner, and ``vce_max`` is not
+       measured at fast, where the front end finds no operating point (listed in ``signoff/pending``)
    * - 16
      - Tails that wait for the levels above them make the wake-up serial, 980 ns with 60 ns distribution time
        constants, and 1220 ns with the IF amplifier as a third tier.
@@ -136,3 +137,11 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
        holds within 0.05 dB (it did not, so none is used), KLU only where its operating point converges.
      - the wall and CPU time of ``.ci/run`` on a clean clone, in ``doc/notes/simulation-cost.md``; one codes
        sample costs about 50 CPU minutes, so the codes bench is still out of CI and listed in ``signoff/pending``
+   * - 18
+     - Found on the drawn core, not by the review: the RF pairs' minus bases were decoupled by 2 pF at the LNA,
+       ahead of the core's 13.4 pH rfm tree, which then resonated in parallel with the tree's 234 fF near 94 GHz.
+       The minus bases followed rfp through 90 fF of wiring, and the pairs saw 4.5 dB of differential drive
+       where the LNA gave 16.8 dB into rfp.
+     - costs about 11 dB of conversion gain
+     - The decoupling capacitor series-resonates the rfm tree (12 x 12 um cap_cmim).
+     - bench ``conv`` (18.24 dB at tt); ``doc/notes/rf-minus-bases-resonance.md``

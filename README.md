@@ -91,12 +91,13 @@ outside the reachable range.
 | Block | View | Current at tt |
 |---|---|---|
 | bias_ptat | xschem, design/bias_ptat.sch | 1.0 mA |
-| lna | xschem, design/lna.sch | 8 mA |
-| lo_buffer | xschem, design/lo_buffer.sch | 14.4 mA |
+| lna | xschem, design/lna.sch | 8.5 mA |
+| lo_buffer | xschem, design/lo_buffer.sch | 16.5 mA |
 | mixer_unit | xschem, design/mixer_unit.sch | 1.0 mA each, 15 on |
 | trim_driver | xschem, design/trim_driver.sch | leakage only |
 | if_amp | xschem, design/if_amp.sch | 2.9 mA |
 | mixer_core | SPICE, netlist/mixer_core.spice, and drawn in Magic, layout/mixer_core.tcl | 15 mA |
+| feed | SPICE, netlist/feed.spice: the series L and R of the core's LO and RF trees | |
 | rawmix_fe | SPICE, netlist/rawmix_fe.spice | |
 
 The currents are those of the block benches at the typical corner. The hv MOS in the schematics give no junction
@@ -135,7 +136,7 @@ doc/notes/:
 | Path | Holds |
 |---|---|
 | design/ | xschem leaf schematics and the coil symbol |
-| netlist/ | coil model, mixer_core and rawmix_fe in SPICE |
+| netlist/ | coil model, feed model, mixer_core and rawmix_fe in SPICE |
 | layout/ | the Magic script of mixer_core, its EXTBlock fix, the feed measurement and the plot of the layout |
 | bench/ | ngspice testbenches |
 | rawmix/ | trim script, waveform measurements and the trim bench in Python |

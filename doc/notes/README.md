@@ -6,3 +6,8 @@ testbenches were not kept, so the figures can't be reproduced from the repositor
 `signoff sim` or by CI, supersede them. The figures in chain-gain-first-run, probe-conducting-criterion,
 operating-point-fast-corner, lo-level-pd-edge and simulation-cost come from the `signoff sim` and `signoff run` runs
 that each of them names.
+
+The notes written for the drawn core (lna-gain-corners, lna-extracted-core-load, lna-output-capacitor-size,
+lo-buffer-extracted-load, bias-tail-current-corners, rf-minus-bases-resonance) name the `signoff sim` runs behind
+their tables. Where a figure came from a scratch copy of a committed bench (an extra print, or a size turned into a
+parameter and swept), the note says so, and those copies were not kept.
