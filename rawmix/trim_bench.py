@@ -19,8 +19,16 @@ class BenchError(RuntimeError):
     """A run failed or gave no figure."""
 
 
-def inline(path, seen=()):
-    """The file with every .include of a project file read in, since ngspice reads none inside .control."""
+def subcircuits(text):
+    """Names of the .subckt definitions in a netlist, in lower case."""
+    return {name.lower() for name in re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", text)}
+
+
+def inline(path, provided=frozenset(), seen=()):
+    """The file with every .include of a project file read in, since ngspice reads none inside .control.
+
+    A file whose subcircuits all come with the cells' netlist (the extracted core) is left out, so the deck can't
+    define them a second time."""
     lines = []
     for line in path.read_text().split("\n"):
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
@@ -28,27 +36,31 @@ def inline(path, seen=()):
             other = (path.parent / match[1]).resolve()
             if other in seen:
                 raise BenchError(f"{other} includes itself")
-            lines += inline(other, (*seen, other)).split("\n")
+            defined = subcircuits(other.read_text())
+            if defined and defined <= provided:
+                lines.append(f"* {match[1]} comes with the cells' netlist")
+                continue
+            lines += inline(other, provided, (*seen, other)).split("\n")
         else:
             lines.append(line)
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, code, vdd, temp):
+def deck_text(header, netlist, code, vdd, temp, provided=frozenset()):
     """One run's deck: the corner's models, our supply and temperature, the cells and the template."""
     kept = [line for line in header.split("\n") if not re.match(r"\s*\.(temp\b|param\s+vdd\s*=)", line, re.I)]
-    body = inline(TEMPLATE).split("\n")[1:]
+    body = inline(TEMPLATE, provided).split("\n")[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     return "\n".join([f"* trim run, code {code}, {vdd:g} V, {temp:g} C", *kept, f".temp {temp:g}", f".param vdd={vdd:g}",
                       f'.include "{netlist}"', *body, f".param code={code}", ".end", ""])
 
 
-def run(folder, header, netlist, code, vdd, temp):
+def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
     """Gain in dB and the lowest VCE of a conducting npn13G2, at one code, supply and temperature."""
     name = f"code{code:02d}_{vdd:g}V_{temp:g}C"
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp))
+    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp, provided))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True, timeout=3600)
     (place / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
@@ -72,16 +84,16 @@ def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        netlist.read_text()
+        provided = frozenset(subcircuits(netlist.read_text()))
     except (KeyError, OSError) as error:
         print(f"trim bench: needs SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})", file=sys.stderr)
         return 2
 
     # One run at a time, since signoff already gives every core a bench
     try:
-        full, low = (run(folder, header, netlist, code, *TRIM_POINT) for code in (FULL_CODE, LOW_CODE))
+        full, low = (run(folder, header, netlist, code, *TRIM_POINT, provided) for code in (FULL_CODE, LOW_CODE))
         code = choose_code(full[0], low[0])
-        drift = [run(folder, header, netlist, code, *point) for point in DRIFT_POINTS]
+        drift = [run(folder, header, netlist, code, *point, provided) for point in DRIFT_POINTS]
     except (BenchError, TrimError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1

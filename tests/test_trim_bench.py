@@ -30,3 +30,20 @@ def test_project_includes_are_read_in():
     text = trim_bench.deck_text(HEADER, "/run/cells.spice", 15, 2.5, 27.0)
     assert ".subckt rawmix_fe" in text
     assert not re.search(r"(?m)^\.include \.\./", text)
+
+
+def test_the_core_from_the_netlist_replaces_the_schematic_core():
+    text = trim_bench.deck_text(HEADER, "/run/cells.spice", 15, 2.5, 27.0, frozenset({"mixer_core", "mixer_unit"}))
+    assert ".subckt rawmix_fe" in text
+    assert not re.search(r"(?mi)^\.subckt mixer_core\b", text)
+    assert "mixer_core.spice comes with the cells' netlist" in text
+
+
+def test_without_the_core_in_the_netlist_the_schematic_core_is_read_in():
+    text = trim_bench.deck_text(HEADER, "/run/cells.spice", 15, 2.5, 27.0, frozenset({"mixer_unit"}))
+    assert len(re.findall(r"(?mi)^\.subckt mixer_core\b", text)) == 1
+
+
+def test_subcircuit_names_are_read_from_a_netlist():
+    text = "* cells\n.subckt Mixer_Core a b\nr1 a b 1\n.ends\n  .SUBCKT lna x y\n.ends\n"
+    assert trim_bench.subcircuits(text) == {"mixer_core", "lna"}

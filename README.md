@@ -20,54 +20,61 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 279f410 (2026-12-20), whose reports are
-build/signoff/rawmix/spec/values.csv and build/signoff/mixer_core/spec/values.csv and the run logs beside them,
-except where a note names another run. The front end is judged on the schematics, with the mixer core as its
-schematic and estimated wire loads (see the drawn core below). The benches that run the LO use trapezoidal
-integration, which reads the full-code gain 0.8 dB above the Gear runs of the first circuit
-(doc/notes/simulation-cost.md). Worst values are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with
-wcs passives and HBTs, 2.375 V, 0 C) and fast (ff with bcs passives and HBTs, 2.625 V, 70 C).
+The figures below come from `.ci/run` on a clean clone of commit 379e509 (2026-12-20), whose reports are
+build/signoff/rawmix/report.json and build/signoff/mixer_core/report.json and the run logs beside them, except
+where a note names another run. The front end is judged with the drawn mixer core as extracted (capacitance only)
+and the row trees' series L and R of netlist/feed.spice, and with every other block as its schematic. Worst values
+are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with wcs passives and HBTs, 2.375 V, 0 C) and fast
+(ff with bcs passives and HBTs, 2.625 V, 70 C). At the fast corner the whole front end finds no operating point
+(doc/notes/operating-point-fast-corner.md), so every row of the chain benches is unmeasured there.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at full code, tt (function_tt) | at least 12 dB | 15.74 dB | | | met |
-| Conversion gain at full code (gain_full) | at least 12 dB | 15.74 dB | 8.58 dB | 19.39 dB | missed at slow, pending |
-| Trimmed gain over supply and temperature (note 2) | 8.5 to 11.5 dB | code 8: 9.91 dB at 2.375 V and 0 C, 8.02 dB at 2.375 V and 70 C, the 2.625 V and 0 C run loses its operating point | trim refuses (7.76 dB at code 15) | code 6: 10.61 dB at 2.375 V and 0 C, the 2.375 V and 70 C run loses its operating point | pending |
-| Monotonic gain in code over mismatch | step at least 0 dB | 0.59 dB without mismatch (note 1) | | | pending, not in CI |
-| S11 from 92 to 96 GHz | at most -8 dB | -11.3 dB | -10.5 dB | -11.3 dB | met |
-| Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 155 ns | met |
-| Power-down supply current, LO off and running | at most 1 uA | 0.021 uA | 0.020 uA | 0.169 uA | met |
-| Supply power at tt | at most 120 mW | 102.3 mW | | | met |
-| Highest VCE while converting | at most 1.5 V | 1.43 V | 1.37 V | 1.54 V | missed at fast, pending |
+| Conversion gain at full code, tt (function_tt) | at least 12 dB | 18.24 dB | | | met |
+| Conversion gain at full code (gain_full) | at least 12 dB | 18.24 dB | 8.08 dB | no operating point | pending |
+| Trimmed gain over supply and temperature (note 2) | 8.5 to 11.5 dB | code 6 chosen (18.22 and 12.84 dB at codes 15 and 8), the 2.375 V and 0 C run loses its operating point | trim refuses (7.27 dB at code 15 at 27 C) | code 5 chosen, 9.20 dB at 2.375 V and 0 C, the 2.375 V and 70 C run loses its operating point | pending |
+| Monotonic gain in code over mismatch | step at least 0 dB | not run on this circuit (note 1) | | | pending, not in CI |
+| S11 from 92 to 96 GHz | at most -8 dB | -11.0 dB | -10.8 dB | no operating point | pending |
+| Wake-up to 2% and 10 mV | at most 1000 ns | 184 ns | 225 ns | no operating point | pending |
+| Power-down supply current, LO off and running | at most 1 uA | 0.017 uA | 0.015 uA | 0.167 uA | met |
+| Supply power at tt | at most 120 mW | 108.9 mW | | | met |
+| Highest VCE while converting | at most 1.5 V | 1.470 V | 1.474 V | no operating point | pending |
 | IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.060 dB | 0.060 dB | 0.061 dB | met |
 | PTAT current after a slow ramp against a forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 113 deg | met |
 | DSB NF at 1 MHz (model) | at most 12 dB | | | | pending, model not built |
 | DSB NF at 100 Hz (model, stretch) | at most 20 dB | | | | not built |
 | Model against transistors | at most 1 dB | | | | pending, model not built |
-| LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.047 | 1.047 | 1.047 | met |
-| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.409 V | 0.456 V | 0.363 V | missed at fast, pending |
-| Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | not measured, the bench stops | | | pending |
-| Quad-base LO swing (project) | at least 0.4 V | 0.668 V | 0.457 V | 0.775 V | met |
+| LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.017 | 1.018 | 1.016 | met |
+| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.416 V | 0.459 V | no operating point | pending |
+| Lowest VCE of a conducting npn13G2, trim (project, note 2) | at least 0.4 V | 0.422 V before the bench stops | 0.451 V before it refuses | 0.383 V | pending |
+| Quad-base LO swing (project) | at least 0.4 V | 0.678 V | 0.404 V | no operating point | pending |
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
-| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.37 V | 2.26 V | 2.51 V | missed, pending |
+| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.50 V | 2.36 V | no operating point | pending |
 
-The drawn core (signoff/mixer_core.toml, extracted with capacitance only) passes DRC and LVS, and its planted
-crossed-LO fault fails LVS. Its own row, the core's conversion gain at full code with the LO buffer and the IF
-amplifier around it (at least 2 dB), is missed: -4.81 dB at tt and -9.48 dB at slow, and at fast the operating point
-fails. The drawn LO trees load each LO phase with about 190 fF and 13.4 pH, which the LO buffer was not designed for,
-so the quad-base swing falls to 0.108 V pp at tt. The front end goes onto the extracted core once the LO buffer is
-redesigned for that load.
+The drawn core (signoff/mixer_core.toml) passes DRC and LVS, and its planted crossed-LO fault fails LVS. Its own row,
+the core's conversion gain at full code with the LO buffer and the IF amplifier around it (at least 2 dB), reads
+3.22 dB at tt, 0.82 dB at slow and 4.54 dB at fast, so it is missed at slow. Its bench has no LNA and finds its
+operating point at fast.
 
-Note 1: the codes bench's nominal stepped run of `make fitcheck` (Gear, schematic core, before the switch to
-trapezoidal integration). The gain rises from -36.2 dB at code 0 through 9.2 dB at code 8 to 15.0 dB at code 15, and
-the smallest step is 0.59 dB (code 13 to 14). The five mismatch samples that the row asks for have not been run.
+The front end moved onto the extracted core in this revision. The LO buffer was redesigned for the core's LO trees
+(doc/notes/lo-buffer-extracted-load.md), the LNA retuned into the core's RF input (doc/notes/lna-gain-corners.md),
+and the RF pairs' minus bases, which followed rfp through the core's rfm tree, are now grounded at 94 GHz by a
+series-resonant capacitor (doc/notes/rf-minus-bases-resonance.md). The gain still spreads by about 10 dB from slow
+to tt, and the search for the operating point fails at 70 C.
 
-Note 2: the trim bench prints no figure when a run fails, so the drift gains above were read from its runs' waveforms
-in the same CI run with `rawmix.measure.fits_by_code`.
+Note 1: the codes bench's nominal stepped run of `make fitcheck` on an earlier circuit (schematic core, Gear) gave a
+smallest step of 0.59 dB. It has not been run on this circuit, and the five mismatch samples that the row asks for
+have not been run.
+
+Note 2: the trim bench prints no figure when it stops, so its gains above were read from the waveforms of its
+finished runs with `rawmix.measure.fits_by_code`, and its lowest VCE from their logs. They come from
+`signoff sim signoff/rawmix.toml trim --corner tt,slow,fast` on the circuit of the CI run, after the fix of
+doc/notes/trim-bench-schematic-core.md.
 
 A codes sample costs about 50 CPU minutes on this machine, so the codes bench is still out of CI
-(doc/notes/simulation-cost.md). That CI run took 77 minutes and 264 CPU minutes on 8 cores, while other simulations shared the machine at low priority. What is open, and why, is listed in `signoff/pending`, which CI prints.
+(doc/notes/simulation-cost.md). The CI run above took 8 minutes and 44 CPU minutes on 8 cores, short because the
+chain benches stop at the fast corner. What is open, and why, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 

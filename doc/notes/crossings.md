@@ -30,3 +30,9 @@ either process (a NaN in an npn13G2's self-heating limiter), although the bias c
 LO spread follows the HBT corner, as at the locked corners: 7.1 to 17.6 dB of LNA gain and 0.45 to 0.94 V pp of LO
 swing. Both are open in signoff/pending under the rows they move (gain_full and the trim rows). The trim driver has
 no bench of its own and is covered only by the chain benches.
+
+The LNA and the LO buffer have since been redesigned for the drawn core, and `make sensitivity` has not been run
+again on them. The loswing and sparam figures of the redesigned blocks at the crossings, taken while they were
+designed, are in lo-buffer-extracted-load.md and lna-gain-corners.md. The LNA's sparam runs found no operating point at either crossing at 2.375 V and 70 C, and the LO buffer's loswing
+runs none at the slow one and only once in two at the fast one. The whole front end now loses it at the fast corner
+as well.
