@@ -20,7 +20,7 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 379e509 (2026-12-20), whose reports are
+The figures below come from `.ci/run` on a clean clone of commit 49a1fd7 (2026-12-20), whose reports are
 build/signoff/rawmix/report.json and build/signoff/mixer_core/report.json and the run logs beside them, except
 where a note names another run. The front end is judged with the drawn mixer core as extracted (capacitance only)
 and the row trees' series L and R of netlist/feed.spice, and with every other block as its schematic. Worst values
@@ -68,9 +68,7 @@ smallest step of 0.59 dB. It has not been run on this circuit, and the five mism
 have not been run.
 
 Note 2: the trim bench prints no figure when it stops, so its gains above were read from the waveforms of its
-finished runs with `rawmix.measure.fits_by_code`, and its lowest VCE from their logs. They come from
-`signoff sim signoff/rawmix.toml trim --corner tt,slow,fast` on the circuit of the CI run, after the fix of
-doc/notes/trim-bench-schematic-core.md.
+finished runs in the same CI run with `rawmix.measure.fits_by_code`, and its lowest VCE from their logs.
 
 A codes sample costs about 50 CPU minutes on this machine, so the codes bench is still out of CI
 (doc/notes/simulation-cost.md). The CI run above took 8 minutes and 44 CPU minutes on 8 cores, short because the
