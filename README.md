@@ -60,8 +60,8 @@ operating point at fast.
 The front end moved onto the extracted core in this revision. The LO buffer was redesigned for the core's LO trees
 (doc/notes/lo-buffer-extracted-load.md), the LNA retuned into the core's RF input (doc/notes/lna-gain-corners.md),
 and the RF pairs' minus bases, which followed rfp through the core's rfm tree, are now grounded at 94 GHz by a
-series-resonant capacitor (doc/notes/rf-minus-bases-resonance.md). The gain still spreads by about 10 dB from slow
-to tt, and the search for the operating point fails at 70 C.
+series-resonant capacitor (doc/notes/rf-minus-bases-resonance.md). The LNA's output match now follows the MIM corner,
+and the search for the operating point fails at 70 C.
 
 Note 1: the codes bench's nominal stepped run of `make fitcheck` on an earlier circuit (schematic core, Gear) gave a
 smallest step of 0.59 dB. It has not been run on this circuit, and the five mismatch samples that the row asks for

@@ -71,4 +71,33 @@ The HBT corner alone still moves the gain from 9.48 to 14.51 dB. Every corner wi
 CRFM, the minus bases' decoupling, is now 12 x 12 um, which series-resonates the core's rfm tree, because a 2 pF
 capacitor left the minus bases following rfp (rf-minus-bases-resonance.md). The figures above were taken before
 that change and read v(rfp_core) alone. The differential drive v(rfp_core) - v(rfm_core) now reads 15.3 dB at tt and
-8.1 dB at slow, and the output match has not been tuned again for it.
+8.1 dB at slow with the match above.
+
+The match was then tuned again for the grounded minus bases. A sweep of COUT (4.5 to 5.5 um), LLOAD2 (50 to 64 pH)
+and LLOAD1 (55 to 68 pH) in scratch copies of the sparam deck at tt and slow (commit 1a049f6, the sizes as
+parameters) showed an L match sharp enough that 0.5 um of COUT moves the gain by up to 8 dB. COUT is now 4.5 um,
+LLOAD2 60 pH and LLOAD1 68 pH. The differential drive over the single-factor corners and crossings, from a scratch
+configuration with the sensitivity corners and the sparam deck that prints it (same commit, these sizes):
+
+| Corner | Differential drive | S11 |
+|---|---|---|
+| tt | 12.44 dB | -11.16 dB |
+| slow | 13.30 dB | -10.88 dB |
+| hbt_wcs | 10.14 dB | -12.05 dB |
+| hbt_bcs | 13.55 dB | -9.40 dB |
+| cap_wcs | 17.20 dB | -10.43 dB |
+| cap_bcs | 7.36 dB | -11.82 dB |
+| res_wcs | 11.95 dB | -11.00 dB |
+| res_bcs | 12.91 dB | -11.32 dB |
+| cold | 12.75 dB | -10.66 dB |
+| vdd_low | 12.40 dB | -11.37 dB |
+| vdd_high | 12.48 dB | -10.99 dB |
+| slow_cold_high | 13.64 dB | -10.84 dB |
+| hbt_wcs_passive_bcs | 5.62 dB | -13.60 dB |
+| hbt_bcs_passive_wcs | no operating point | |
+
+The MIM corner now sets most of the spread, since both arms of the match (COUT and the core's capacitance behind
+the feed) and CRFM move with it. At the locked slow corner the high MIM capacitance makes up for the slow HBTs, so
+conv reads 16.29 dB at tt and 13.54 dB at slow (`signoff sim signoff/rawmix.toml conv --corner tt,slow`), but the
+crossing of slow HBTs with low MIM capacitance falls to 5.6 dB of drive. A match of lower Q is the next step.
+The stability factor is at least 1.0167 at tt, slow and fast (bench lnastab).

@@ -28,5 +28,5 @@ through the tree. The same scratch deck, swept over CRFM's size at tt (commit ac
 | 12 um | -15.1 dB | 15.3 dB |
 | 13 um | -4.3 dB | 15.6 dB |
 
-At slow the 12 um capacitor gives -15.9 dB at rfm_core and 8.1 dB of differential drive. The LNA's output match was
-tuned before this change and has not been tuned again, so its spread from slow to tt is now 7.2 dB.
+At slow the 12 um capacitor gives -15.9 dB at rfm_core and 8.1 dB of differential drive with the output match of
+that time. The match was then tuned again (lna-gain-corners.md).
