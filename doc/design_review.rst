@@ -144,4 +144,5 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
        where the LNA gave 16.8 dB into rfp.
      - costs about 11 dB of conversion gain
      - The decoupling capacitor series-resonates the rfm tree (12 x 12 um cap_cmim).
-     - bench ``conv`` (18.24 dB at tt); ``doc/notes/rf-minus-bases-resonance.md``
+     - bench ``conv`` (18.24 dB at tt with the match of that time, 16.29 dB after the match was tuned again);
+       ``doc/notes/rf-minus-bases-resonance.md``
