@@ -20,7 +20,7 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 49a1fd7 (2026-12-20), whose reports are
+The figures below come from `.ci/run` on a clean clone of commit decc8c2 (2026-12-20), whose reports are
 build/signoff/rawmix/report.json and build/signoff/mixer_core/report.json and the run logs beside them, except
 where a note names another run. The front end is judged with the drawn mixer core as extracted (capacitance only)
 and the row trees' series L and R of netlist/feed.spice, and with every other block as its schematic. Worst values
@@ -30,25 +30,25 @@ are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with wcs passive
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at full code, tt (function_tt) | at least 12 dB | 18.24 dB | | | met |
-| Conversion gain at full code (gain_full) | at least 12 dB | 18.24 dB | 8.08 dB | no operating point | pending |
-| Trimmed gain over supply and temperature (note 2) | 8.5 to 11.5 dB | code 6 chosen (18.22 and 12.84 dB at codes 15 and 8), the 2.375 V and 0 C run loses its operating point | trim refuses (7.27 dB at code 15 at 27 C) | code 5 chosen, 9.20 dB at 2.375 V and 0 C, the 2.375 V and 70 C run loses its operating point | pending |
+| Conversion gain at full code, tt (function_tt) | at least 12 dB | 16.29 dB | | | met |
+| Conversion gain at full code (gain_full) | at least 12 dB | 16.29 dB | 13.54 dB | no operating point | pending |
+| Trimmed gain over supply and temperature (note 2) | 8.5 to 11.5 dB | code 7 chosen (16.35 and 10.86 dB at codes 15 and 8), 9.86 dB at 2.375 V and 0 C, the 2.375 V and 70 C run loses its operating point | code 11 chosen (12.68 and 7.31 dB), 10.87 dB at 2.375 V and 0 C, the same run loses it | code 9 chosen (14.65 and 9.29 dB), 10.27 dB at 2.375 V and 0 C, the same run loses it | pending |
 | Monotonic gain in code over mismatch | step at least 0 dB | not run on this circuit (note 1) | | | pending, not in CI |
-| S11 from 92 to 96 GHz | at most -8 dB | -11.0 dB | -10.8 dB | no operating point | pending |
+| S11 from 92 to 96 GHz | at most -8 dB | -11.2 dB | -10.9 dB | no operating point | pending |
 | Wake-up to 2% and 10 mV | at most 1000 ns | 184 ns | 225 ns | no operating point | pending |
 | Power-down supply current, LO off and running | at most 1 uA | 0.017 uA | 0.015 uA | 0.167 uA | met |
 | Supply power at tt | at most 120 mW | 108.9 mW | | | met |
-| Highest VCE while converting | at most 1.5 V | 1.470 V | 1.474 V | no operating point | pending |
+| Highest VCE while converting | at most 1.5 V | 1.468 V | 1.474 V | no operating point | pending |
 | IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.060 dB | 0.060 dB | 0.061 dB | met |
 | PTAT current after a slow ramp against a forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 113 deg | met |
 | DSB NF at 1 MHz (model) | at most 12 dB | | | | pending, model not built |
 | DSB NF at 100 Hz (model, stretch) | at most 20 dB | | | | not built |
 | Model against transistors | at most 1 dB | | | | pending, model not built |
-| LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.017 | 1.018 | 1.016 | met |
-| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.416 V | 0.459 V | no operating point | pending |
-| Lowest VCE of a conducting npn13G2, trim (project, note 2) | at least 0.4 V | 0.422 V before the bench stops | 0.451 V before it refuses | 0.383 V | pending |
-| Quad-base LO swing (project) | at least 0.4 V | 0.678 V | 0.404 V | no operating point | pending |
+| LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.017 | 1.018 | 1.017 | met |
+| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.419 V | 0.457 V | no operating point | pending |
+| Lowest VCE of a conducting npn13G2, trim (project, note 2) | at least 0.4 V | 0.420 V before the bench stops | 0.449 V before it stops | 0.384 V | pending |
+| Quad-base LO swing (project) | at least 0.4 V | 0.678 V | 0.405 V | no operating point | pending |
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
 | Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.50 V | 2.36 V | no operating point | pending |
 
@@ -72,7 +72,7 @@ finished runs in the same CI run with `rawmix.measure.fits_by_code`, and its low
 
 A codes sample costs about 50 CPU minutes on this machine, so the codes bench is still out of CI
 (doc/notes/simulation-cost.md). The CI run above took 8 minutes and 44 CPU minutes on 8 cores, short because the
-chain benches stop at the fast corner. What is open, and why, is listed in `signoff/pending`, which CI prints.
+chain benches stop at the fast corner and the trim bench at 70 C. What is open, and why, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
