@@ -134,7 +134,8 @@ The rawmix spec step alone took 43 minutes and mixer_core's configuration 13. Th
 the 250 CPU minutes that CI is held to. The power-down bench (25 ns with the LO running, about 15 CPU minutes a
 corner, three corners and three more for its planted fault) and the trim bench are the longest after the codes bench.
 
-`.ci/run` on clean clones of commits 379e509, 49a1fd7 and decc8c2 with an empty HOME took 8 minutes and 44 CPU
-minutes on 8 cores each (2026-12-20), with nothing else running. That is far under both bounds, but only because the chain benches stop at
+`.ci/run` on clean clones of commits 379e509, 49a1fd7, decc8c2 and f8ab7c7 with an empty HOME took 8 minutes and
+44 CPU minutes on 8 cores each (f8ab7c7: 8 min 9 s wall, 43 min 57 s user and 5 s system CPU, by bash's `time`;
+2026-12-20), with nothing else running. That is far under both bounds, but only because the chain benches stop at
 the fast corner, where the front end finds no operating point, and the trim bench stopped at 70 C or earlier at every corner. The two configurations now run side by side (`make signoff`), the drawn core's on two cores and the front
 end's on six. The figures of a CI run with every bench running to its end are still to be taken.
