@@ -11,9 +11,6 @@ rawmix conversion gain at one code, for the trim search and the static code runs
 Vsup vcc 0 {vdd}
 Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
 
-* The operating-point search missed the running bias core at 2.375 V and 70 C
-.include bias_nodeset.inc
-
 Vrf rfsrc 0 dc 0 sin(0 {rf_open} 94.1G)
 Rrf rfsrc rfin 50
 Vlo losrc 0 dc 0 sin(0 {lo_open} 94G)
@@ -42,9 +39,12 @@ Rc0 c0src code0 500
 .csparam stop = {stop}
 
 .control
+set num_threads=1
 * Trapezoidal integration: Gear damps the 94 GHz tanks at this step
 option method=trap
 tran 0.4p $&stop 2.5n
+let vtail_start_v = v(xfe.vtail)[0]
+print vtail_start_v
 let vif = v(ifp) - v(ifn)
 let vsrc = v(rfsrc)
 let code3 = v(code3)

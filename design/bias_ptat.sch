@@ -336,10 +336,10 @@ C {lab_pin.sym} 2100 290 0 0 {name=l218 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2100 350 0 0 {name=l219 sig_type=std_logic lab=src_sense}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 480 0 0 {name=MSense l=1u w=4.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 510 0 1 {name=l220 sig_type=std_logic lab=start_sense}
-C {lab_pin.sym} 2080 480 0 0 {name=l221 sig_type=std_logic lab=ztat}
+C {lab_pin.sym} 2080 480 0 0 {name=l221 sig_type=std_logic lab=sense_gate}
 C {lab_pin.sym} 2120 450 0 1 {name=l222 sig_type=std_logic lab=src_sense}
 C {lab_pin.sym} 2120 480 0 1 {name=l223 sig_type=std_logic lab=vcc}
-T {5 uA copy: shows the core is up} 2190 455 0 0 0.2 0.2 {}
+T {5 uA copy of Qsense} 2190 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 640 0 0 {name=Msense_n l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 610 0 1 {name=l224 sig_type=std_logic lab=start_sense}
 C {lab_pin.sym} 2080 640 0 0 {name=l225 sig_type=std_logic lab=start_sense}
@@ -461,12 +461,12 @@ tempco of the followers' VSG} 3030 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2940 640 0 0 {name=Rtap0 w=1e-6 l=59.664e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 610 0 0 {name=l302 sig_type=std_logic lab=tap_von}
 C {lab_pin.sym} 2940 670 0 0 {name=l303 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 2940 800 0 0 {name=Rtap1 w=1e-6 l=24.655e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 800 0 0 {name=Rtap1 w=1e-6 l=31.385e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 770 0 0 {name=l304 sig_type=std_logic lab=tap_vrf}
 C {lab_pin.sym} 2940 830 0 0 {name=l305 sig_type=std_logic lab=tap_von}
-T {taps set at tt: von 1.25 V, vrf 1.45 V,
-voff 1.65 V, vquad 2.15 V} 3030 775 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 960 0 0 {name=Rtap2 w=1e-6 l=28.772e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {taps set at tt: von 1.25 V, vrf 1.49 V,
+voff 1.65 V, vquad 2.15 V; vrf keeps the unit tails above 0.4 V at fast} 3030 775 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 960 0 0 {name=Rtap2 w=1e-6 l=22.042e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 930 0 0 {name=l306 sig_type=std_logic lab=tap_voff}
 C {lab_pin.sym} 2940 990 0 0 {name=l307 sig_type=std_logic lab=tap_vrf}
 C {sg13g2_pr/rppd.sym} 2940 1120 0 0 {name=Rtap3 w=1e-6 l=80.898e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -607,16 +607,17 @@ C {lab_pin.sym} 5040 610 0 0 {name=l388 sig_type=std_logic lab=rep_emit}
 C {lab_pin.sym} 5040 670 0 0 {name=l389 sig_type=std_logic lab=gnd}
 T {20 x 150 ohm plus Vt ln 20 / 50 uA:
 a unit tail with 150 ohm carries 1.0 mA} 5130 615 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5040 800 0 0 {name=Mhelp_on l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 800 0 0 {name=Mhelp_on l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5060 830 0 1 {name=l390 sig_type=std_logic lab=help_feed}
 C {lab_pin.sym} 5020 800 0 0 {name=l391 sig_type=std_logic lab=tail_kill}
 C {lab_pin.sym} 5060 770 0 1 {name=l392 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 5060 800 0 1 {name=l393 sig_type=std_logic lab=vcc}
-T {cuts Rhelp in power-down} 5130 775 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5040 960 0 0 {name=Rhelp w=1e-6 l=22.945e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {cuts Rhelp in power-down; wide, since at 4 um
+it dropped 0.27 V at slow and 70 C} 5130 775 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5040 960 0 0 {name=Rhelp w=1e-6 l=18.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5040 930 0 0 {name=l394 sig_type=std_logic lab=help_feed}
 C {lab_pin.sym} 5040 990 0 0 {name=l395 sig_type=std_logic lab=help_coll}
-T {0.6 V drop: VCE of Qhelp 0.7 to 0.9 V} 5130 935 0 0 0.2 0.2 {}
+T {0.55 V drop: VCE of Qhelp 0.69 V (slow, 70 C) to 0.86 V (tt)} 5130 935 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5040 1120 0 0 {name=Qhelp model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 5060 1090 0 1 {name=l396 sig_type=std_logic lab=help_coll}
 C {lab_pin.sym} 5020 1120 0 0 {name=l397 sig_type=std_logic lab=rep_top}
@@ -658,3 +659,24 @@ C {lab_pin.sym} 2720 1130 0 1 {name=l902 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2720 1100 0 1 {name=l903 sig_type=std_logic lab=gnd}
 T {ilo to gnd in power-down; the LO buffer's
 reference follower leaves it no other path} 2790 1075 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 320 0 0 {name=Rs_sense_d w=1e-6 l=154.498e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5800 290 0 0 {name=l_sd1 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 5800 350 0 0 {name=l_sd2 sig_type=std_logic lab=src_sense_d}
+T {matches Rs_sense} 5890 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 480 0 0 {name=Msense_d l=1u w=4.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5820 510 0 1 {name=l_sd3 sig_type=std_logic lab=sense_gate}
+C {lab_pin.sym} 5780 480 0 0 {name=l_sd4 sig_type=std_logic lab=sense_gate}
+C {lab_pin.sym} 5820 450 0 1 {name=l_sd5 sig_type=std_logic lab=src_sense_d}
+C {lab_pin.sym} 5820 480 0 1 {name=l_sd6 sig_type=std_logic lab=vcc}
+T {diode for MSense} 5890 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 5800 640 0 0 {name=Qsense model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5820 610 0 1 {name=l_sd7 sig_type=std_logic lab=sense_gate}
+C {lab_pin.sym} 5780 640 0 0 {name=l_sd8 sig_type=std_logic lab=core_a}
+C {lab_pin.sym} 5820 670 0 1 {name=l_sd9 sig_type=std_logic lab=emit_s}
+C {lab_pin.sym} 5820 640 0 1 {name=l_sd10 sig_type=std_logic lab=gnd}
+T {senses the HBT current, not Ma's:
+in the starved state Ma feeds only Rc_a} 2590 615 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 800 0 0 {name=Re_s w=1e-6 l=134.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5800 770 0 0 {name=l_sd11 sig_type=std_logic lab=emit_s}
+C {lab_pin.sym} 5800 830 0 0 {name=l_sd12 sig_type=std_logic lab=gnd}
+T {5 uA at the running core_a} 5890 775 0 0 0.2 0.2 {}

@@ -146,3 +146,12 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
      - The decoupling capacitor series-resonates the rfm tree (12 x 12 um cap_cmim).
      - bench ``conv`` (18.24 dB at tt with the match of that time, 16.29 dB after the match was tuned again);
        ``doc/notes/rf-minus-bases-resonance.md``
+   * - 19
+     - Found by a DC sweep of the supply, not by the review: below about 1.75 V the bias core had a starved state
+       in which Ma and Mb fed only Rc_a and Rc_b and the HBTs carried nothing. The start-up sense copied the ztat
+       current, which flows there, so it quenched the kick while the core was off.
+     - a start-up that can hang below the supply range, and a fold that every path up from zero supply must cross
+     - The sense copies the collector current of Qsense, an npn13G2 on core_a, through a PMOS diode.
+     - the supply sweep from zero runs through at every corner tried
+       (``doc/notes/bias-start-up-starved-state.md``); the planted fault ``bias_startup_open`` (bench ``wake``)
+       still covers the kick itself

@@ -39,6 +39,43 @@ def read_columns(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def read_raw_last(path):
+    """Scale and every variable at the last point of an ngspice ASCII raw file of one real plot, by name."""
+    try:
+        lines = open(path, encoding="ascii").read().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"can't read {path}: {error}") from None
+    fields = {}
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key in ("Flags", "No. Variables", "No. Points"):
+            fields[key] = value.strip()
+        if key == "Variables":
+            break
+    else:
+        raise MeasurementError(f"{path} has no Variables section")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path} lacks its variable or point count") from None
+    if fields.get("Flags") != "real" or count < 1 or points < 1:
+        raise MeasurementError(f"{path} is not a real plot with data")
+    names = [line.split()[1] for line in lines[index + 1:index + 1 + count] if len(line.split()) >= 3]
+    start = index + 1 + count
+    if len(names) != count or start >= len(lines) or lines[start].strip() != "Values:":
+        raise MeasurementError(f"{path}: the variable list does not match its count")
+    words = " ".join(lines[start + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasurementError(f"{path} holds {len(words)} numbers, not {points * (count + 1)}")
+    try:
+        last = [float(word) for word in words[-count:]]
+    except ValueError:
+        raise MeasurementError(f"{path} has a value that is not a number") from None
+    if int(words[-count - 1]) != points - 1 or not all(math.isfinite(value) for value in last):
+        raise MeasurementError(f"{path}: the last point is incomplete or not finite")
+    return dict(zip(names, last))
+
+
 def _window(time, values, start, stop):
     time, values = np.asarray(time, float), np.asarray(values, float)
     if time.shape != values.shape or time.ndim != 1:

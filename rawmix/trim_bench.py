@@ -6,13 +6,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import MeasurementError, fits_by_code, read_columns
+from .measure import MeasurementError, fits_by_code, read_columns, read_raw_last
 from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "bench" / "tran_trim.sp"
 TRIM_POINT = (2.5, 27.0)
 DRIFT_POINTS = [(2.375, 0.0), (2.375, 70.0), (2.625, 0.0), (2.625, 70.0)]
+
+# Temperature sweep that starts each run from 27 C, and how far the transient may start from its end state
+SWEEP_FROM = 27.0
+SWEEP_STEP = 0.5
+START_TOLERANCE = 0.002
 
 
 class BenchError(RuntimeError):
@@ -46,30 +51,76 @@ def inline(path, provided=frozenset(), seen=()):
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, code, vdd, temp, provided=frozenset()):
-    """One run's deck: the corner's models, our supply and temperature, the cells and the template."""
+def deck_text(header, netlist, code, vdd, temp, provided=frozenset(), start=()):
+    """One run's deck: the corner's models, our supply and temperature, the cells, the template and its start."""
     kept = [line for line in header.split("\n") if not re.match(r"\s*\.(temp\b|param\s+vdd\s*=)", line, re.I)]
     body = inline(TEMPLATE, provided).split("\n")[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     return "\n".join([f"* trim run, code {code}, {vdd:g} V, {temp:g} C", *kept, f".temp {temp:g}", f".param vdd={vdd:g}",
-                      f'.include "{netlist}"', *body, f".param code={code}", ".end", ""])
+                      f'.include "{netlist}"', *body, f".param code={code}", *start, ".end", ""])
+
+
+def sweep_text(run_text, temp):
+    """The run's deck with its analysis replaced by a DC sweep of temperature from 27 C, written as an ASCII raw file.
+
+    The operating-point search at full supply often misses the running state when hot, while at 27 C it finds it.
+    The sweep then follows that state in 0.5 C steps, each from the last. It saves every node, since the nodesets
+    taken from it must cover the whole circuit."""
+    control = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
+    setting = re.compile(r"(?mi)^\.temp\s+\S+$")
+    if len(control.findall(run_text)) != 1 or len(setting.findall(run_text)) != 1:
+        raise BenchError("the trim deck needs exactly one .control block and one .temp")
+    steps = max(1, round(abs(temp - SWEEP_FROM) / SWEEP_STEP))
+    sweep = (f".control\nset num_threads=1\ndc temp {SWEEP_FROM:g} {temp:g} {(temp - SWEEP_FROM) / steps or 1:.9g}\n"
+             "set filetype=ascii\nwrite sweep.raw\n.endc\n")
+    swept = setting.sub(f".temp {SWEEP_FROM:g}", control.sub(lambda _: sweep, run_text))
+    return re.sub(r"(?mi)^\.save\b.*\n", "", swept)
+
+
+def start_lines(values, temp):
+    """Nodesets at the sweep's end state, every circuit node but the devices' own internal ones."""
+    if abs(values.get("temp-sweep", -300.0) - temp) > 1e-6:
+        raise BenchError(f"the temperature sweep stopped short of {temp:g} C")
+    if "v(xfe.vtail)" not in values:
+        raise BenchError("the temperature sweep holds no v(xfe.vtail)")
+    lines = [f".nodeset {name}={value:.9g}" for name, value in values.items() if name.startswith("v(") and "#" not in name]
+    return ["* start of the operating-point search, from the temperature sweep", *lines]
+
+
+def ngspice(place, deck):
+    """Run one deck in its folder and return its output; any error stops the bench."""
+    done = subprocess.run(["ngspice", "-b", deck], cwd=place, capture_output=True, text=True, timeout=3600)
+    (place / deck).with_suffix(".log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
+        raise BenchError(f"ngspice failed on {place / deck}")
+    return done.stdout
 
 
 def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
-    """Gain in dB and the lowest VCE of a conducting npn13G2, at one code, supply and temperature."""
+    """Gain in dB and the lowest VCE of a conducting npn13G2, at one code, supply and temperature.
+
+    A temperature sweep from 27 C comes first, and the transient's operating point starts from the state it
+    reached."""
     name = f"code{code:02d}_{vdd:g}V_{temp:g}C"
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp, provided))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True, timeout=3600)
-    (place / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
-        raise BenchError(f"ngspice failed in {place}")
-    if f"Doing analysis at TEMP = {temp:f}" not in done.stdout:
+    (place / "sweep.sp").write_text(sweep_text(deck_text(header, netlist, code, vdd, temp, provided), temp))
+    ngspice(place, "sweep.sp")
+    try:
+        swept = read_raw_last(place / "sweep.raw")
+    except MeasurementError as error:
+        raise BenchError(f"{place}: {error}") from None
+    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp, provided, start_lines(swept, temp)))
+    output = ngspice(place, "run.sp")
+    if f"Doing analysis at TEMP = {temp:f}" not in output:
         raise BenchError(f"{place}: the run did not show {temp:g} C")
-    lowest = re.search(r"(?m)^vce_min_v = (\S+)", done.stdout)
-    if not lowest:
-        raise BenchError(f"{place}: no vce_min_v was printed")
+    lowest = re.search(r"(?m)^vce_min_v = (\S+)", output)
+    started = re.search(r"(?m)^vtail_start_v = (\S+)", output)
+    if not lowest or not started:
+        raise BenchError(f"{place}: no vce_min_v or vtail_start_v was printed")
+    if abs(float(started[1]) - swept["v(xfe.vtail)"]) > START_TOLERANCE:
+        raise BenchError(f"{place}: the transient started with vtail at {started[1]} V, "
+                         f"not at the swept {swept['v(xfe.vtail)']:.4f} V")
     try:
         found = fits_by_code(read_columns(place / "trim.txt"))
     except MeasurementError as error:

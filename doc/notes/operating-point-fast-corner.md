@@ -54,9 +54,9 @@ A supply sweep (`dc vsup 0 2.375 0.01`) shows the core starved until about 1.75 
 state within one 10 mV step, with every tail and mirror of the chain following it. Source stepping has to cross that
 fold, and it drags about 40 mA of chain current with it.
 
-## Fix
+## First fix attempts
 
-None yet, and bench/bias_nodeset.inc is unchanged. Three changes of the bias cell were tried on the schematic and
+bench/bias_nodeset.inc is unchanged. Three changes of the bias cell were tried on the schematic and
 each lost the operating point at the fast corner (2.625 V, 70 C), where it is found today: the output copies dumped
 into an NMOS instead of a PMOS (`signoff sim signoff/rawmix.toml sparam --corner tt,slow,fast`, no operating point
 at fast), a replica of the unit tail at its own current density, and a stiffer tail base line (Qhelp with four
@@ -90,3 +90,32 @@ limiter, then dynamic and true gmin stepping fail. Options tried on the sparam d
 gmin = 1e-11 and 1e-13, and ngspice's transient operating point with a 20 us supply ramp. None converged at fast.
 The failure flips with components that have no DC effect (the capacitor across the LO outputs), so the search, not
 the circuit, decides it, and it is listed in signoff/pending as operating_point_hot with the rows it stops.
+
+## What the search does, and the start the trim bench now takes
+
+Three findings, from scratch decks of bench sparam's circuit run with plain ngspice (not kept) at tt, fast and at tt,
+ff and ss at 2.375 V and 70 C:
+
+- The first Newton iteration of every operating point in this project ends in NaN, at every corner, tt included. Even
+  one npn13G2 with a resistive divider beside it does it. ngspice's dynamic and true gmin stepping clear the solution
+  before they start, so they recover. Its source stepping does not: its first solve, with the sources at zero, meets
+  the same NaN and then steps from it, so source stepping can never succeed here.
+- Below about 1.75 V the bias core had a second, starved state, which made a fold in any path up from zero supply
+  (bias-start-up-starved-state.md). It is mended. A DC sweep of the supply from zero now runs to the end at every
+  corner tried.
+- Dynamic gmin stepping still stalls at some hot corners, at a fold of its own path (at tt, 2.375 V and 70 C it
+  could not get below a gmin of 5.09e-7 S). Giving each gmin step 200 iterations (`itl2=200`, now in every
+  configuration) rescued fast and ss at 2.375 V and 70 C but not tt there, and a later resistor change lost fast
+  again, so it is no cure.
+
+A DC sweep of temperature from 27 C, where the search finds the running state at every corner we ran, follows that
+state to the hot or cold point in 0.5 C steps, each from the last. At ff, 2.375 V and 70 C it ended within 1 mV and
+0.01 K of a supply sweep's end state at the same point (the only temperature expression in the kit's models is the
+HBT transit time, which has no DC effect). Nodesets on all 1011 nodes at that end state then let the search converge
+at tt, fast, tt hot, and tt, ff and ss at 2.375 V and 70 C, through dynamic or true gmin stepping.
+
+The trim bench now starts each of its six runs this way: a `dc temp 27 T 0.5` sweep of the run's own deck, its
+last point read from the ASCII raw file as nodesets on every circuit node, then the transient. It checks that the
+transient starts with vtail within 2 mV of the sweep's end state, so a search that slips to another state stops the
+bench. The chain benches (conv, wake, sparam) are plain decks that get one ngspice run each, so they can't take this
+start, and at the fast corner their search still depends on the circuit's details.
