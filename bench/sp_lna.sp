@@ -23,6 +23,12 @@ Rc2 codesrc code2 500
 Rc1 codesrc code1 500
 Rc0 codesrc code0 500
 
+* The search for the operating point misses the running state when hot, so the analysis starts from a
+* temperature sweep up from 27 C (rawmix/start.py)
+.control
+.include ../build/probe/start.ctl
+.endc
+
 .control
 ac lin 41 92e9 96e9
 let s11 = db(v(rfin) - 1)

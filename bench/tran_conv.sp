@@ -45,6 +45,12 @@ Rc0 codesrc code0 500
 
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop_core) v(xfe.lon_core)
 
+* The search for the operating point misses the running state when hot, so the analysis starts from a
+* temperature sweep up from 27 C (rawmix/start.py)
+.control
+.include ../build/probe/start.ctl
+.endc
+
 .control
 * Gear damps the 94 GHz tanks by about 0.6 dB at a 0.4 ps step, trapezoidal integration does not
 option trtol=$&truncation reltol=$&relative method=trap

@@ -27,6 +27,12 @@ Rc0 codesrc code0 500
 .save v(xfe.lop_core) v(xfe.lon_core) @q.xfe.xlo.xq2.qnpn13g2[ic]
 .save v(xfe.xlo.collector_p) v(xfe.xlo.collector_n) v(xfe.xlo.pair_tail)
 
+* The search for the operating point misses the running state when hot, so the analysis starts from a
+* temperature sweep up from 27 C (rawmix/start.py)
+.control
+.include ../build/probe/start.ctl
+.endc
+
 .control
 * Trapezoidal integration: Gear damps the 94 GHz tanks at this step
 option method=trap

@@ -47,6 +47,12 @@ Rc0 codesrc code0 500
 .save @q.xwake.xif.xqref.qnpn13g2[ic] @q.xfe.xif.xqref.qnpn13g2[ic]
 .save @q.xwake.xif.xqtail0.qnpn13g2[ic] @q.xfe.xif.xqtail0.qnpn13g2[ic]
 
+* The search for the operating point misses the running state when hot, so the analysis starts from a
+* temperature sweep up from 27 C (rawmix/start.py)
+.control
+.include ../build/probe/start.ctl
+.endc
+
 .control
 tran 0.1n 1.8u
 let pd = v(pd)

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasurementError, fits_by_code, read_columns, read_raw_last
+from .start import StartError, start_lines, sweep_text
 from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,9 +15,7 @@ TEMPLATE = ROOT / "bench" / "tran_trim.sp"
 TRIM_POINT = (2.5, 27.0)
 DRIFT_POINTS = [(2.375, 0.0), (2.375, 70.0), (2.625, 0.0), (2.625, 70.0)]
 
-# Temperature sweep that starts each run from 27 C, and how far the transient may start from its end state
-SWEEP_FROM = 27.0
-SWEEP_STEP = 0.5
+# How far the transient may start from the sweep's end state
 START_TOLERANCE = 0.002
 
 
@@ -60,33 +59,6 @@ def deck_text(header, netlist, code, vdd, temp, provided=frozenset(), start=()):
                       f'.include "{netlist}"', *body, f".param code={code}", *start, ".end", ""])
 
 
-def sweep_text(run_text, temp):
-    """The run's deck with its analysis replaced by a DC sweep of temperature from 27 C, written as an ASCII raw file.
-
-    The operating-point search at full supply often misses the running state when hot, while at 27 C it finds it.
-    The sweep then follows that state in 0.5 C steps, each from the last. It saves every node, since the nodesets
-    taken from it must cover the whole circuit."""
-    control = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
-    setting = re.compile(r"(?mi)^\.temp\s+\S+$")
-    if len(control.findall(run_text)) != 1 or len(setting.findall(run_text)) != 1:
-        raise BenchError("the trim deck needs exactly one .control block and one .temp")
-    steps = max(1, round(abs(temp - SWEEP_FROM) / SWEEP_STEP))
-    sweep = (f".control\nset num_threads=1\ndc temp {SWEEP_FROM:g} {temp:g} {(temp - SWEEP_FROM) / steps or 1:.9g}\n"
-             "set filetype=ascii\nwrite sweep.raw\n.endc\n")
-    swept = setting.sub(f".temp {SWEEP_FROM:g}", control.sub(lambda _: sweep, run_text))
-    return re.sub(r"(?mi)^\.save\b.*\n", "", swept)
-
-
-def start_lines(values, temp):
-    """Nodesets at the sweep's end state, every circuit node but the devices' own internal ones."""
-    if abs(values.get("temp-sweep", -300.0) - temp) > 1e-6:
-        raise BenchError(f"the temperature sweep stopped short of {temp:g} C")
-    if "v(xfe.vtail)" not in values:
-        raise BenchError("the temperature sweep holds no v(xfe.vtail)")
-    lines = [f".nodeset {name}={value:.9g}" for name, value in values.items() if name.startswith("v(") and "#" not in name]
-    return ["* start of the operating-point search, from the temperature sweep", *lines]
-
-
 def ngspice(place, deck):
     """Run one deck in its folder and return its output; any error stops the bench."""
     done = subprocess.run(["ngspice", "-b", deck], cwd=place, capture_output=True, text=True, timeout=3600)
@@ -107,10 +79,13 @@ def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
     (place / "sweep.sp").write_text(sweep_text(deck_text(header, netlist, code, vdd, temp, provided), temp))
     ngspice(place, "sweep.sp")
     try:
-        swept = read_raw_last(place / "sweep.raw")
-    except MeasurementError as error:
+        swept = read_raw_last(place / "start_sweep.raw")
+        start = start_lines(swept, temp)
+    except (MeasurementError, StartError) as error:
         raise BenchError(f"{place}: {error}") from None
-    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp, provided, start_lines(swept, temp)))
+    if "v(xfe.vtail)" not in swept:
+        raise BenchError(f"{place}: the temperature sweep holds no v(xfe.vtail)")
+    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp, provided, start))
     output = ngspice(place, "run.sp")
     if f"Doing analysis at TEMP = {temp:f}" not in output:
         raise BenchError(f"{place}: the run did not show {temp:g} C")
@@ -145,7 +120,7 @@ def main():
         full, low = (run(folder, header, netlist, code, *TRIM_POINT, provided) for code in (FULL_CODE, LOW_CODE))
         code = choose_code(full[0], low[0])
         drift = [run(folder, header, netlist, code, *point, provided) for point in DRIFT_POINTS]
-    except (BenchError, TrimError) as error:
+    except (BenchError, StartError, TrimError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
 

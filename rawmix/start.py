@@ -1,0 +1,102 @@
+"""Start a deck's analysis from a DC sweep of temperature up from 27 C.
+
+At 70 C the operating-point search often misses the running state, which it finds at 27 C. A deck whose first
+.control block runs `python3 -m rawmix.start $inputdir` by shell, then `source restart.sp` and `quit`, gets its
+analysis run on restart.sp: the same deck without that block, with nodesets on every circuit node at the end of a
+sweep that follows the running state from 27 C to the deck's own temperature in 0.5 C steps, each from the last."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .measure import MeasurementError, read_raw_last
+
+SWEEP_FROM = 27.0
+SWEEP_STEP = 0.5
+CALL = "python3 -m rawmix.start"
+CONTROL = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
+TEMPERATURE = re.compile(r"(?mi)^\.temp\s+(\S+)\s*$")
+
+
+class StartError(RuntimeError):
+    """The sweep could not be run or read."""
+
+
+def sweep_text(deck, temp):
+    """The deck with its control blocks replaced by the temperature sweep, written as an ASCII raw file.
+
+    The sweep saves every node, since the nodesets taken from it must cover the whole circuit."""
+    if len(TEMPERATURE.findall(deck)) != 1 or not CONTROL.search(deck):
+        raise StartError("the deck needs exactly one .temp and a .control block")
+    steps = max(1, round(abs(temp - SWEEP_FROM) / SWEEP_STEP))
+    sweep = (f".control\nset num_threads=1\ndc temp {SWEEP_FROM:g} {temp:g} {(temp - SWEEP_FROM) / steps or 1:.9g}\n"
+             "set filetype=ascii\nwrite start_sweep.raw\n.endc\n")
+    text = TEMPERATURE.sub(f".temp {SWEEP_FROM:g}", CONTROL.sub("", deck))
+    text = re.sub(r"(?mi)^\.(save|ic)\b.*\n(\+.*\n)*", "", text)
+    return re.sub(r"(?mi)^\.end\s*$", sweep + ".end", text, count=1)
+
+
+def start_lines(values, temp):
+    """Nodesets at the sweep's end state, every circuit node but the devices' own internal ones."""
+    if abs(values.get("temp-sweep", -300.0) - temp) > 1e-6:
+        raise StartError(f"the temperature sweep stopped short of {temp:g} C")
+    lines = [f".nodeset {name}={value:.9g}" for name, value in values.items() if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise StartError("the temperature sweep holds no node voltage")
+    return [f"* start of the operating-point search, from a temperature sweep up from {SWEEP_FROM:g} C", *lines]
+
+
+def restart_text(deck, lines):
+    """The deck without its start block and its own nodesets, with the sweep's nodesets added."""
+    first = CONTROL.search(deck)
+    if not first or CALL not in first[0]:
+        raise StartError(f"the deck's first .control block does not call {CALL.split()[-1]}")
+    text = deck[:first.start()] + deck[first.end():]
+    text = re.sub(r"(?mi)^\.nodeset\b.*\n(\+.*\n)*", "", text)
+    return re.sub(r"(?mi)^\.end\s*$", "\n".join(lines) + "\n.end", text, count=1)
+
+
+def find_deck(folder):
+    """The one deck in the folder whose first .control block calls this module."""
+    found = []
+    for path in sorted(Path(folder).glob("*.sp")):
+        first = CONTROL.search(path.read_text())
+        if first and CALL in first[0]:
+            found.append(path)
+    if len(found) != 1:
+        raise StartError(f"{folder} holds {len(found)} decks that call {CALL.split()[-1]}, not one")
+    return found[0]
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m rawmix.start DECK_FOLDER", file=sys.stderr)
+        return 2
+    stale = Path(argv[0]) / "restart.sp"
+    try:
+        stale.unlink(missing_ok=True)
+        deck_path = find_deck(argv[0])
+        deck = deck_path.read_text()
+        temp = float(TEMPERATURE.findall(deck)[0]) if len(TEMPERATURE.findall(deck)) == 1 else None
+        if temp is None:
+            raise StartError(f"{deck_path} needs exactly one .temp")
+        folder = deck_path.parent
+        (folder / "start_sweep.sp").write_text(sweep_text(deck, temp))
+        done = subprocess.run(["ngspice", "-b", "start_sweep.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=1800)
+        (folder / "start_sweep.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted",
+                                             done.stdout):
+            raise StartError(f"ngspice failed on {folder / 'start_sweep.sp'}")
+        lines = start_lines(read_raw_last(folder / "start_sweep.raw"), temp)
+        (folder / "restart.sp").write_text(restart_text(deck, lines))
+    except (StartError, MeasurementError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"rawmix.start: {error}", file=sys.stderr)
+        return 1
+    print(f"start: swept {SWEEP_FROM:g} to {temp:g} C, {len(lines) - 1} nodesets")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
