@@ -44,7 +44,7 @@ C {lab_pin.sym} 620 740 0 0 {name=l25 lab=gnd}
 T {55 ohm} 660 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 570 0 1 {name=l26 lab=level_sink}
-C {lab_pin.sym} 880 600 0 0 {name=l27 lab=tail_bias}
+C {lab_pin.sym} 880 600 0 0 {name=l27 lab=level_base}
 C {lab_pin.sym} 920 630 0 1 {name=l28 lab=level_emitter}
 C {lab_pin.sym} 920 600 0 1 {name=l29 lab=gnd}
 T {level current, a copy of the reference} 940 535 0 0 0.2 0.2 {}
@@ -151,10 +151,21 @@ T {coil leads} 1140 -115 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -50 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1300 -80 0 0 {name=l88 lab=collector_n}
 C {lab_pin.sym} 1300 -20 0 0 {name=l89 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1240 600 0 0 {name=R13 w=0.5e-6 l=11.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 570 0 0 {name=l90 lab=level_low}
-C {lab_pin.sym} 1240 630 0 0 {name=l91 lab=level_sink}
-T {6 kohm, takes 0.6 V off Q4's VCE} 1280 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1240 600 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1260 570 0 1 {name=l90 lab=level_low}
+C {lab_pin.sym} 1220 600 0 0 {name=l91 lab=vquad}
+C {lab_pin.sym} 1260 630 0 1 {name=l105 lab=level_sink}
+C {lab_pin.sym} 1260 600 0 1 {name=l106 lab=gnd}
+T {cascode on vquad, holds Q4's collector near 1.4 V on the pd edges,
+when the level nodes are still at vcc} 1280 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 800 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 770 0 0 {name=l107 lab=tail_bias}
+C {lab_pin.sym} 1240 830 0 0 {name=l108 lab=level_base}
+T {10 kohm with C13, 10 ns on Q4's base: tail_bias jumps in under 1 ns on pd falling,
+and Q4's collector-base charge would lift its collector to 1.9 V} 1280 765 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 900 0 0 {name=C13 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 870 0 0 {name=l109 lab=level_base}
+C {lab_pin.sym} 1440 930 0 0 {name=l110 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -300 600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -280 570 0 1 {name=l92 lab=helper_collector}
 C {lab_pin.sym} -320 600 0 0 {name=l93 lab=ilo}
