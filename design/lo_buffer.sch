@@ -154,10 +154,14 @@ C {lab_pin.sym} 1300 -20 0 0 {name=l89 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1240 600 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1260 570 0 1 {name=l90 lab=level_low}
 C {lab_pin.sym} 1220 600 0 0 {name=l91 lab=vquad}
-C {lab_pin.sym} 1260 630 0 1 {name=l105 lab=level_sink}
+C {lab_pin.sym} 1260 630 0 1 {name=l105 lab=cascode_emitter}
 C {lab_pin.sym} 1260 600 0 1 {name=l106 lab=gnd}
 T {cascode on vquad, holds Q4's collector near 1.4 V on the pd edges,
 when the level nodes are still at vcc} 1280 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 650 0 0 {name=R13 w=0.5e-6 l=11.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 620 0 0 {name=l111 lab=cascode_emitter}
+C {lab_pin.sym} 1440 680 0 0 {name=l112 lab=level_sink}
+T {6 kohm, 60 mV off Q4's VCE at 10 uA, where vquad - VBE alone leaves it near 1.5 V} 1480 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 800 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 770 0 0 {name=l107 lab=tail_bias}
 C {lab_pin.sym} 1240 830 0 0 {name=l108 lab=level_base}
