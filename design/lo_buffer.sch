@@ -165,8 +165,8 @@ T {6 kohm, 60 mV off Q4's VCE at 10 uA, where vquad - VBE alone leaves it near 1
 C {sg13g2_pr/rppd.sym} 1240 800 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 770 0 0 {name=l107 lab=tail_bias}
 C {lab_pin.sym} 1240 830 0 0 {name=l108 lab=level_base}
-T {10 kohm with C13, 10 ns on Q4's base: tail_bias jumps in under 1 ns on pd falling,
-and Q4's collector-base charge would lift its collector to 1.9 V} 1280 765 0 0 0.2 0.2 {}
+T {10 kohm with C13 slows Q4's base to 10 ns. tail_bias jumps in under 1 ns on pd falling,
+and the kick through Q4's collector-base capacitance lifted its collector to about 1.9 V} 1280 765 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 900 0 0 {name=C13 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 870 0 0 {name=l109 lab=level_base}
 C {lab_pin.sym} 1440 930 0 0 {name=l110 lab=gnd}

@@ -190,3 +190,5 @@ A version with the old reference (Q1 diode-connected, no Q8 or R14) and this tan
 the old buffer with only the 7 x 7 um capacitor across lop and lon added, while the old buffer with only the series
 capacitors, coils and L3 changed kept it (scratch sparam decks, commit ac25043). That capacitor has no DC effect,
 so the failure follows the search, not the circuit (operating-point-fast-corner.md).
+
+Since then Q4 has got a cascode on vquad (lo-level-pd-edge.md). Q2, Q3, Q8 and Q1 still exceed 1.5 V on the pd edges.
