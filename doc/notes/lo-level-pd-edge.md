@@ -77,6 +77,16 @@ above 10 uA, before and after 1.5 us), run on the netlists of those two commits:
 
 In steady conversion the buffer is unchanged. `signoff sim sweeps/sensitivity.toml loswing --corner tt -j 1` gave
 lo_swing_vpp 0.67308 V before and 0.67298 V after, the tail 12.859 and 12.861 mA, and the pair's VCE 1.460 and 1.458 V.
+`signoff sim signoff/rawmix.toml conv --corner tt -j 1` on 8eaa6bf read the same figures as the README's for the
+front end before the change:
+
+| Figure | tt |
+|---|---|
+| gain_full_db | 16.29 dB |
+| lo_swing_vpp | 0.678 V |
+| vce_max_v | 1.467 V (xlo.xq6, the LO pair) |
+| vce_min_v | 0.419 V (xcore.x251) |
+| power_mw | 108.9 mW |
 
 ## Open
 
@@ -94,4 +104,7 @@ Four more LO buffer devices exceed 1.5 V on the pd edges, and none of them is he
   steady VCE at slow is already 1.46 V.
 
 The wake bench at slow also reads 2.237 V on xlna.xqlevel2 in the LNA. The fast corner still finds no operating point
-(operating-point-fast-corner.md), and at fast Q9's lower VBE will leave less margin on Q4 than at tt.
+(operating-point-fast-corner.md). In the bias_ptat and lo_buffer deck Q4 reads 1.39 V with hbt_bcs at 2.625 V and
+1.46 V at 70 C and 2.625 V. That deck reads about 65 mV below the wake bench at tt, so Q4 will sit near 1.5 V at fast.
+A 50 uA bleeder from Q9's emitter to ground would raise Q9's VBE at 10 uA in Q4 by Vt ln 6 (about 45 mV), at the cost
+of a smaller R5. It has not been tried.
