@@ -94,9 +94,10 @@ Four more LO buffer devices exceed 1.5 V on the pd edges, and none of them is he
 
 - Q2 and Q3 hang one VBE below the vcc-referenced levels. While their currents are small that VBE is small too, so
   their VCE is about vcc - 0.3 V - 0.6 V, and it falls below 1.5 V only once Q2 carries a few mA. With 3 pF on the
-  ilo node (a 45 ns ramp) Q2 still read 2.22 V at 10 uA at tt in the bias_ptat and lo_buffer deck. Each would need a cascode whose base sits about 0.8 V
-  below vcc at every current, made from junctions rather than resistors, or about 1.6 V above ground (between 1.50
-  and 1.75 V at slow by hand estimate). Q3's cascode would also take the follower's 0.5 V pp of LO swing.
+  ilo node (a 45 ns ramp) Q2 still read 2.22 V at 10 uA at tt in the bias_ptat and lo_buffer deck. Each would need
+  a cascode whose base sits about 0.8 V below vcc at every current, made from junctions rather than resistors, or
+  about 1.6 V above ground (between 1.50 and 1.75 V at slow by hand estimate). Q3's cascode would also take the
+  follower's 0.5 V pp of LO swing.
 - Q8 feeds R14 and R1 (6.3 kohm to ground) as well as the bases, so it conducts from the first millivolts of
   tail_bias, with its collector near vcc. tail_bias moves by 1 V between Q8's first current and its steady state, so
   a cascode on a fixed base can't split Q8's VCE at both ends.
