@@ -44,6 +44,12 @@ Rif ifp ifn 10k
 
 .save v(ifmp) v(ifmn) v(rfp_core) v(rfm_core) v(lop_core) v(lon_core)
 
+* The search for the operating point misses the running state when hot, so the analysis starts from a
+* temperature sweep up from 27 C (rawmix/start.py)
+.control
+.include ../build/probe/start.ctl
+.endc
+
 .control
 * Trapezoidal integration: Gear damps the 94 GHz tanks at this step
 option method=trap

@@ -1,9 +1,10 @@
-"""Start a deck's analysis from a DC sweep of temperature up from 27 C.
+"""Start a deck's analysis from a DC sweep of temperature up from 0 C.
 
-At 70 C the operating-point search often misses the running state, which it finds at 27 C. A deck whose first
+At 70 C the operating-point search often misses the running state, which it finds at 0 C. A deck whose first
 .control block runs `python3 -m rawmix.start $inputdir` by shell, then `source restart.sp` and `quit`, gets its
 analysis run on restart.sp: the same deck without that block, with nodesets on every circuit node at the end of a
-sweep that follows the running state from 27 C to the deck's own temperature in 0.5 C steps, each from the last."""
+sweep that follows the running state from 0 C up to the deck's own temperature in 0.5 C steps, each from the
+last."""
 
 import re
 import subprocess
@@ -12,7 +13,7 @@ from pathlib import Path
 
 from .measure import MeasurementError, read_raw_last
 
-SWEEP_FROM = 27.0
+SWEEP_FROM = 0.0
 SWEEP_STEP = 0.5
 CALL = "python3 -m rawmix.start"
 CONTROL = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
@@ -26,13 +27,15 @@ class StartError(RuntimeError):
 def sweep_text(deck, temp):
     """The deck with its control blocks replaced by the temperature sweep, written as an ASCII raw file.
 
-    The sweep saves every node, since the nodesets taken from it must cover the whole circuit."""
+    The sweep starts cold because at slow and 2.375 V the search fails at 27 C and converges at 0 C. It saves every
+    node, since the nodesets taken from it must cover the whole circuit."""
     if len(TEMPERATURE.findall(deck)) != 1 or not CONTROL.search(deck):
         raise StartError("the deck needs exactly one .temp and a .control block")
-    steps = max(1, round(abs(temp - SWEEP_FROM) / SWEEP_STEP))
-    sweep = (f".control\nset num_threads=1\ndc temp {SWEEP_FROM:g} {temp:g} {(temp - SWEEP_FROM) / steps or 1:.9g}\n"
+    first = min(temp, SWEEP_FROM)
+    steps = max(1, round((temp - first) / SWEEP_STEP))
+    sweep = (f".control\nset num_threads=1\ndc temp {first:g} {temp:g} {(temp - first) / steps or 1:.9g}\n"
              "set filetype=ascii\nwrite start_sweep.raw\n.endc\n")
-    text = TEMPERATURE.sub(f".temp {SWEEP_FROM:g}", CONTROL.sub("", deck))
+    text = TEMPERATURE.sub(f".temp {first:g}", CONTROL.sub("", deck))
     text = re.sub(r"(?mi)^\.(save|ic)\b.*\n(\+.*\n)*", "", text)
     return re.sub(r"(?mi)^\.end\s*$", sweep + ".end", text, count=1)
 
@@ -44,7 +47,7 @@ def start_lines(values, temp):
     lines = [f".nodeset {name}={value:.9g}" for name, value in values.items() if name.startswith("v(") and "#" not in name]
     if not lines:
         raise StartError("the temperature sweep holds no node voltage")
-    return [f"* start of the operating-point search, from a temperature sweep up from {SWEEP_FROM:g} C", *lines]
+    return ["* start of the operating-point search, from the temperature sweep", *lines]
 
 
 def restart_text(deck, lines):
@@ -94,7 +97,7 @@ def main(argv):
     except (StartError, MeasurementError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"rawmix.start: {error}", file=sys.stderr)
         return 1
-    print(f"start: swept {SWEEP_FROM:g} to {temp:g} C, {len(lines) - 1} nodesets")
+    print(f"start: swept {min(temp, SWEEP_FROM):g} to {temp:g} C, {len(lines) - 1} nodesets")
     return 0
 
 

@@ -71,8 +71,8 @@ def ngspice(place, deck):
 def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
     """Gain in dB and the lowest VCE of a conducting npn13G2, at one code, supply and temperature.
 
-    A temperature sweep from 27 C comes first, and the transient's operating point starts from the state it
-    reached."""
+    A temperature sweep up from 0 C comes first (rawmix/start.py), and the transient's operating point starts from
+    the state it reached."""
     name = f"code{code:02d}_{vdd:g}V_{temp:g}C"
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)

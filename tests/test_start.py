@@ -57,10 +57,10 @@ def test_a_garbled_raw_file_is_refused(tmp_path):
         read_raw_last(tmp_path / "missing.raw")
 
 
-def test_the_sweep_steps_temperature_from_27_c_with_every_node_saved():
+def test_the_sweep_steps_temperature_from_0_c_with_every_node_saved():
     text = start.sweep_text(DECK, 70.0)
-    assert re.findall(r"(?m)^\.temp .*", text) == [".temp 27"]
-    assert "dc temp 27 70 0.5" in text
+    assert re.findall(r"(?m)^\.temp .*", text) == [".temp 0"]
+    assert "dc temp 0 70 0.5" in text
     assert "write start_sweep.raw" in text
     assert "tran " not in text and "rawmix.start" not in text
     assert text.count(".control") == 1
@@ -70,8 +70,9 @@ def test_the_sweep_steps_temperature_from_27_c_with_every_node_saved():
 
 
 def test_cold_and_room_temperature_sweeps():
-    assert "dc temp 27 0 -0.5" in start.sweep_text(DECK.replace(".temp 70", ".temp 0"), 0.0)
-    assert "dc temp 27 27 1" in start.sweep_text(DECK.replace(".temp 70", ".temp 27"), 27.0)
+    cold = start.sweep_text(DECK.replace(".temp 70", ".temp 0"), 0.0)
+    assert "dc temp 0 0 1" in cold and re.findall(r"(?m)^\.temp .*", cold) == [".temp 0"]
+    assert "dc temp 0 27 0.5" in start.sweep_text(DECK.replace(".temp 70", ".temp 27"), 27.0)
 
 
 def test_a_deck_without_one_temperature_is_refused():

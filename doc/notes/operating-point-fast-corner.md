@@ -114,8 +114,24 @@ state to the hot or cold point in 0.5 C steps, each from the last. At ff, 2.375 
 HBT transit time, which has no DC effect). Nodesets on all 1011 nodes at that end state then let the search converge
 at tt, fast, tt hot, and tt, ff and ss at 2.375 V and 70 C, through dynamic or true gmin stepping.
 
-The trim bench now starts each of its six runs this way: a `dc temp 27 T 0.5` sweep of the run's own deck, its
+The trim bench now starts each of its six runs this way: a `dc temp 0 T 0.5` sweep of the run's own deck, its
 last point read from the ASCII raw file as nodesets on every circuit node, then the transient. It checks that the
 transient starts with vtail within 2 mV of the sweep's end state, so a search that slips to another state stops the
-bench. The chain benches (conv, wake, sparam) are plain decks that get one ngspice run each, so they can't take this
-start, and at the fast corner their search still depends on the circuit's details.
+bench.
+
+The chain benches conv, wake, sparam and the LO swing bench take the same start through rawmix/start.py. Their first
+control block (build/probe/start.ctl, written by the Makefile with the repository's path) calls it by `shell`. It
+finds the deck in ngspice's input folder, runs the sweep on a copy, writes restart.sp (the deck without that block,
+its own nodesets replaced by the sweep's) and the block then sources restart.sp and quits. If any step fails,
+restart.sp is missing and the bench prints no figure.
+
+The sweep now starts at 0 C. A full `make signoff` on commit 7ba915a, with the sweep from 27 C, lost every bench at
+slow (ss, 2.375 V), because there the search fails at 27 C, while at 0 C it converged at tt, slow and fast. From 0 C,
+bench sparam read -11.16, -10.88 and -10.85 dB at tt, slow and fast, and the trim run at slow, 2.375 V and 70 C
+converged (a scratch script calling rawmix.trim_bench.run on that run's cells, not kept).
+
+With this start, `signoff sim signoff/rawmix.toml conv wake --corner tt,fast` on commit 511cd3a gave conv at fast
+(14.56 dB, 0.663 V pp of LO, VCE 0.424 to 1.571 V) and the same figures as before at tt. Bench sparam read
+-10.85 dB of S11 at fast. Bench wake, which holds two copies of the front end (one in power-down, one awake as the
+reference), still found no operating point at fast from the sweep's 2005 nodesets: dynamic and true gmin stepping
+both failed.
