@@ -20,59 +20,61 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit decc8c2 (2026-12-20), whose reports are
+The figures below come from `.ci/run` on a clean clone of commit 637f9fb (2026-12-20), whose reports are
 build/signoff/rawmix/report.json and build/signoff/mixer_core/report.json and the run logs beside them, except
 where a note names another run. The front end is judged with the drawn mixer core as extracted (capacitance only)
 and the row trees' series L and R of netlist/feed.spice, and with every other block as its schematic. Worst values
 are over the three corners: typical (tt, 2.5 V, 27 C), slow (ss with wcs passives and HBTs, 2.375 V, 0 C) and fast
-(ff with bcs passives and HBTs, 2.625 V, 70 C). At the fast corner the whole front end finds no operating point
-(doc/notes/operating-point-fast-corner.md), so every row of the chain benches is unmeasured there.
+(ff with bcs passives and HBTs, 2.625 V, 70 C). The chain benches and the trim bench start their operating-point
+search from a DC sweep of temperature up from 0 C (rawmix/start.py, doc/notes/operating-point-fast-corner.md). Bench
+wake still finds no operating point at fast.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at full code, tt (function_tt) | at least 12 dB | 16.29 dB | | | met |
-| Conversion gain at full code (gain_full) | at least 12 dB | 16.29 dB | 13.54 dB | no operating point | pending |
-| Trimmed gain over supply and temperature (note 2) | 8.5 to 11.5 dB | code 7 chosen (16.35 and 10.86 dB at codes 15 and 8), 9.86 dB at 2.375 V and 0 C, the 2.375 V and 70 C run loses its operating point | code 11 chosen (12.68 and 7.31 dB), 10.87 dB at 2.375 V and 0 C, the same run loses it | code 9 chosen (14.65 and 9.29 dB), 10.27 dB at 2.375 V and 0 C, the same run loses it | pending |
+| Conversion gain at full code, tt (function_tt) | at least 12 dB | 16.27 dB | | | met |
+| Conversion gain at full code (gain_full) | at least 12 dB | 16.27 dB | 13.48 dB | 14.56 dB | met |
+| Trimmed gain over supply and temperature, lowest (trimmed_gain_low, note 2) | at least 8.5 dB | 8.77 dB (code 7) | 7.03 dB (code 11) | 9.75 dB (code 9) | pending |
+| Trimmed gain over supply and temperature, highest (trimmed_gain_high, note 2) | at most 11.5 dB | 10.39 dB | 11.63 dB | 10.72 dB | pending |
 | Monotonic gain in code over mismatch | step at least 0 dB | not run on this circuit (note 1) | | | pending, not in CI |
-| S11 from 92 to 96 GHz | at most -8 dB | -11.2 dB | -10.9 dB | no operating point | pending |
-| Wake-up to 2% and 10 mV | at most 1000 ns | 184 ns | 225 ns | no operating point | pending |
-| Power-down supply current, LO off and running | at most 1 uA | 0.017 uA | 0.015 uA | 0.167 uA | met |
-| Supply power at tt | at most 120 mW | 108.9 mW | | | met |
-| Highest VCE while converting | at most 1.5 V | 1.468 V | 1.474 V | no operating point | pending |
+| S11 from 92 to 96 GHz | at most -8 dB | -11.16 dB | -10.88 dB | -10.85 dB | met |
+| Wake-up to 2% and 10 mV | at most 1000 ns | 187 ns | 224 ns | no operating point | pending |
+| Power-down supply current, LO off and running | at most 1 uA | 0.018 uA | 0.015 uA | 0.168 uA | met |
+| Supply power at tt | at most 120 mW | 108.8 mW | | | met |
+| Highest VCE while converting | at most 1.5 V | 1.466 V | 1.474 V | 1.569 V (xlo.xq6) | pending |
 | IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.060 dB | 0.060 dB | 0.061 dB | met |
 | PTAT current after a slow ramp against a forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
-| Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 113 deg | met |
+| Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 114 deg | met |
 | DSB NF at 1 MHz (model) | at most 12 dB | | | | pending, model not built |
 | DSB NF at 100 Hz (model, stretch) | at most 20 dB | | | | not built |
 | Model against transistors | at most 1 dB | | | | pending, model not built |
 | LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.017 | 1.018 | 1.017 | met |
-| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.419 V | 0.457 V | no operating point | pending |
-| Lowest VCE of a conducting npn13G2, trim (project, note 2) | at least 0.4 V | 0.420 V before the bench stops | 0.449 V before it stops | 0.384 V | pending |
-| Quad-base LO swing (project) | at least 0.4 V | 0.678 V | 0.405 V | no operating point | pending |
+| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.464 V | 0.501 V | 0.424 V | met |
+| Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | 0.465 V | 0.444 V | 0.429 V | met |
+| Quad-base LO swing (project) | at least 0.4 V | 0.677 V | 0.405 V | 0.663 V | met |
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
-| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.50 V | 2.36 V | no operating point | pending |
+| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.45 V (xwake.xlo.xq8) | 2.24 V (xwake.xlna.xqlevel2) | no operating point | pending |
 
 The drawn core (signoff/mixer_core.toml) passes DRC and LVS, and its planted crossed-LO fault fails LVS. Its own row,
 the core's conversion gain at full code with the LO buffer and the IF amplifier around it (at least 2 dB), reads
-3.22 dB at tt, 0.82 dB at slow and 4.54 dB at fast, so it is missed at slow. Its bench has no LNA and finds its
-operating point at fast.
+3.21 dB at tt, 0.78 dB at slow and 4.55 dB at fast, so it is missed at slow.
 
-The front end moved onto the extracted core in this revision. The LO buffer was redesigned for the core's LO trees
-(doc/notes/lo-buffer-extracted-load.md), the LNA retuned into the core's RF input (doc/notes/lna-gain-corners.md),
-and the RF pairs' minus bases, which followed rfp through the core's rfm tree, are now grounded at 94 GHz by a
-series-resonant capacitor (doc/notes/rf-minus-bases-resonance.md). The LNA's output match now follows the MIM corner,
-and the search for the operating point fails at 70 C.
+In this revision the bias cell's start-up got a sense that can't be fooled by the core's resistors
+(doc/notes/bias-start-up-starved-state.md), vrf was raised by 35 mV and Qhelp's supply path widened for headroom
+(doc/notes/bias-headroom-corners.md), and the LO buffer's level sink got a cascode and a slower base
+(doc/notes/lo-level-pd-edge.md).
 
 Note 1: the codes bench's nominal stepped run of `make fitcheck` on an earlier circuit (schematic core, Gear) gave a
 smallest step of 0.59 dB. It has not been run on this circuit, and the five mismatch samples that the row asks for
 have not been run.
 
-Note 2: the trim bench prints no figure when it stops, so its gains above were read from the waveforms of its
-finished runs in the same CI run with `rawmix.measure.fits_by_code`, and its lowest VCE from their logs.
+Note 2: the trim bench chose code 7 at tt (16.32 and 10.93 dB at codes 15 and 8), code 11 at slow (12.62 and 7.30 dB)
+and code 9 at fast (14.64 and 9.37 dB). The chosen code then read, at 2.375 V and 0 C, 2.375 V and 70 C, 2.625 V and
+0 C, 2.625 V and 70 C: 9.93, 8.77, 10.39 and 9.37 dB at tt, 10.81, 7.03, 11.63 and 8.09 dB at slow, and 10.30, 9.75,
+10.72 and 10.35 dB at fast.
 
 A codes sample costs about 50 CPU minutes on this machine, so the codes bench is still out of CI
-(doc/notes/simulation-cost.md). The CI run above took 8 minutes and 44 CPU minutes on 8 cores, short because the
-chain benches stop at the fast corner and the trim bench at 70 C. What is open, and why, is listed in `signoff/pending`, which CI prints.
+(doc/notes/simulation-cost.md). The CI run above took 23 minutes and 109 CPU minutes on 8 cores. What is open, and
+why, is listed in `signoff/pending`, which CI prints.
 
 ## Ports
 

@@ -135,7 +135,12 @@ the 250 CPU minutes that CI is held to. The power-down bench (25 ns with the LO 
 corner, three corners and three more for its planted fault) and the trim bench are the longest after the codes bench.
 
 `.ci/run` on clean clones of commits 379e509, 49a1fd7, decc8c2 and f8ab7c7 with an empty HOME took 8 minutes and
-44 CPU minutes on 8 cores each (f8ab7c7: 8 min 9 s wall, 43 min 57 s user and 5 s system CPU, by bash's `time`;
-2026-12-20), with nothing else running. That is far under both bounds, but only because the chain benches stop at
-the fast corner, where the front end finds no operating point, and the trim bench stopped at 70 C or earlier at every corner. The two configurations now run side by side (`make signoff`), the drawn core's on two cores and the front
-end's on six. The figures of a CI run with every bench running to its end are still to be taken.
+44 CPU minutes on 8 cores each, with nothing else running, but only because the chain benches stopped at the fast
+corner and the trim bench at 70 C.
+
+`.ci/run` on a clean clone of commit 637f9fb with an empty HOME took 22 min 52 s of wall time and 109 min 24 s of
+user CPU on 8 cores (bash's `time`, 2026-12-20), with nothing else running. Every bench of both configurations ran to
+its end, with the start from a temperature sweep, except bench wake at fast, which stops at its operating point, and
+its planted fault there. The rawmix spec step took 15 minutes, its faults 8, and mixer_core's configuration about 12
+beside them. That is within the 40 minutes and 250 CPU minutes that CI is held to, but the codes bench is still out:
+its five samples would add about 250 CPU minutes.
