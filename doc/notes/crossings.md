@@ -31,8 +31,27 @@ LO spread follows the HBT corner, as at the locked corners: 7.1 to 17.6 dB of LN
 swing. Both are open in signoff/pending under the rows they move (gain_full and the trim rows). The trim driver has
 no bench of its own and is covered only by the chain benches.
 
-The LNA and the LO buffer have since been redesigned for the drawn core, and `make sensitivity` has not been run
-again on them. The loswing and sparam figures of the redesigned blocks at the crossings, taken while they were
-designed, are in lo-buffer-extracted-load.md and lna-gain-corners.md. The LNA's sparam runs found no operating point at either crossing at 2.375 V and 70 C, and the LO buffer's loswing
-runs none at the slow one and only once in two at the fast one. The whole front end now loses it at the fast corner
-as well.
+## Run on the circuit of commit 6879886
+
+`make sensitivity` on commit 6879886 (2026-12-20), with every chain bench starting from the temperature sweep, found
+an operating point at every corner and crossing. The first table above is from an earlier circuit. These are the
+crossings now, with S11 (limit -8 dB) and the LO pair's VCE on its two sides (lo_vce_p_v and lo_vce_n_v of bench
+loswing, limit 1.5 V) added.
+
+| Crossing | LNA gain | S11 | Unit conversion | LO swing | LO pair VCE | IF flatness | Bias start-up | Bias loop margin |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 13.16 dB | -10.84 dB | 3.50 mS | 0.421 V pp | 1.408 V | 0.061 dB | 1.000 | 109 deg |
+| fast_hot_low | 9.34 dB | -11.33 dB | 4.23 mS | 0.620 V pp | 1.524 V | 0.061 dB | 1.000 | 113 deg |
+| slow_hot_low | 10.25 dB | -10.26 dB | 2.89 mS | 0.349 V pp | 1.416 V | 0.068 dB | 1.000 | 111 deg |
+| fast_cold_high | 9.84 dB | -9.38 dB | 5.03 mS | 0.637 V pp | 1.565 V | 0.049 dB | 1.000 | 110 deg |
+| hbt_wcs_passive_bcs | 5.94 dB | -13.59 dB | 3.37 mS | 0.498 V pp | 1.563 V | 0.048 dB | 1.000 | 111 deg |
+| hbt_bcs_passive_wcs | 18.03 dB | -8.73 dB | 4.54 mS | 0.675 V pp | 1.368 V | 0.069 dB | 1.000 | 110 deg |
+
+The IF amplifier, the bias cell and S11 hold at every crossing. Three things miss there, all listed in
+signoff/pending under crossings_redesign:
+
+- The LO swing at the quads falls to 0.349 V pp at slow_hot_low, under the 0.4 V of row lo_swing.
+- The LO pair sees 1.524 to 1.565 V at fast_hot_low, fast_cold_high and hbt_wcs_passive_bcs (and 1.539 V at
+  cap_bcs, 1.563 V at fast), over the 1.5 V of row vce_max, as at the fast corner.
+- The LNA's gain into the core runs from 5.9 to 18.0 dB across the HBT and passive crossings, because its L match
+  follows the MIM corner (lna_output_match).
