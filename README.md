@@ -146,7 +146,7 @@ doc/notes/:
 | netlist/ | coil model, feed model, mixer_core and rawmix_fe in SPICE |
 | layout/ | the Magic script of mixer_core, its EXTBlock fix, the feed measurement and the plot of the layout |
 | bench/ | ngspice testbenches |
-| rawmix/ | trim script, waveform measurements and the trim bench in Python |
+| rawmix/ | trim script, waveform measurements, the trim bench and the start from a temperature sweep, in Python |
 | sweeps/ | configurations of the runs kept out of CI (codes, mismatch, sensitivity and crossings) |
 | tests/ | pytest, tests/cases, tests/faults with planted-fault patches |
 | signoff/ | rawmix.toml and mixer_core.toml, the locked limits files and pending |
