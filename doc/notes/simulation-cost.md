@@ -144,3 +144,6 @@ its end, with the start from a temperature sweep, except bench wake at fast, whi
 its planted fault there. The rawmix spec step took 15 minutes, its faults 8, and mixer_core's configuration about 12
 beside them. That is within the 40 minutes and 250 CPU minutes that CI is held to, but the codes bench is still out:
 its five samples would add about 250 CPU minutes.
+
+A second run, on a clean clone of commit 26bc8ae (which changes only documents and the crossings' pending text from
+637f9fb), gave the same figures in 18 min 22 s of wall time and 84 min 12 s of user CPU, with nothing else running.
