@@ -1,12 +1,41 @@
 import re
-from pathlib import Path
 
 import pytest
 
 from rawmix import start
 from rawmix.measure import MeasurementError, read_raw_last
 
-CASES = Path(__file__).parent / "cases"
+# A three-point temperature sweep in ngspice's ASCII raw format, typed in for the reader's tests
+SWEEP = """Title: * temperature sweep of a test deck
+Date: Sun Dec 20 18:29:41  2026
+Command: ngspice-45
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 5
+No. Points: 3
+Variables:
+	0	temp-sweep	temp-sweep
+	1	v(vcc)	voltage
+	2	v(xfe.vtail)	voltage
+	3	v(n.xfe.xbias.xma.nsg13_hv_pmos#bi)	voltage
+	4	i(vsup)	current
+Values:
+ 0	2.700000000000000e+01
+	2.375000000000000e+00
+	1.031063722844742e+00
+	2.375000000000000e+00
+	-4.100000000000000e-02
+ 1	4.850000000000000e+01
+	2.375000000000000e+00
+	1.025000000000000e+00
+	2.375000000000000e+00
+	-4.200000000000000e-02
+ 2	7.000000000000000e+01
+	2.375000000000000e+00
+	1.022409183673132e+00
+	2.375000000000000e+00
+	-4.300000000000000e-02
+"""
 
 DECK = """* run at tt, 2.375 V, 70 C
 .lib /kit/cornerHBT.lib hbt_typ
@@ -32,15 +61,22 @@ print v(ifp)
 """
 
 
-def test_the_last_point_of_a_raw_file_is_read():
-    values = read_raw_last(CASES / "temp_sweep_short.raw")
+@pytest.fixture
+def sweep(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(SWEEP)
+    return path
+
+
+def test_the_last_point_of_a_raw_file_is_read(sweep):
+    values = read_raw_last(sweep)
     assert values["temp-sweep"] == 70.0
     assert values["v(xfe.vtail)"] == pytest.approx(1.022409183673132)
     assert values["i(vsup)"] == pytest.approx(-0.043)
 
 
 def test_a_garbled_raw_file_is_refused(tmp_path):
-    text = (CASES / "temp_sweep_short.raw").read_text()
+    text = SWEEP
     cases = {
         "short": text.rsplit("\n", 3)[0],
         "count": text.replace("No. Variables: 5", "No. Variables: 6"),
@@ -82,14 +118,14 @@ def test_a_deck_without_one_temperature_is_refused():
         start.sweep_text(DECK.replace(".temp 70\n", ".temp 70\n.temp 0\n"), 70.0)
 
 
-def test_the_start_holds_every_circuit_node_of_the_last_point():
-    lines = start.start_lines(read_raw_last(CASES / "temp_sweep_short.raw"), 70.0)
+def test_the_start_holds_every_circuit_node_of_the_last_point(sweep):
+    lines = start.start_lines(read_raw_last(sweep), 70.0)
     assert lines[0].startswith("*")
     assert lines[1:] == [".nodeset v(vcc)=2.375", ".nodeset v(xfe.vtail)=1.02240918"]
 
 
-def test_a_sweep_short_of_the_temperature_or_without_nodes_fails():
-    values = read_raw_last(CASES / "temp_sweep_short.raw")
+def test_a_sweep_short_of_the_temperature_or_without_nodes_fails(sweep):
+    values = read_raw_last(sweep)
     with pytest.raises(start.StartError):
         start.start_lines(values, 0.0)
     with pytest.raises(start.StartError):
