@@ -72,6 +72,15 @@ def find_deck(folder):
     return found[0]
 
 
+def ngspice(folder, deck, timeout=3600):
+    """Run one deck in its folder, keep its log beside it and return its output; any error stops the caller."""
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (Path(folder) / deck).with_suffix(".log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
+        raise StartError(f"ngspice failed on {Path(folder) / deck}")
+    return done.stdout
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m rawmix.start DECK_FOLDER", file=sys.stderr)
@@ -81,17 +90,13 @@ def main(argv):
         stale.unlink(missing_ok=True)
         deck_path = find_deck(argv[0])
         deck = deck_path.read_text()
-        temp = float(TEMPERATURE.findall(deck)[0]) if len(TEMPERATURE.findall(deck)) == 1 else None
-        if temp is None:
+        found = TEMPERATURE.findall(deck)
+        if len(found) != 1:
             raise StartError(f"{deck_path} needs exactly one .temp")
+        temp = float(found[0])
         folder = deck_path.parent
         (folder / "start_sweep.sp").write_text(sweep_text(deck, temp))
-        done = subprocess.run(["ngspice", "-b", "start_sweep.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=1800)
-        (folder / "start_sweep.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted",
-                                             done.stdout):
-            raise StartError(f"ngspice failed on {folder / 'start_sweep.sp'}")
+        ngspice(folder, "start_sweep.sp", timeout=1800)
         lines = start_lines(read_raw_last(folder / "start_sweep.raw"), temp)
         (folder / "restart.sp").write_text(restart_text(deck, lines))
     except (StartError, MeasurementError, OSError, ValueError, subprocess.TimeoutExpired) as error:
@@ -99,7 +104,6 @@ def main(argv):
         return 1
     print(f"start: swept {min(temp, SWEEP_FROM):g} to {temp:g} C, {len(lines) - 1} nodesets")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .measure import MeasurementError, fits_by_code, read_columns, read_raw_last
-from .start import StartError, start_lines, sweep_text
+from .start import StartError, ngspice, start_lines, sweep_text
 from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,15 +56,6 @@ def deck_text(header, netlist, code, vdd, temp, provided=frozenset(), start=()):
     body = [line for line in body if line.strip().lower() != ".end"]
     return "\n".join([f"* trim run, code {code}, {vdd:g} V, {temp:g} C", *kept, f".temp {temp:g}", f".param vdd={vdd:g}",
                       f'.include "{netlist}"', *body, f".param code={code}", *start, ".end", ""])
-
-
-def ngspice(place, deck):
-    """Run one deck in its folder and return its output; any error stops the bench."""
-    done = subprocess.run(["ngspice", "-b", deck], cwd=place, capture_output=True, text=True, timeout=3600)
-    (place / deck).with_suffix(".log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
-        raise BenchError(f"ngspice failed on {place / deck}")
-    return done.stdout
 
 
 def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
