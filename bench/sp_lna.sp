@@ -24,7 +24,7 @@ Rc1 codesrc code1 500
 Rc0 codesrc code0 500
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
-* temperature sweep up from 27 C (rawmix/start.py)
+* temperature sweep up from 0 C (rawmix/start.py)
 .control
 .include ../build/probe/start.ctl
 .endc

@@ -46,7 +46,7 @@ Rc0 codesrc code0 500
 .save v(ifp) v(ifn) v(rfsrc) v(code3) v(code2) v(code1) v(code0) v(vcc) i(vsup) v(xfe.lop_core) v(xfe.lon_core)
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
-* temperature sweep up from 27 C (rawmix/start.py)
+* temperature sweep up from 0 C (rawmix/start.py)
 .control
 .include ../build/probe/start.ctl
 .endc

@@ -45,7 +45,7 @@ Rif ifp ifn 10k
 .save v(ifmp) v(ifmn) v(rfp_core) v(rfm_core) v(lop_core) v(lon_core)
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
-* temperature sweep up from 27 C (rawmix/start.py)
+* temperature sweep up from 0 C (rawmix/start.py)
 .control
 .include ../build/probe/start.ctl
 .endc

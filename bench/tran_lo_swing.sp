@@ -28,7 +28,7 @@ Rc0 codesrc code0 500
 .save v(xfe.xlo.collector_p) v(xfe.xlo.collector_n) v(xfe.xlo.pair_tail)
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
-* temperature sweep up from 27 C (rawmix/start.py)
+* temperature sweep up from 0 C (rawmix/start.py)
 .control
 .include ../build/probe/start.ctl
 .endc

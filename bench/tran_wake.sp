@@ -48,7 +48,7 @@ Rc0 codesrc code0 500
 .save @q.xwake.xif.xqtail0.qnpn13g2[ic] @q.xfe.xif.xqtail0.qnpn13g2[ic]
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
-* temperature sweep up from 27 C (rawmix/start.py)
+* temperature sweep up from 0 C (rawmix/start.py)
 .control
 .include ../build/probe/start.ctl
 .endc
