@@ -147,3 +147,7 @@ its five samples would add about 250 CPU minutes.
 
 A second run, on a clean clone of commit 26bc8ae (which changes only documents and the crossings' pending text from
 637f9fb), gave the same figures in 18 min 22 s of wall time and 84 min 12 s of user CPU, with nothing else running.
+
+A third run, on a clean clone of commit 955bda2 (one ngspice runner shared by the start and the trim bench, a test
+that types its raw file into a temporary folder, bench comments), gave the same figures in 21 min 48 s of wall time
+and 98 min 8 s of user CPU on 8 cores, with nothing else running. That is the last CI run, within the 40 minutes.
