@@ -46,6 +46,7 @@ let code0 = v(code0)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt vif vsrc code3 code2 code1 code0
+rusage totiter traniter tranpoints trantime
 .endc
 
 .end

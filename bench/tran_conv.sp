@@ -77,6 +77,7 @@ let vlo = v(xfe.lop_core) - v(xfe.lon_core)
 meas tran lo_swing_vpp pp vlo from=4n to=14n
 
 .include ../build/probe/rawmix_fe.ctl
+rusage totiter traniter tranpoints trantime
 .endc
 
 .end

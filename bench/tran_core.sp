@@ -61,6 +61,7 @@ set wr_vecnames
 wrdata core.txt vif vrf
 let vlo = v(lop_core) - v(lon_core)
 meas tran lo_swing_vpp pp vlo from=4.1n to=14.1n
+rusage totiter traniter tranpoints trantime
 .endc
 
 .end

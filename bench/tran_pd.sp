@@ -45,6 +45,7 @@ let drawn = (v(supply) - v(vcc)) / 10
 meas tran drawn_lo_on avg drawn from=6n to=10n
 let ivcc_ua = drawn_lo_on * 1e6
 print ivcc_ua
+rusage totiter traniter tranpoints trantime
 .endc
 
 .end

@@ -56,6 +56,7 @@ set wr_vecnames
 wrdata trim.txt vif vsrc code3 code2 code1 code0
 
 .include ../build/probe/rawmix_fe.ctl
+rusage totiter traniter tranpoints trantime
 .endc
 
 .end

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .cost import read_log, totals
 from .measure import F_IF, F_RF, MeasurementError, fits_by_code, gain_db, gains_by_code, read_columns, settling_time, smallest_step, tone
 
 CURRENT_BAND = 0.02
@@ -108,7 +109,12 @@ def wake(folder):
     return {"t_wake_ns": seconds * 1e9}
 
 
-BENCHES = {"conv": conv, "codes": codes, "core": core, "static": static, "wake": wake}
+def cost(folder):
+    """Only the run's cost, which every bench prints."""
+    return {}
+
+
+BENCHES = {"conv": conv, "codes": codes, "core": core, "static": static, "wake": wake, "cost": cost}
 
 
 def main(argv=None):
@@ -119,6 +125,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[0]](folder)
+        figures.update(totals([read_log(folder / "run.log")]))
     except MeasurementError as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,47 @@
+import pytest
+
+from rawmix import cost
+from rawmix.measure import MeasurementError
+
+LOG = """No. of Data Rows : 2008
+Total iterations = 4100
+Transient iterations = 4014
+Transient timepoints = 2008
+Transient analysis time = 0.25
+"""
+
+
+def test_counts_are_read():
+    found = cost.read_cost(LOG)
+    assert found == {"iterations": 4100, "tran_iterations": 4014, "tran_points": 2008, "tran_cpu_s": 0.25}
+
+
+def test_the_last_rusage_counts():
+    later = LOG.replace("2008\n", "4016\n").replace("4014", "8030").replace("4100", "8200").replace("0.25", "0.5")
+    assert cost.read_cost(LOG + later)["tran_points"] == 4016
+
+
+def test_a_missing_line_fails():
+    with pytest.raises(MeasurementError, match="timepoints"):
+        cost.read_cost(LOG.replace("Transient timepoints = 2008\n", ""))
+
+
+def test_a_garbled_count_fails():
+    with pytest.raises(MeasurementError):
+        cost.read_cost(LOG.replace("= 2008", "= 20x8"))
+    with pytest.raises(MeasurementError):
+        cost.read_cost(LOG.replace("= 2008", "= 2008.5"))
+
+
+def test_totals_add_runs_and_keep_the_longest_in_either_order():
+    short, long = cost.read_cost(LOG), cost.read_cost(LOG.replace("= 2008", "= 5000"))
+    for runs in ([short, long], [long, short]):
+        figures = cost.totals(runs)
+        assert figures["tran_points"] == 7008
+        assert figures["tran_points_max"] == 5000
+        assert figures["tran_cpu_s"] == pytest.approx(0.5)
+
+
+def test_no_run_fails():
+    with pytest.raises(MeasurementError):
+        cost.totals([])
