@@ -5,7 +5,9 @@ The plan of rawmix was reviewed before design work by reviewers who had only the
 worked concrete cases by reading and arithmetic on the kit's model cards and ran no simulation. The table keeps what
 they found, what changed, and the bench or row that now covers each case. A second reading of the plan added rows 11
 and 12. After the first circuit ran, the revised plan (gain over corners, simulation time, wake-up and the LO tail)
-was reviewed again by reading and arithmetic, which gave rows 13 to 17.
+was reviewed again by reading and arithmetic, which gave rows 13 to 17. After the core was drawn, the circuit on it
+and the plan revised from it were reviewed a third time by reading and arithmetic, which gave rows 20 to 29. Rows 18
+and 19 were found in simulation.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +157,78 @@ was reviewed again by reading and arithmetic, which gave rows 13 to 17.
      - the supply sweep from zero runs through at every corner tried
        (``doc/notes/bias-start-up-starved-state.md``); the planted fault ``bias_startup_open`` (bench ``wake``)
        still covers the kick itself
+   * - 20
+     - The LO tail sits one VBE below the pair's vcc-tied bases, so at 10 uA it sees about 1.6 V at 2.5 V whatever
+       the order of the pd edges (2.39 V read at tt). The follower's sink, the helper, the reference and the LNA's
+       level devices do the same (2.2 to 2.5 V).
+     - blocks pd_edge_vce in duty-cycled use
+     - A cascode from a ground-referred level, or a resistor in place of the current source, for every such device.
+     - row ``pd_edge_vce`` from bench ``wake`` at every corner, which lists every conducting npn13G2 above 1.5 V.
+       The cascodes are not built yet, so the row is missed and listed in ``signoff/pending``
+   * - 21
+     - The LNA's single L section lifts the core's 4.6 ohm to about 370 ohm with a Q near 9. Its drive into the core
+       runs from 5.9 to 18.0 dB over the crossings, falls 2.9 dB from 0 to 70 C at the slow process and peaks near
+       98 GHz.
+     - blocks the trim rows at slow, fails gain_full at a crossing
+     - Two sections through about 40 ohm, a Q near 3 each, centred at 94 GHz at tt.
+     - not built yet; ``make sensitivity`` (bench ``sparam`` at every corner and crossing) and bench ``trim`` will
+       show it
+   * - 22
+     - With a fixed tail the quad swing spans 1.9 times over the crossings (0.349 to 0.663 V pp), while the LO
+       pair's VCE window between 0.4 and 1.5 V allows about 1.1 V of collector swing.
+     - blocks vce_max and lo_swing at a crossing
+     - An amplitude loop from a detector at the quad bases sets the LO tail.
+     - not built yet; rows ``vce_max`` and ``lo_swing`` (bench ``conv``), ``make sensitivity``, and bench
+       ``loloop`` when it is built
+   * - 23
+     - The chain benches start from a temperature sweep, which keeps one branch. ngspice's own supply-ramp start had
+       returned states with 9.3 and 5.7 dB of LNA gain against 12.0 dB, so hot figures could be read on a state that
+       the chip never reaches.
+     - possible false pass of every hot figure
+     - A bench that ramps the supply from zero and holds every current at the ramp's end against the swept state,
+       within 2%, at every corner and at the hot, low-supply crossings.
+     - row ``ramp_state`` (bench ``ramp``) at every corner; ``make sensitivity`` at slow_hot_low and fast_hot_low
+   * - 24
+     - lo_swing is read at the core's LO port, where the extraction joins the four rows, so every unit reads the same
+       swing by construction and row 3, which drives three units, is never seen apart.
+     - false pass of lo_swing
+     - One feed section per row in rawmix_fe from ``layout/feeds.py``, and the swing read at every row.
+     - not built yet, listed in ``signoff/pending``
+   * - 25
+     - The amplitude loop's first window, 0.45 to 0.60 V pp, is too wide at both ends (0.60 V reads 1.52 V on the
+       pair at fast, the core's row needs about 0.46 V at slow), and a PTAT reference would move the set point 26%
+       from 0 to 70 C.
+     - blocks vce_max or core_gain
+     - 0.47 to 0.57 V pp at every corner and crossing, with a reference from the flat LO current.
+     - not built yet; bench ``conv``, bench ``core`` and bench ``loloop`` at every corner, ``make sensitivity``
+   * - 26
+     - A loop near 100 MHz can't settle within 5 ns. At 45 degrees about 10% is left, its ringing lies on the
+       100 MHz IF, and two 3 ns fits astride a ringing peak can agree and call it settled.
+     - false figures in conv and trim
+     - Crossover near 300 MHz with at least 60 degrees, detector and error amplifier above 1.5 GHz, settled to 0.5%
+       within 5 ns with at most 10% overshoot.
+     - not built yet; bench ``loloop`` with rows on settling and overshoot at every corner
+   * - 27
+     - After the match and the loop, the unit's own fall (about 1.5 dB from 0 to 70 C) and the supply term (0.8 dB
+       at slow) still leave the trimmed gain near 7.95 dB at slow, 70 C and 2.375 V.
+     - blocks the trim rows
+     - A deliberate positive temperature coefficient of the gain and the supply term traced and cut to about
+       0.3 dB.
+     - the circuit change is not built yet. Bench ``trim`` prints each drift point's difference from the fit's
+       value of the chosen code at 27 C and 2.5 V
+   * - 28
+     - Step control can't bring CI within its time, because trapezoidal integration warps 94 GHz to 94.44 GHz at
+       0.4 ps and further at larger steps, so benches that read an absolute gain keep the cap. conv, trim, the
+       model's chain run and five 16-code samples alone came to about 600 ns of chain transient.
+     - blocks CI on slower machines
+     - A budget in time points (at most 1,000,000 with codes and model, no run over 60,000). The codes bench reads
+       code 0, the single slices and code 15 and builds the other codes from the slices' phasors, and the trim
+       bench reads two codes and two supplies a run.
+     - the cost table in ``doc/notes/simulation-cost.md``; row ``code15_superposition`` (bench ``codes``); ``make
+       fitcheck``, all 16 codes stepped against the built ones
+   * - 29
+     - A cascode whose base is vrf (1.45 V) still leaves about 1.61 V at tt and 1.65 V at fast on a device whose
+       collector sits near vcc on an edge, such as the LO helper (2.45 V read).
+     - leaves pd_edge_vce missed
+     - Those cascodes take a ground-referred level of their own near 1.65 V, or the device becomes a resistor.
+     - not built yet; row ``pd_edge_vce`` lists every device above 1.5 V, cascodes included

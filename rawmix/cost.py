@@ -4,6 +4,8 @@ ngspice adds up its transient counts over every analysis of a circuit, so one ru
 gives the whole run. The counts do not depend on the machine, the seconds do."""
 
 import re
+import sys
+from pathlib import Path
 
 from .measure import MeasurementError
 
@@ -51,3 +53,62 @@ def totals(costs):
     figures = {key: sum(cost[key] for cost in costs) for key in LINES}
     figures["tran_points_max"] = max(cost["tran_points"] for cost in costs)
     return figures
+
+
+FIGURE = re.compile(r"(?m)^(tran_points|tran_points_max|tran_iterations|tran_cpu_s)\s*=\s*(\S+)\s*$")
+
+
+def printed(text):
+    """The cost figures that a bench printed as name = number, or {} if it printed none."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"'{name} = {value}' is not a number") from None
+    if found and set(found) != {"tran_points", "tran_points_max", "tran_iterations", "tran_cpu_s"}:
+        raise MeasurementError(f"the cost figures are incomplete: {sorted(found)}")
+    return found
+
+
+def table(folder):
+    """Rows (run, points, longest run's points, iterations, CPU s) for every run under a signoff out folder.
+
+    A run is a folder with a post.log or run.log that prints the cost figures; its path below the folder names the
+    bench, corner and sample."""
+    folder = Path(folder)
+    rows = []
+    for run in sorted({log.parent for name in ("post.log", "run.log") for log in folder.rglob(name)}):
+        found = {}
+        for name in ("run.log", "post.log"):
+            if (run / name).is_file():
+                found.update(printed((run / name).read_text(encoding="utf-8", errors="replace")))
+        if found:
+            rows.append((str(run.relative_to(folder)), int(found["tran_points"]), int(found["tran_points_max"]),
+                         int(found["tran_iterations"]), found["tran_cpu_s"]))
+    if not rows:
+        raise MeasurementError(f"no run under {folder} printed its cost")
+    return rows
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print("usage: python3 -m rawmix.cost OUT_FOLDER ...", file=sys.stderr)
+        return 2
+    try:
+        rows = [row for folder in argv for row in table(folder)]
+    except MeasurementError as error:
+        print(f"cost: {error}", file=sys.stderr)
+        return 1
+    print("| Run | Time points | Longest run | Newton iterations | CPU s |")
+    print("|---|---|---|---|---|")
+    for run, points, longest, iterations, seconds in rows:
+        print(f"| {run} | {points:,} | {longest:,} | {iterations:,} | {seconds:.0f} |")
+    print(f"| all | {sum(row[1] for row in rows):,} | {max(row[2] for row in rows):,} | "
+          f"{sum(row[3] for row in rows):,} | {sum(row[4] for row in rows):.0f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -45,3 +45,34 @@ def test_totals_add_runs_and_keep_the_longest_in_either_order():
 def test_no_run_fails():
     with pytest.raises(MeasurementError):
         cost.totals([])
+
+
+def write_run(folder, name, points, seconds=1.5, log="post.log"):
+    run = folder / name
+    run.mkdir(parents=True)
+    (run / log).write_text(f"gain = 3\ntran_points = {points}\ntran_points_max = {points}\n"
+                           f"tran_iterations = {4 * points}\ntran_cpu_s = {seconds}\n")
+
+
+def test_table_lists_every_run_and_the_sum(tmp_path):
+    write_run(tmp_path, "spec/conv/tt", 42000)
+    write_run(tmp_path, "spec/conv/fast", 41000, log="run.log")
+    (tmp_path / "spec/ifac/tt").mkdir(parents=True)
+    (tmp_path / "spec/ifac/tt/run.log").write_text("flatness_db = 0.06\n")
+    rows = cost.table(tmp_path)
+    assert [row[0] for row in rows] == ["spec/conv/fast", "spec/conv/tt"]
+    assert sum(row[1] for row in rows) == 83000
+    assert rows[0][3] == 164000
+
+
+def test_table_of_nothing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        cost.table(tmp_path)
+
+
+def test_incomplete_cost_figures_fail(tmp_path):
+    run = tmp_path / "spec/pd/fast"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("tran_points = 5000\ntran_cpu_s = 3\n")
+    with pytest.raises(MeasurementError, match="incomplete"):
+        cost.table(tmp_path)

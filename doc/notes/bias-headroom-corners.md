@@ -21,3 +21,10 @@ which left help_coll 0.34 V above vtail. The switch is now 16 um wide and Rhelp 
 supply sweeps of the trim bench's decks, with the new cell in place, then gave Qhelp 0.686 V at slow, 2.375 V and
 70 C, 0.761 V at fast, 2.375 V and 70 C, and 0.863 V at tt (scratch copies of the trim bench's sweep decks).
 Mclamp still caps its VCE at high supply.
+
+## Reproducing these figures
+
+The unit-tail figures come from bench conv and the trim bench and are reproduced by `signoff sim signoff/rawmix.toml
+conv trim` at the corners named. The Qhelp figures came from copies of the trim bench's sweep decks that were not
+kept, so they can't be reproduced as they stand. The trim bench's vce_min_v reads every conducting npn13G2 of its
+runs, Qhelp among them.

@@ -27,3 +27,10 @@ which lowered the core current by about 20%, so the mirror was added.
 With the fix the supply sweep from zero runs to the end at tt, fast, and at tt, ff, ss at 2.375 V and 70 C, with the
 core coming up near 1.2 V (scratch decks of bench sparam, not kept; the trim bench now runs such a sweep before every
 transient, see operating-point-fast-corner.md).
+
+## Reproducing these figures
+
+The supply sweeps above ran on scratch decks that were not kept, so their figures can't be reproduced from the
+repository. Bench ramp now ramps the whole front end's supply from zero with the LO off at every corner and holds
+every current at the ramp's end against the swept state, which shows the state that a ramp reaches, though not the
+fold itself.

@@ -40,3 +40,9 @@ PTAT copy) gave 0.923, 0.955 and 0.978 mA over the three HBT corners in a scratc
 tt (Rtap1 longer and Rtap2 shorter by the same length, so von, voff and vquad stay) it would give the tail about
 40 mV more at fast. Each of these changes moved the whole front end's operating-point search at the hot corners
 (doc/notes/operating-point-fast-corner.md), the replica losing it at fast, so neither is in until that search holds.
+
+## Reproducing these figures
+
+The conv figures are reproduced by `signoff sim signoff/rawmix.toml conv --corner fast`. The operating points of the
+table and the run with a replica at the tail's density came from scratch decks that were not kept, so they can't be
+reproduced from the repository.

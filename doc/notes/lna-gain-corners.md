@@ -101,3 +101,11 @@ the feed) and CRFM move with it. At the locked slow corner the high MIM capacita
 conv reads 16.29 dB at tt and 13.54 dB at slow (`signoff sim signoff/rawmix.toml conv --corner tt,slow`), but the
 crossing of slow HBTs with low MIM capacitance falls to 5.6 dB of drive. A match of lower Q is the next step.
 The stability factor is at least 1.0167 at tt, slow and fast (bench lnastab).
+
+## Reproducing these figures
+
+The Results table comes from the two `signoff sim` runs named above, on commit d5421c8. The node voltages of the
+spread table, the operating point of the LNA's devices, the sweep of COUT, LLOAD2 and LLOAD1 and the differential
+drive table after the merge came from scratch copies of the sparam deck and of the sensitivity configuration that
+were not kept, so they can't be reproduced from the repository. `make sensitivity` runs bench sparam at every
+single-factor corner and crossing on the circuit as it stands.

@@ -192,3 +192,9 @@ capacitors, coils and L3 changed kept it (scratch sparam decks, commit ac25043).
 so the failure follows the search, not the circuit (operating-point-fast-corner.md).
 
 Since then Q4 has got a cascode on vquad (lo-level-pd-edge.md). Q2, Q3, Q8 and Q1 still exceed 1.5 V on the pd edges.
+
+## Reproducing these figures
+
+The figures from `signoff sim` runs above can be run again on the commits they name. The AC run of the collectors,
+the operating point at 50 C, the node voltages at fast_cold_high and the sparam decks with single changes came from
+scratch copies that were not kept, so they can't be reproduced from the repository.

@@ -254,7 +254,9 @@ DRC-clean (`signoff run signoff/mixer_core.toml --only drc -j 2` on a patched co
   (7.5 mA per phase), gnd and vcc spines 3 um (15 mA).
 - Density rules are not run (no `density = true`). A finished tile needs fill on the top metals, whose minimum
   density is 25%.
-- The LO tank and the LNA's output are not yet tuned to this drawing's feed capacitance, and netlist/rawmix_fe.spice
-  still carries the series R and L of the previous drawing, not the figures above.
+- netlist/rawmix_fe.spice and the core bench carry the series R and L of this drawing (the typical column above),
+  as one lumped feed per phase for the four rows together. The LO buffer and the LNA's output were tuned again
+  with them (lo-buffer-extracted-load.md, lna-gain-corners.md). A feed section per row, which the swing of each
+  row's farthest unit needs, is not built yet.
 - rfp and the next row's lop are kept apart by distance alone, which the extraction does not see. If LO leakage
   into rfp shows on silicon or in a field solver, a gnd line between them needs the room that now separates them.

@@ -30,3 +30,8 @@ through the tree. The same scratch deck, swept over CRFM's size at tt (commit ac
 
 At slow the 12 um capacitor gives -15.9 dB at rfm_core and 8.1 dB of differential drive with the output match of
 that time. The match was then tuned again (lna-gain-corners.md).
+
+## Reproducing these figures
+
+The conv and core figures come from the `signoff sim` runs named above. The node voltages and the sweep of CRFM came
+from a scratch copy of bench sparam that was not kept, so they can't be reproduced from the repository.
