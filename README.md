@@ -123,8 +123,13 @@ On a fresh machine, from the top of a clone:
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, netlists every schematic, draws the core, and simulates the whole front end at the typical corner (bench `conv`, about 10 minutes on one core), printing its figures |
+| `make typical` | installs the Python packages, netlists every schematic, draws the core, and simulates the whole front end at the typical corner (bench `conv`, 42,516 time points on one core), printing its figures |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
+
+`make typical` took 10 min 42 s of wall time and 10 min 40 s of CPU on one core of the machine that made the
+figures above (commit af5e61d, 2026-12-21, with other simulations running beside it), whose transient cost 13.4 ms a
+time point. A slower machine of this kind took 17 CPU minutes for the same bench on an earlier commit, about 24 ms a
+time point.
 
 `.ci/run` calls `make check` and prints `signoff/pending`. Single benches run while designing with
 `signoff sim signoff/rawmix.toml BENCH --corner tt`. Longer runs are make targets whose results are recorded in
