@@ -32,7 +32,7 @@ clean:
 # collector-emitter probes of the whole front end, for the chain benches, on the extracted core
 PROBE_SOURCES := $(NETLISTS) build/extracted/mixer_core.spice netlist/rawmix_fe.spice
 
-probes: build/probe/rawmix_fe.save build/probe/rawmix_wake.save build/probe/start.ctl
+probes: build/probe/rawmix_fe.save build/probe/start.ctl
 
 # The chain benches' first control block: the analysis starts from a temperature sweep (rawmix/start.py)
 build/probe/start.ctl: Makefile
@@ -41,14 +41,10 @@ build/probe/start.ctl: Makefile
 
 PROBE_PORTS := "vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0"
 
+# The wake bench also reads every device's highest VCE, and every unit tail (base on vtail)
 build/probe/rawmix_fe.save: $(PROBE_SOURCES) rawmix/probes.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix xfe --nodes $(PROBE_PORTS) --save $@ --control build/probe/rawmix_fe.ctl $(PROBE_SOURCES)
-
-# The wake bench's released copy is xwake, beside its forced twin xfe; two unit tails are read in both
-build/probe/rawmix_wake.save: $(PROBE_SOURCES) rawmix/probes.py
-	@mkdir -p $(@D)
-	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix xwake --nodes $(PROBE_PORTS) --save $@ --control build/probe/rawmix_wake.ctl --tails xwake.vtail xfe build/probe/wake_tails $(PROBE_SOURCES)
+	$(PYTHON) -m rawmix.probes --top rawmix_fe --prefix xfe --nodes $(PROBE_PORTS) --save $@ --control build/probe/rawmix_fe.ctl --devices build/probe/rawmix_fe_devices.ctl --tails xfe.vtail build/probe/wake_tails $(PROBE_SOURCES)
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -85,12 +81,13 @@ fitcheck: deps all
 	signoff sim sweeps/codes.toml static --corner tt --at code=1,8,15 --at stop=14n --out build/fitcheck/static
 
 # Each corner factor alone and the crossings: LNA gain, unit conversion and LO swing, then the other blocks'
-# shortest benches at the crossings
+# shortest benches at the crossings, and the supply ramp at the hot, low-supply ones
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,fast_cold_high,hbt_wcs_passive_bcs,hbt_bcs_passive_wcs
 
 sensitivity: deps all
 	signoff sim sweeps/sensitivity.toml sparam unit loswing --out build/sensitivity
 	signoff sim sweeps/sensitivity.toml ifac startup biasloop --corner $(CROSSINGS) --out build/crossings
+	signoff sim sweeps/sensitivity.toml ramp --corner slow_hot_low,fast_hot_low --out build/ramp
 
 # conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved
 tolerance: deps all

@@ -194,15 +194,16 @@ def smallest_step(gains):
     return min(gains[code + 1] - gains[code] for code in codes[:-1])
 
 
-def settling_time(time, values, start, band, hold):
-    """Time from start until the waveform last leaves final +- band, where final is its value at the end of the run.
+def settling_time(time, values, start, band, hold, final=None):
+    """Time from start until the waveform last leaves final +- band, where final is its value at the end of the run
+    unless given.
 
     The waveform must then stay inside the band for at least hold seconds, or it is taken as unsettled."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     if band <= 0 or hold <= 0:
         raise MeasurementError("the settling band and hold time must be above zero")
     time, values = _window(time, values, start, float(time[-1]))
-    final = values[-1]
+    final = values[-1] if final is None else final
     outside = np.flatnonzero(np.abs(values - final) > band)
     settled = float(time[outside[-1] + 1]) if outside.size else start
     if time[-1] - settled < hold:

@@ -68,10 +68,11 @@ def edges(time, pd):
 
 
 def wake_time(columns, hold):
-    """Wake-up time in s, from pd falling to every current (i_NAME) within 2% and ifp, ifn within 10 mV of final.
+    """Wake-up time in s, from pd falling to every current (i_NAME) within 2% of its forced value and ifp, ifn within
+    10 mV of final.
 
-    Each current is held against its twin in a cell started by force (f_NAME). A settled current below 90% of its
-    twin gives NOT_STARTED_NS, and the reason."""
+    Each current is held against the same current in a cell started by force (f_NAME). A settled current below 90% of
+    its forced value, or one that never holds within 2% of it, gives NOT_STARTED_NS, and the reason."""
     time = columns["time"]
     fall, rise = edges(time, columns["pd"])
     awake = time < rise
@@ -88,7 +89,10 @@ def wake_time(columns, hold):
         if values[-1] < FORCED_FLOOR * forced[-1]:
             short.append(f"{name} settles at {values[-1] / forced[-1]:.3f} of its forced start")
             continue
-        times[name] = settling_time(time[awake], values, fall, CURRENT_BAND * abs(values[-1]), hold)
+        try:
+            times[name] = settling_time(time[awake], values, fall, CURRENT_BAND * forced[-1], hold, final=forced[-1])
+        except MeasurementError:
+            short.append(f"{name} ends at {values[-1] / forced[-1]:.3f} of its forced start, outside 2%")
     for name in ("ifp", "ifn"):
         if name not in columns:
             raise MeasurementError(f"the data has no column {name}")
@@ -99,22 +103,12 @@ def wake_time(columns, hold):
     return times[slowest], f"{slowest} settles last"
 
 
-def wake(folder):
-    columns = read_columns(folder / "wake.txt")
-    for name in ("time", "pd"):
-        if name not in columns:
-            raise MeasurementError(f"the data has no column {name}")
-    seconds, reason = wake_time(columns, hold=100e-9)
-    print(f"wake-up: {reason}")
-    return {"t_wake_ns": seconds * 1e9}
-
-
 def cost(folder):
     """Only the run's cost, which every bench prints."""
     return {}
 
 
-BENCHES = {"conv": conv, "codes": codes, "core": core, "static": static, "wake": wake, "cost": cost}
+BENCHES = {"conv": conv, "codes": codes, "core": core, "static": static, "cost": cost}
 
 
 def main(argv=None):

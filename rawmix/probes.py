@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
 # A device counts as conducting above 10 uA, 1% of a mixer unit's current
 CONDUCTING_AMPS = 10e-6
@@ -120,19 +121,50 @@ def control_lines(devices):
     return lines
 
 
-def tail_lines(devices, base, twin, count=2):
-    """.save and .control lines for the first count npn13G2 whose base is on node base, and the same devices under
-    the instance twin: current i_tailN and its twin f_tailN, as the wake bench reads them."""
-    tails = [path for path, _, node, _ in devices if node == base][:count]
-    if len(tails) < count:
-        raise NetlistError(f"{len(tails)} npn13G2 have their base on {base}, fewer than {count}")
-    prefix = tails[0].split(".")[0]
-    saves, lets = [], []
-    for number, path in enumerate(tails, 1):
-        other = twin + path[len(prefix):]
-        saves.append(f".save {collector_current(path)} {collector_current(other)}")
-        lets += [f"let i_tail{number} = {collector_current(path)}", f"let f_tail{number} = {collector_current(other)}"]
-    return saves, lets
+def device_lines(devices):
+    """ngspice commands that print, for every npn13G2 that conducts, its highest VCE while conducting and its
+    collector current at that moment, one line each: npn PATH vce VOLTS ic AMPS."""
+    lines = []
+    for path, collector, _, emitter in devices:
+        lines += [
+            f"let vce = {_voltage(collector)} - {_voltage(emitter)}",
+            f"let on = {collector_current(path)} gt {CONDUCTING_AMPS}",
+            "if vecmax(on) > 0",
+            "let high = vecmax(vce * on)",
+            f"let current = vecmax({collector_current(path)} * on * ((vce * on) ge high))",
+            f"echo npn {path} vce $&high ic $&current",
+            "end",
+        ]
+    return lines
+
+
+DEVICE_LINE = re.compile(r"(?m)^npn (\S+) vce (\S+) ic (\S+)\s*$")
+
+
+def read_device_lines(text):
+    """[(path, VCE, current)] from the lines that device_lines prints; a garbled or missing line is an error."""
+    found = []
+    for path, vce, current in DEVICE_LINE.findall(text):
+        try:
+            found.append((path, float(vce), float(current)))
+        except ValueError:
+            raise NetlistError(f"device {path}: '{vce}' or '{current}' is not a number") from None
+    if len(re.findall(r"(?m)^npn ", text)) != len(found):
+        raise NetlistError("a device line can't be read")
+    if not found:
+        raise NetlistError("no conducting npn13G2 was printed")
+    return found
+
+
+def tail_lines(devices, base, data):
+    """.save and .control lines for every npn13G2 whose base is on node base: current i_tailN, written to data."""
+    tails = [path for path, _, node, _ in devices if node == base]
+    if not tails:
+        raise NetlistError(f"no npn13G2 has its base on {base}")
+    saves = [f".save {collector_current(path)}" for path in tails]
+    lets = [f"let i_tail{number} = {collector_current(path)}" for number, path in enumerate(tails, 1)]
+    names = " ".join(f"i_tail{number}" for number in range(1, len(tails) + 1))
+    return saves, [*lets, "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {names}"]
 
 
 def main(argv=None):
@@ -143,8 +175,9 @@ def main(argv=None):
     parser.add_argument("--nodes", required=True, help="the benches' nodes on its ports, in order")
     parser.add_argument("--save", required=True, help="file for the .save lines")
     parser.add_argument("--control", required=True, help="file for the .control commands")
-    parser.add_argument("--tails", nargs=3, metavar=("BASE", "TWIN", "STEM"),
-                        help="also write STEM.save and STEM.ctl for two npn13G2 with their base on BASE and their twins in TWIN")
+    parser.add_argument("--devices", help="also write the commands that print every conducting device's highest VCE")
+    parser.add_argument("--tails", nargs=2, metavar=("BASE", "STEM"),
+                        help="also write STEM.save and STEM.ctl for every npn13G2 with its base on BASE, written to STEM.txt")
     args = parser.parse_args(argv)
     try:
         devices = transistors(read_subcircuits(args.netlists), args.top.lower(), args.prefix.lower(), args.nodes.split())
@@ -156,10 +189,13 @@ def main(argv=None):
         stream.write(note + "\n".join(save_lines(devices)) + "\n")
     with open(args.control, "w", encoding="utf-8") as stream:
         stream.write(note + "\n".join(control_lines(devices)) + "\n")
+    if args.devices:
+        with open(args.devices, "w", encoding="utf-8") as stream:
+            stream.write(note + "\n".join(device_lines(devices)) + "\n")
     if args.tails:
-        base, twin, stem = args.tails
+        base, stem = args.tails
         try:
-            saves, lets = tail_lines(devices, base.lower(), twin.lower())
+            saves, lets = tail_lines(devices, base.lower(), f"{Path(stem).name}.txt")
         except NetlistError as error:
             print(f"probes: {error}", file=sys.stderr)
             return 2

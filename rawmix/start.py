@@ -24,11 +24,11 @@ class StartError(RuntimeError):
     """The sweep could not be run or read."""
 
 
-def sweep_text(deck, temp):
+def sweep_text(deck, temp, saves=()):
     """The deck with its control blocks replaced by the temperature sweep, written as an ASCII raw file.
 
     The sweep starts cold because at slow and 2.375 V the search fails at 27 C and converges at 0 C. It saves every
-    node, since the nodesets taken from it must cover the whole circuit."""
+    node, since the nodesets taken from it must cover the whole circuit, and the device quantities in saves."""
     if len(TEMPERATURE.findall(deck)) != 1 or not CONTROL.search(deck):
         raise StartError("the deck needs exactly one .temp and a .control block")
     first = min(temp, SWEEP_FROM)
@@ -37,6 +37,8 @@ def sweep_text(deck, temp):
              "set filetype=ascii\nwrite start_sweep.raw\n.endc\n")
     text = TEMPERATURE.sub(f".temp {first:g}", CONTROL.sub("", deck))
     text = re.sub(r"(?mi)^\.(save|ic)\b.*\n(\+.*\n)*", "", text)
+    if saves:
+        sweep = "\n".join([".save all", *(f".save {name}" for name in saves), sweep])
     return re.sub(r"(?mi)^\.end\s*$", sweep + ".end", text, count=1)
 
 
@@ -72,12 +74,26 @@ def find_deck(folder):
     return found[0]
 
 
+FAILURE = re.compile(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted")
+REASON = re.compile(r"(?mi)^.*(error|fatal|failed|too small|aborted|singular|iteration limit).*$")
+
+
+def failure_reason(output, count=4):
+    """The first few distinct lines of an ngspice log that say why it failed."""
+    lines = []
+    for match in REASON.finditer(output):
+        line = " ".join(match[0].split())
+        if line not in lines:
+            lines.append(line)
+    return "; ".join(lines[:count]) or "no reason printed"
+
+
 def ngspice(folder, deck, timeout=3600):
     """Run one deck in its folder, keep its log beside it and return its output; any error stops the caller."""
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
     (Path(folder) / deck).with_suffix(".log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
-        raise StartError(f"ngspice failed on {Path(folder) / deck}")
+    if done.returncode != 0 or FAILURE.search(done.stdout):
+        raise StartError(f"ngspice failed on {Path(folder) / deck}: {failure_reason(done.stdout + done.stderr)}")
     return done.stdout
 
 

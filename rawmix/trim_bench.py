@@ -49,13 +49,41 @@ def inline(path, provided=frozenset(), seen=()):
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, code, vdd, temp, provided=frozenset(), start=()):
-    """One run's deck: the corner's models, our supply and temperature, the cells, the template and its start."""
+def deck(header, netlist, template, title, vdd, temp, params=(), provided=frozenset(), start=()):
+    """One run's deck: the corner's models, our supply and temperature, the cells, the template, its parameters and
+    its start."""
     kept = [line for line in header.split("\n") if not re.match(r"\s*\.(temp\b|param\s+vdd\s*=)", line, re.I)]
-    body = inline(TEMPLATE, provided).split("\n")[1:]
+    body = inline(template, provided).split("\n")[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
-    return "\n".join([f"* trim run, code {code}, {vdd:g} V, {temp:g} C", *kept, f".temp {temp:g}", f".param vdd={vdd:g}",
-                      f'.include "{netlist}"', *body, f".param code={code}", *start, ".end", ""])
+    return "\n".join([f"* {title}, {vdd:g} V, {temp:g} C", *kept, f".temp {temp:g}", f".param vdd={vdd:g}",
+                      f'.include "{netlist}"', *body, *params, *start, ".end", ""])
+
+
+def deck_text(header, netlist, code, vdd, temp, provided=frozenset(), start=()):
+    return deck(header, netlist, TEMPLATE, f"trim run, code {code}", vdd, temp, [f".param code={code}"], provided, start)
+
+
+def swept_run(place, text, temp, sweep_lines=(), sweep_saves=(), start=True, sweep=True):
+    """A temperature sweep of the deck up from 0 C (rawmix/start.py), then the deck's own analysis from its end state.
+
+    text(lines) gives the deck with lines added. The sweep's deck gets sweep_lines and also saves sweep_saves, and
+    the run's deck gets the sweep's nodesets unless start is false. With sweep false the run comes alone, with
+    sweep_lines. Returns the run's output and every value at the sweep's end."""
+    place.mkdir(parents=True, exist_ok=True)
+    swept, lines = {}, list(sweep_lines)
+    if sweep:
+        (place / "sweep.sp").write_text(sweep_text(text(sweep_lines), temp, sweep_saves))
+        ngspice(place, "sweep.sp")
+        try:
+            swept = read_raw_last(place / "start_sweep.raw")
+            lines = start_lines(swept, temp) if start else []
+        except (MeasurementError, StartError) as error:
+            raise BenchError(f"{place}: {error}") from None
+    (place / "run.sp").write_text(text(lines))
+    output = ngspice(place, "run.sp")
+    if f"Doing analysis at TEMP = {temp:f}" not in output:
+        raise BenchError(f"{place}: the run did not show {temp:g} C")
+    return output, swept
 
 
 def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
@@ -63,22 +91,10 @@ def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
 
     A temperature sweep up from 0 C comes first (rawmix/start.py), and the transient's operating point starts from
     the state it reached."""
-    name = f"code{code:02d}_{vdd:g}V_{temp:g}C"
-    place = folder / name
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "sweep.sp").write_text(sweep_text(deck_text(header, netlist, code, vdd, temp, provided), temp))
-    ngspice(place, "sweep.sp")
-    try:
-        swept = read_raw_last(place / "start_sweep.raw")
-        start = start_lines(swept, temp)
-    except (MeasurementError, StartError) as error:
-        raise BenchError(f"{place}: {error}") from None
+    place = folder / f"code{code:02d}_{vdd:g}V_{temp:g}C"
+    output, swept = swept_run(place, lambda start: deck_text(header, netlist, code, vdd, temp, provided, start), temp)
     if "v(xfe.vtail)" not in swept:
         raise BenchError(f"{place}: the temperature sweep holds no v(xfe.vtail)")
-    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp, provided, start))
-    output = ngspice(place, "run.sp")
-    if f"Doing analysis at TEMP = {temp:f}" not in output:
-        raise BenchError(f"{place}: the run did not show {temp:g} C")
     lowest = re.search(r"(?m)^vce_min_v = (\S+)", output)
     started = re.search(r"(?m)^vtail_start_v = (\S+)", output)
     if not lowest or not started:
@@ -95,14 +111,22 @@ def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
     return found[code][0], float(lowest[1])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def signoff_inputs():
+    """The run's folder, the corner's header, the cells' netlist and the subcircuits it provides."""
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         provided = frozenset(subcircuits(netlist.read_text()))
     except (KeyError, OSError) as error:
-        print(f"trim bench: needs SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})", file=sys.stderr)
+        raise BenchError(f"needs SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})") from None
+    return Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist, provided
+
+
+def main():
+    try:
+        folder, header, netlist, provided = signoff_inputs()
+    except BenchError as error:
+        print(f"trim bench: {error}", file=sys.stderr)
         return 2
 
     # One run at a time, since signoff already gives every core a bench

@@ -80,11 +80,54 @@ def test_xschem_top_cell_is_read():
     assert found == [("xdut.xq1", "b", "a", "xdut.tail")]
 
 
-def test_tail_lines_pick_devices_by_base_and_name_their_twins():
-    found = probes.transistors(probes.read_subcircuits([CASES / "probe_hierarchy.spice"]), "top", "xwake", ["supply", "0", "in1", "in2"])
-    saves, lets = probes.tail_lines(found, "in2", "xfe")
-    assert saves == [".save @q.xwake.xright.xq1.qnpn13g2[ic] @q.xfe.xright.xq1.qnpn13g2[ic]",
-                     ".save @q.xwake.xright.xq2.qnpn13g2[ic] @q.xfe.xright.xq2.qnpn13g2[ic]"]
-    assert lets[:2] == ["let i_tail1 = @q.xwake.xright.xq1.qnpn13g2[ic]", "let f_tail1 = @q.xfe.xright.xq1.qnpn13g2[ic]"]
-    with pytest.raises(probes.NetlistError, match="fewer than 2"):
-        probes.tail_lines(found, "in9", "xfe")
+def test_tail_lines_take_every_device_with_its_base_on_the_node():
+    found = probes.transistors(probes.read_subcircuits([CASES / "probe_hierarchy.spice"]), "top", "xfe", ["supply", "0", "in1", "in2"])
+    saves, lines = probes.tail_lines(found, "in2", "tails.txt")
+    assert saves == [".save @q.xfe.xright.xq1.qnpn13g2[ic]", ".save @q.xfe.xright.xq2.qnpn13g2[ic]"]
+    assert lines[:2] == ["let i_tail1 = @q.xfe.xright.xq1.qnpn13g2[ic]", "let i_tail2 = @q.xfe.xright.xq2.qnpn13g2[ic]"]
+    assert lines[-1] == "wrdata tails.txt i_tail1 i_tail2"
+    assert len(probes.tail_lines(found, "in1", "tails.txt")[0]) == 3
+    with pytest.raises(probes.NetlistError, match="in9"):
+        probes.tail_lines(found, "in9", "tails.txt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_lines_give_each_conducting_device_its_highest_vce_and_current(tmp_path, order):
+    devices = [("xqa", "c1", "b1", "0"), ("xqb", "c2", "b2", "0"), ("xqc", "c3", "b3", "0"), ("xqd", "c4", "b4", "0")][::order]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(kit, tmp_path / ".spiceinit")
+    deck = (CASES / "probe_vce.sp").read_text().replace("CONTROL", "\n".join(probes.device_lines(devices)))
+    (tmp_path / "probe.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"PDK": "ihp-sg13g2"})
+    found = {path: (vce, current) for path, vce, current in probes.read_device_lines(done.stdout)}
+    assert sorted(found) == ["xqa", "xqc"]
+    assert found["xqa"][0] == pytest.approx(1.2, abs=1e-3)
+    assert found["xqc"][0] == pytest.approx(0.3, abs=1e-3)
+    assert found["xqa"][1] > 1e-4 and found["xqc"][1] > 1e-4
+    assert found["xqa"][1] != pytest.approx(found["xqc"][1], rel=0.1)
+
+
+def test_device_lines_are_read_and_garbled_ones_refused():
+    text = "Note: something\nnpn xfe.xlo.xq8 vce 1.61 ic 0.0012\nnpn xfe.xq1 vce 0.8 ic 5e-05\n"
+    assert probes.read_device_lines(text) == [("xfe.xlo.xq8", 1.61, 0.0012), ("xfe.xq1", 0.8, 5e-05)]
+    with pytest.raises(probes.NetlistError, match="not a number"):
+        probes.read_device_lines("npn xfe.xq1 vce nan? ic 1e-3\n")
+    with pytest.raises(probes.NetlistError, match="can't be read"):
+        probes.read_device_lines(text + "npn xfe.xq2 vce 0.9\n")
+    with pytest.raises(probes.NetlistError, match="no conducting"):
+        probes.read_device_lines("Note: nothing\n")
+
+
+def test_device_lines_take_the_current_at_the_highest_vce(tmp_path):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(kit, tmp_path / ".spiceinit")
+    deck = (CASES / "probe_edge.sp").read_text().replace("CONTROL", "\n".join(probes.device_lines([("xqa", "c1", "b1", "0")])))
+    (tmp_path / "probe.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"PDK": "ihp-sg13g2"})
+    first, last = map(float, re.search(r"(?m)^first (\S+) last (\S+)$", done.stdout).groups())
+    assert first > 2 * last > 2e-5
+    [(path, vce, current)] = probes.read_device_lines(done.stdout)
+    assert vce == pytest.approx(1.8, abs=1e-3)
+    assert current == pytest.approx(last, rel=1e-3)

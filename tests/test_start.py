@@ -156,3 +156,18 @@ def test_exactly_one_deck_of_the_folder_calls_the_start(tmp_path):
         start.find_deck(tmp_path)
     with pytest.raises(start.StartError):
         start.find_deck(tmp_path / "empty")
+
+
+def test_the_sweep_can_save_device_currents_beside_every_node():
+    text = start.sweep_text(DECK, 70.0, ["@q.xfe.xq1.qnpn13g2[ic]"])
+    assert re.findall(r"(?m)^\.save .*", text) == [".save all", ".save @q.xfe.xq1.qnpn13g2[ic]"]
+    assert text.index(".save all") < text.index("dc temp 0 70 0.5")
+
+
+def test_a_failure_names_the_lines_that_say_why():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+           "Warning: True gmin stepping failed\nWarning: Dynamic gmin stepping failed\n"
+           "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n")
+    assert start.failure_reason(log) == ("Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; "
+                                         "doAnalyses: iteration limit reached; run simulation(s) aborted")
+    assert start.failure_reason("Note: nothing\n") == "no reason printed"

@@ -47,3 +47,15 @@ def test_without_the_core_in_the_netlist_the_schematic_core_is_read_in():
 def test_subcircuit_names_are_read_from_a_netlist():
     text = "* cells\n.subckt Mixer_Core a b\nr1 a b 1\n.ends\n  .SUBCKT lna x y\n.ends\n"
     assert trim_bench.subcircuits(text) == {"mixer_core", "lna"}
+
+
+def test_any_template_takes_its_parameters_after_its_own_and_its_start_last(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("title line\n.param released = 1\nV1 a 0 {vdd * released}\n.control\ntran 1n 10n\n.endc\n.end\n")
+    text = trim_bench.deck(HEADER, "/run/cells.spice", template, "wake bench", 2.5, 27.0, [".param released=0"],
+                           start=[".nodeset v(a)=0"])
+    lines = text.split("\n")
+    assert lines[0] == "* wake bench, 2.5 V, 27 C"
+    assert "title line" not in text
+    assert lines.index(".param released = 1") < lines.index(".param released=0") < lines.index(".nodeset v(a)=0")
+    assert lines[-2:] == [".end", ""]
