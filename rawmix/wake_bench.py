@@ -86,7 +86,7 @@ def main():
         folder, header, netlist, provided = signoff_inputs()
         vdd, temp = corner()
         # --at start=0 leaves the sweep out, so the plain search for the operating point can be timed
-        sweep = os.environ.get("SIGNOFF_START", "1") != "0"
+        sweep = float(os.environ.get("SIGNOFF_START", "1")) != 0
         force = [line for line in FORCE.read_text().split("\n") if line.lower().startswith(".nodeset")]
 
         def text(params):
@@ -103,7 +103,7 @@ def main():
         seconds, reason = wake_time(columns, hold=HOLD)
         highest, over = edge_figures(output)
         cost = totals([read_log(folder / run / "run.log") for run in ("forced", "released")])
-    except (BenchError, StartError, MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, StartError, MeasurementError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"wake bench: {error}", file=sys.stderr)
         return 1
 
