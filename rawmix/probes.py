@@ -142,7 +142,8 @@ DEVICE_LINE = re.compile(r"(?m)^npn (\S+) vce (\S+) ic (\S+)\s*$")
 
 
 def read_device_lines(text):
-    """[(path, VCE, current)] from the lines that device_lines prints; a garbled or missing line is an error."""
+    """[(path, VCE, current)] from the lines that device_lines prints, empty if no device conducts; a garbled line
+    is an error."""
     found = []
     for path, vce, current in DEVICE_LINE.findall(text):
         try:
@@ -151,8 +152,6 @@ def read_device_lines(text):
             raise NetlistError(f"device {path}: '{vce}' or '{current}' is not a number") from None
     if len(re.findall(r"(?m)^npn ", text)) != len(found):
         raise NetlistError("a device line can't be read")
-    if not found:
-        raise NetlistError("no conducting npn13G2 was printed")
     return found
 
 

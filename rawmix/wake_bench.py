@@ -71,11 +71,14 @@ def released_columns(columns, forced):
 
 
 def edge_figures(output, limit=VCE_LIMIT):
-    """Highest VCE of a conducting npn13G2 with its device, and every device above limit, highest first."""
+    """Highest VCE of a conducting npn13G2 with its device, or None if none conducts, and every device above limit,
+    highest first."""
     try:
         devices = read_device_lines(output)
     except NetlistError as error:
         raise BenchError(f"the released run: {error}") from None
+    if not devices:
+        return None, []
     highest = max(devices, key=lambda device: device[1])
     over = sorted((device for device in devices if device[1] > limit), key=lambda device: -device[1])
     return highest, over
@@ -108,12 +111,17 @@ def main():
         return 1
 
     print(f"wake-up: {reason}")
-    print(f"highest VCE on the pd edges: {highest[0]}, {highest[1]:.3f} V at {highest[2] * 1e3:.3f} mA")
-    for path, vce, current in over:
-        print(f"above {VCE_LIMIT:g} V: {path} {vce:.3f} V at {current * 1e3:.3f} mA")
     print(f"t_wake_ns = {seconds * 1e9:.6g}")
-    print(f"vce_max_v = {highest[1]:.6g}")
-    print(f"vce_over_count = {len(over)}")
+
+    # No device conducting leaves the row without a figure, which fails it
+    if highest is None:
+        print("no npn13G2 conducts above 10 uA in the released run, so the pd edges give no VCE")
+    else:
+        print(f"highest VCE on the pd edges: {highest[0]}, {highest[1]:.3f} V at {highest[2] * 1e3:.3f} mA")
+        for path, vce, current in over:
+            print(f"above {VCE_LIMIT:g} V: {path} {vce:.3f} V at {current * 1e3:.3f} mA")
+        print(f"vce_max_v = {highest[1]:.6g}")
+        print(f"vce_over_count = {len(over)}")
     for name, value in cost.items():
         print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -115,8 +115,7 @@ def test_device_lines_are_read_and_garbled_ones_refused():
         probes.read_device_lines("npn xfe.xq1 vce nan? ic 1e-3\n")
     with pytest.raises(probes.NetlistError, match="can't be read"):
         probes.read_device_lines(text + "npn xfe.xq2 vce 0.9\n")
-    with pytest.raises(probes.NetlistError, match="no conducting"):
-        probes.read_device_lines("Note: nothing\n")
+    assert probes.read_device_lines("Note: nothing\n") == []
 
 
 def test_device_lines_take_the_current_at_the_highest_vce(tmp_path):

@@ -60,6 +60,7 @@ def test_every_device_above_the_limit_is_listed_highest_first(order):
     assert over[2] == ("xfe.xlna.xqcas", 1.52, 0.004)
 
 
-def test_a_run_without_device_lines_is_refused():
-    with pytest.raises(BenchError, match="no conducting"):
-        wake_bench.edge_figures("Note: run\nTotal iterations = 10\n")
+def test_a_run_where_nothing_conducts_gives_no_vce_and_a_garbled_line_fails():
+    assert wake_bench.edge_figures("Note: run\nTotal iterations = 10\n") == (None, [])
+    with pytest.raises(BenchError, match="can't be read"):
+        wake_bench.edge_figures("npn xfe.xq1 vce 1.6\n")

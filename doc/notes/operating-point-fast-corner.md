@@ -135,3 +135,8 @@ With this start, `signoff sim signoff/rawmix.toml conv wake --corner tt,fast` on
 -10.85 dB of S11 at fast. Bench wake, which holds two copies of the front end (one in power-down, one awake as the
 reference), still found no operating point at fast from the sweep's 2005 nodesets: dynamic and true gmin stepping
 both failed.
+
+The wake bench now holds one copy of the front end and makes a forced run and then the release, each from its own
+sweep (wake-bench-one-copy.md). It finds both operating points at fast, where the forced run's search needed true
+gmin stepping. Bench ramp shows that a slow supply ramp from zero ends on the swept state within 0.007% of every
+conducting device's current at tt, slow, fast and the two hot, low-supply crossings (supply-ramp-state.md).
