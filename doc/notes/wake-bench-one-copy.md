@@ -39,7 +39,8 @@ c459c51. The counts are the two transients' sums, and the CPU time is the whole 
 | fast | 162.9 ns | lo_tail | 2.615 V (xlo.xq2) | 19,146 | 48,836 | 353 s |
 
 The released run is the longest, with about 18,100 points at each corner. At fast the forced run's search needed true
-gmin stepping after dynamic gmin stepping failed.
+gmin stepping after dynamic gmin stepping failed, and it took about 100 of the run's 121 s, against 16 s for its
+transient.
 
 Twelve devices exceed 1.5 V on the edges at each corner. Most of them carry little more than 10 uA at their peak,
 which therefore falls where the device starts or stops conducting. The LO buffer's xq2, xq3 and xq8 reach theirs
@@ -64,9 +65,10 @@ core. The row stays open as a circuit issue.
 ## The planted open start-up
 
 With tests/faults/bias_startup_open.patch applied to a copy of the tree and `make all` run there, `signoff sim
-signoff/rawmix.toml wake --corner fast -j 1` printed 1e6 ns: the forced run held the running state (vtail 1.048 V),
+signoff/rawmix.toml wake --corner fast -j 1` printed 1e6 ns. The forced run held the running state (vtail 1.048 V),
 and after the release every current stayed below 1% of its forced value. The run took 19,064 time points, 46,418
-iterations and 372 CPU s.
+iterations and 372 CPU s. At tt it printed 1e6 ns as well (commit c459c51), and so did slow on commit 5e8ffe0, where
+nothing conducts above 10 uA after the release, so pd_edge_vce gets no figure there.
 
 ## A search that can't succeed
 
