@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := bias_ptat lna lo_buffer mixer_unit trim_driver if_amp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: signoff-mixer_core signoff-rawmix all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance clean
+.PHONY: signoff-mixer_core signoff-rawmix all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance trim-settling clean
 
 all: netlists probes layout build/extracted/mixer_core.spice
 
@@ -92,7 +92,8 @@ sensitivity: deps all
 	signoff sim sweeps/sensitivity.toml sparam unit loswing --out build/sensitivity
 	signoff sim sweeps/sensitivity.toml ifac startup biasloop --corner $(CROSSINGS) --out build/crossings
 
-# conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved
+# conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved, then
+# the pd bench's LO-on run for 25 ns at each corner and the shortest window that reads within 0.02 uA of their ends
 tolerance: deps all
 	signoff sim signoff/rawmix.toml conv --corner tt --at save_from=0.1n --out build/tolerance/reference
 	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=0.2p --out build/tolerance/half_step
@@ -101,6 +102,16 @@ tolerance: deps all
 	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=0.2p --out build/tolerance/gear_half_step
 	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=2p --at truncation=20 --out build/tolerance/gear_trtol
 	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=2p --at relative=3e-3 --out build/tolerance/gear_reltol
+	signoff sim signoff/rawmix.toml pd --corner fast,tt,slow --at on_stop=25n --at on_step=0.45p --out build/tolerance/pd_25ns
+	$(PYTHON) -m rawmix.pd_window build/tolerance/pd_25ns/spec/pd/*/pd_on.txt
+
+# The trim bench's settles: code 15 to 8 at 27 C, and the supply step at 0 and 70 C with the code chosen at tt.
+# A run whose windows never agree fails, and the other still runs.
+trim-settling: deps all
+	status=0; \
+	signoff sim sweeps/trim.toml settle_code --corner tt --out build/trim_settling/code || status=1; \
+	signoff sim sweeps/trim.toml settle_supply --corner tt --at code=7 --at temp=0,70 --out build/trim_settling/supply || status=1; \
+	exit $$status
 
 # mixer_core drawn in Magic (layout/mixer_core.tcl), EXTBlock added to its resistors, and the
 # schematic that LVS holds it to: netlist/mixer_core.spice with the xschem netlist of mixer_unit

@@ -28,6 +28,18 @@ Rc0 codesrc code0 500
 
 .save v(supply) v(vcc)
 
+* The LO-on reading dips as the LO starts, then overshoots and falls slowly. In the 25 ns runs of make tolerance
+* (0.45 ps step, circuit of commit af5e61d) the averages over 20 to 25 ns read 0.1575, 0.0127 and 0.0114 uA at
+* fast, tt and slow, and every 0.5 ns window from the one over 1.3 to 1.8 ns on read within 0.02 uA of them. That
+* window reads 0.1410, -0.0064 and -0.0081 uA, since it still lies in the dip. The run therefore stops at 1.8 ns
+* and averages over its last 47 LO periods.
+.param on_step = 0.4p
+.param on_from = 1.3n
+.param on_stop = 1.8n
+.csparam on_step = {on_step}
+.csparam on_from = {on_from}
+.csparam on_stop = {on_stop}
+
 .control
 * LO off first, averaged from 20 to 25 ns
 tran 10p 25n
@@ -36,15 +48,18 @@ meas tran drawn_lo_off avg drawn from=20n to=25n
 let ivcc_ua = drawn_lo_off * 1e6
 print ivcc_ua
 
-* 0 dBm available from 50 ohm. The LO-on reading falls slowly after the LO starts (0.213 uA over 2 to 4
-* ns, 0.164 uA over 20 to 25 ns at fast), so the window from 6 ns reads high, and the run stops at 10 ns.
+* 0 dBm available from 50 ohm
 let lo_open = sqrt(8 * 50 * 1e-3)
 alter @vlo[sin] = [ 0 $&lo_open 94G ]
-tran 0.4p 10n
+tran $&on_step $&on_stop
 let drawn = (v(supply) - v(vcc)) / 10
-meas tran drawn_lo_on avg drawn from=6n to=10n
+meas tran drawn_lo_on avg drawn from=$&on_from to=$&on_stop
 let ivcc_ua = drawn_lo_on * 1e6
 print ivcc_ua
+let drawn_ua = drawn * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata pd_on.txt drawn_ua
 rusage totiter traniter tranpoints trantime
 .endc
 

@@ -13,6 +13,8 @@ FIT_SETTLE = 1.5e-9
 FIT_WINDOW = 3e-9
 # The code pins cross their threshold within a few time steps of the nominal edge
 CODE_EDGE_SLACK = 5e-12
+# A supply held within 1 mV counts as one level
+SUPPLY_BAND = 1e-3
 
 
 class MeasurementError(ValueError):
@@ -142,7 +144,7 @@ def code_segments(time, pins, threshold):
     return [(int(codes[first]), float(time[first]), float(time[last])) for first, last in zip(bounds[:-1], bounds[1:]) if last > first]
 
 
-def _held_codes(columns):
+def held_codes(columns):
     """(code, start, stop) of every stretch with one code on the pins, after checking the columns."""
     for name in ("time", "vif", "vsrc", "code3", "code2", "code1", "code0"):
         if name not in columns:
@@ -162,7 +164,7 @@ def _incident(columns, start, stop):
 def gains_by_code(columns, read_periods=1):
     """Conversion gain in dB at each code, read over the last whole IF periods before each code change."""
     gains = {}
-    for code, start, stop in _held_codes(columns):
+    for code, start, stop in held_codes(columns):
         first = stop - read_periods / F_IF
         if first < start:
             continue
@@ -172,17 +174,60 @@ def gains_by_code(columns, read_periods=1):
     return gains
 
 
-def fits_by_code(columns):
-    """(gain in dB, IF DC in V) at each code, by fit_tone over FIT_WINDOW after FIT_SETTLE from the code's start."""
-    found = {}
-    for code, start, stop in _held_codes(columns):
-        first, last = start + FIT_SETTLE, start + FIT_SETTLE + FIT_WINDOW
+def _fits(columns, segments, settle, first_settle):
+    """(key, fit start, gain in dB, IF DC in V) of every segment that holds its settle and a FIT_WINDOW fit.
+
+    The first segment of the data waits first_settle, if given, and every other one settle."""
+    found = []
+    for key, start, stop in segments:
+        wait = first_settle if first_settle is not None and start <= columns["time"][0] else settle
+        first, last = start + wait, start + wait + FIT_WINDOW
         if last + 0.5 / F_LO > stop + CODE_EDGE_SLACK:
             continue
         level, output = fit_tone(columns["time"], columns["vif"], F_IF, first, last)
-        found[code] = (gain_db(output, _incident(columns, first, last)), level)
+        found.append((key, first, gain_db(output, _incident(columns, first, last)), level))
+    return found
+
+
+def fits_by_code(columns, settle=FIT_SETTLE, first_settle=None):
+    """(gain in dB, IF DC in V) at each code, by fit_tone over FIT_WINDOW after settle from the code's start."""
+    found = {code: (gain, level) for code, _, gain, level in _fits(columns, held_codes(columns), settle, first_settle)}
     if not found:
-        raise MeasurementError(f"no code was held for {FIT_SETTLE + FIT_WINDOW:g} s")
+        raise MeasurementError(f"no code was held for {settle + FIT_WINDOW:g} s")
+    return found
+
+
+def supply_segments(time, supply, band=SUPPLY_BAND):
+    """(start, stop) of each stretch in which the supply stays within band of its value at the stretch's start."""
+    time, supply = np.asarray(time, float), np.asarray(supply, float)
+    if time.shape != supply.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and supply differ in shape or hold no run")
+    if not np.all(np.isfinite(supply)):
+        raise MeasurementError("the supply holds a value that is not finite")
+    segments, first = [], 0
+    for index in range(1, len(time)):
+        if abs(supply[index] - supply[first]) > band:
+            segments.append((float(time[first]), float(time[index - 1])))
+            first = index
+    segments.append((float(time[first]), float(time[-1])))
+    return [(start, stop) for start, stop in segments if stop > start]
+
+
+def fits_by_supply(columns, settle, first_settle=None):
+    """(supply in V, gain in dB, IF DC in V) of every held supply level in time order, fitted as fits_by_code does.
+
+    The supply is the mean of column vsup over the fit window."""
+    for name in ("time", "vif", "vsrc", "vsup"):
+        if name not in columns:
+            raise MeasurementError(f"the data has no column {name}")
+    time = columns["time"]
+    segments = [(None, start, stop) for start, stop in supply_segments(time, columns["vsup"])]
+    found = []
+    for _, first, gain, level in _fits(columns, segments, settle, first_settle):
+        inside = (time >= first) & (time <= first + FIT_WINDOW)
+        found.append((float(np.mean(columns["vsup"][inside])), gain, level))
+    if not found:
+        raise MeasurementError(f"no supply was held for {settle + FIT_WINDOW:g} s")
     return found
 
 
@@ -230,3 +275,63 @@ def settling(time, values, frequency, start, window=FIT_WINDOW, amplitude_db=0.0
         if abs(20 * math.log10(amplitude / before)) < amplitude_db and abs(level - level_before) < level_share * amplitude:
             return first, fits
     return None, fits
+
+
+def average(time, values, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoidal rule."""
+    time, values = _window(time, values, start, stop)
+    return float(np.trapezoid(values, time) / (stop - start))
+
+
+def earliest_window(runs, tolerance, length_step, end_step):
+    """(start, stop) of the window that ends first, then is shortest, whose mean lies within tolerance of the
+    reference in every run of runs [(time, values, reference), ...], and so does the mean of every later window of
+    its length.
+
+    Windows end on multiples of end_step and last a whole multiple of length_step. A window that reads within the
+    tolerance only while the waveform crosses the band on its way elsewhere is not taken."""
+    if not (tolerance > 0 and length_step > 0 and end_step > 0):
+        raise MeasurementError("the tolerance and both steps must be above zero")
+    if not runs:
+        raise MeasurementError("no run to choose a window from")
+    checked = []
+    for time, values, reference in runs:
+        time, values = _window(time, values, float(np.asarray(time)[0]), float(np.asarray(time)[-1]))
+        if abs(time[0]) > 1e-6 * length_step:
+            raise MeasurementError("a run does not start at zero")
+        area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+        checked.append((time, area, reference))
+    last = min(float(time[-1]) for time, _, _ in checked)
+    stops = np.arange(1, math.floor(last / end_step + 1e-6) + 1) * end_step
+    best = None
+    for count in range(1, math.floor(last / length_step + 1e-6) + 1):
+        length = count * length_step
+        ends = stops[stops >= length * (1 - 1e-6)]
+        if ends.size == 0:
+            break
+        first = 0
+        for time, area, reference in checked:
+            means = (np.interp(ends, time, area) - np.interp(np.maximum(ends - length, 0.0), time, area)) / length
+            outside = np.flatnonzero(np.abs(means - reference) > tolerance)
+            first = max(first, outside[-1] + 1 if outside.size else 0)
+        if first < ends.size and (best is None or ends[first] < best[1] - 1e-6 * end_step):
+            best = (float(max(ends[first] - length, 0.0)), float(ends[first]))
+    if best is None:
+        raise MeasurementError(f"no window reads within {tolerance:g} of its reference to the end of the run")
+    return best
+
+
+def settling_after(columns, start, stop, window=FIT_WINDOW):
+    """Settling of the IF between start and stop, by settling() from half an LO period after start.
+
+    Returns (time from start to the first window that agrees with the one after it, or None, and the fits): a fit
+    from there reads the settled gain and DC within settling()'s bounds."""
+    for name in ("time", "vif"):
+        if name not in columns:
+            raise MeasurementError(f"the data has no column {name}")
+    time = np.asarray(columns["time"], float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"the run holds nothing from {start:g} to {stop:g} s")
+    settled, fits = settling(time[inside], np.asarray(columns["vif"], float)[inside], F_IF, start + 0.5 / F_LO, window)
+    return (None if settled is None else settled - window - start), fits

@@ -5,17 +5,36 @@ import re
 import sys
 from pathlib import Path
 
-from .measure import MeasurementError, fits_by_code, read_columns, read_raw_last
+from .cost import read_cost, totals
+from .measure import (F_LO, FIT_WINDOW, MeasurementError, fits_by_code, fits_by_supply, held_codes, read_columns,
+                      read_raw_last, settling_after, supply_segments)
 from .start import StartError, ngspice, start_lines, sweep_text
-from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code
+from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code, fit, predicted_db
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "bench" / "tran_trim.sp"
-TRIM_POINT = (2.5, 27.0)
-DRIFT_POINTS = [(2.375, 0.0), (2.375, 70.0), (2.625, 0.0), (2.625, 70.0)]
+TRIM_SUPPLY, TRIM_TEMP = 2.5, 27.0
+LOW_SUPPLY, HIGH_SUPPLY = 2.375, 2.625
+DRIFT_POINTS = [(LOW_SUPPLY, 0.0), (HIGH_SUPPLY, 0.0), (LOW_SUPPLY, 70.0), (HIGH_SUPPLY, 70.0)]
 
-# How far the transient may start from the sweep's end state
+# Settles from the runs of make trim-settling at tt (doc/notes/trim-bench-settling.md). The first 3 ns window
+# after the start or the code step differs from the next by 0.04 to 0.35 dB, about as much as the fit's own scatter
+# with the IF phase in a settled stretch, and later windows do not come closer within 12 ns.
+SETTLE_START = 3e-9
+SETTLE_CODE = 3e-9
+SETTLE_SUPPLY = 3e-9
+
+CODE_EDGE = 100e-12
+SUPPLY_EDGE = 1e-9
+# Room after each fit window for the LO smoothing and the pins' delay
+MARGIN = 0.5 / F_LO + 20e-12
+# Each level of a settling run holds three fit windows, and code 15 from the start four
+SETTLING_HOLD = 3 * FIT_WINDOW + MARGIN + 60e-12
+SETTLING_START_HOLD = 4 * FIT_WINDOW + MARGIN + 60e-12
+
+# How far the transient may start from the sweep's end state, and a read supply from its level
 START_TOLERANCE = 0.002
+SUPPLY_TOLERANCE = 0.002
 
 
 class BenchError(RuntimeError):
@@ -49,24 +68,26 @@ def inline(path, provided=frozenset(), seen=()):
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, code, vdd, temp, provided=frozenset(), start=()):
-    """One run's deck: the corner's models, our supply and temperature, the cells, the template and its start."""
+def deck_text(header, netlist, vdd, temp, parameters, provided=frozenset(), start=()):
+    """One run's deck: the corner's models, our supply and temperature, the cells, the template, its parameters and
+    its start."""
     kept = [line for line in header.split("\n") if not re.match(r"\s*\.(temp\b|param\s+vdd\s*=)", line, re.I)]
     body = inline(TEMPLATE, provided).split("\n")[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
-    return "\n".join([f"* trim run, code {code}, {vdd:g} V, {temp:g} C", *kept, f".temp {temp:g}", f".param vdd={vdd:g}",
-                      f'.include "{netlist}"', *body, f".param code={code}", *start, ".end", ""])
+    settings = [f".param {name}={value:.12g}" for name, value in parameters.items()]
+    described = ", ".join(f"{name} {value:g}" for name, value in parameters.items())
+    return "\n".join([f"* trim run at {vdd:g} V and {temp:g} C, {described}", *kept, f".temp {temp:g}",
+                      f".param vdd={vdd:g}", f'.include "{netlist}"', *body, *settings, *start, ".end", ""])
 
 
-def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
-    """Gain in dB and the lowest VCE of a conducting npn13G2, at one code, supply and temperature.
+def run(folder, name, header, netlist, vdd, temp, parameters, provided=frozenset()):
+    """Columns of trim.txt, the lowest VCE of a conducting npn13G2 and the run's cost, for one run of the template.
 
-    A temperature sweep up from 0 C comes first (rawmix/start.py), and the transient's operating point starts from
-    the state it reached."""
-    name = f"code{code:02d}_{vdd:g}V_{temp:g}C"
+    A temperature sweep up from 0 C at the first supply comes first (rawmix/start.py), and the transient's
+    operating point starts from the state it reached."""
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
-    (place / "sweep.sp").write_text(sweep_text(deck_text(header, netlist, code, vdd, temp, provided), temp))
+    (place / "sweep.sp").write_text(sweep_text(deck_text(header, netlist, vdd, temp, parameters, provided), temp))
     ngspice(place, "sweep.sp")
     try:
         swept = read_raw_last(place / "start_sweep.raw")
@@ -75,7 +96,7 @@ def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
         raise BenchError(f"{place}: {error}") from None
     if "v(xfe.vtail)" not in swept:
         raise BenchError(f"{place}: the temperature sweep holds no v(xfe.vtail)")
-    (place / "run.sp").write_text(deck_text(header, netlist, code, vdd, temp, provided, start))
+    (place / "run.sp").write_text(deck_text(header, netlist, vdd, temp, parameters, provided, start))
     output = ngspice(place, "run.sp")
     if f"Doing analysis at TEMP = {temp:f}" not in output:
         raise BenchError(f"{place}: the run did not show {temp:g} C")
@@ -87,15 +108,151 @@ def run(folder, header, netlist, code, vdd, temp, provided=frozenset()):
         raise BenchError(f"{place}: the transient started with vtail at {started[1]} V, "
                          f"not at the swept {swept['v(xfe.vtail)']:.4f} V")
     try:
-        found = fits_by_code(read_columns(place / "trim.txt"))
+        return read_columns(place / "trim.txt"), float(lowest[1]), read_cost(output)
     except MeasurementError as error:
         raise BenchError(f"{place}: {error}") from None
-    if list(found) != [code]:
-        raise BenchError(f"{place}: read codes {sorted(found)}, not {code}")
-    return found[code][0], float(lowest[1])
 
 
-def main():
+def code_step(settle_start, settle_code):
+    """Parameters of a run from code 15 to code 8, each held for its settle and a fit."""
+    code_at = settle_start + FIT_WINDOW + MARGIN
+    stop = code_at + CODE_EDGE + settle_code + FIT_WINDOW + MARGIN
+    return {"code": FULL_CODE, "code_next": LOW_CODE, "code_at": code_at, "stop": stop}
+
+
+def held(code, settle_start):
+    """Parameters of a run at one code and supply, held for the settle and a fit."""
+    return {"code": code, "stop": settle_start + FIT_WINDOW + MARGIN}
+
+
+def read_supplies(columns, place):
+    """Gains at the low and the high supply of a supply-step run."""
+    try:
+        found = fits_by_supply(columns, SETTLE_SUPPLY, SETTLE_START)
+    except MeasurementError as error:
+        raise BenchError(f"{place}: {error}") from None
+    supplies = [supply for supply, _, _ in found]
+    if len(found) != 2 or abs(supplies[0] - LOW_SUPPLY) > SUPPLY_TOLERANCE or abs(supplies[1] - HIGH_SUPPLY) > SUPPLY_TOLERANCE:
+        raise BenchError(f"{place}: read supplies {', '.join(f'{value:.4f}' for value in supplies)} V, "
+                         f"not {LOW_SUPPLY:g} then {HIGH_SUPPLY:g} V")
+    return [(supply, gain) for supply, gain, _ in found]
+
+
+def read_codes(columns, place, codes):
+    """Gain of each code of a run, which must hold exactly the codes given."""
+    try:
+        found = fits_by_code(columns, SETTLE_CODE, SETTLE_START)
+    except MeasurementError as error:
+        raise BenchError(f"{place}: {error}") from None
+    if sorted(found) != sorted(codes):
+        raise BenchError(f"{place}: read codes {sorted(found)}, not {sorted(codes)}")
+    return {code: gain for code, (gain, _) in found.items()}
+
+
+def trim(folder, header, netlist, provided):
+    """Codes 15 and 8 at 27 C and 2.5 V in one run, the chosen code, then its gain at each drift point.
+
+    Each drift point is a run of its own from its own temperature sweep. A supply step within one run leaves the
+    gain 1.5 dB above its static value for longer than 9 ns (doc/notes/trim-bench-settling.md)."""
+    costs = {}
+    name = "code15_to_8_27C"
+    columns, lowest, costs[name] = run(folder, name, header, netlist, TRIM_SUPPLY, TRIM_TEMP,
+                                       code_step(SETTLE_START, SETTLE_CODE), provided)
+    gains = read_codes(columns, folder / name, [FULL_CODE, LOW_CODE])
+    full, low = gains[FULL_CODE], gains[LOW_CODE]
+    code = choose_code(full, low)
+    predicted = predicted_db(code, *fit(full, low))
+
+    drift = []
+    for supply, temp in DRIFT_POINTS:
+        name = f"code{code:02d}_{supply:g}V_{temp:g}C"
+        columns, low_vce, costs[name] = run(folder, name, header, netlist, supply, temp, held(code, SETTLE_START), provided)
+        lowest = min(lowest, low_vce)
+        drift.append((supply, temp, read_codes(columns, folder / name, [code])[code]))
+
+    print(f"gain_full_27c_db = {full:.6g}")
+    print(f"gain_code8_27c_db = {low:.6g}")
+    print(f"trimmed_code = {code}")
+    print(f"code {code} by the fit at {TRIM_TEMP:g} C and {TRIM_SUPPLY:g} V: {predicted:.3f} dB")
+    for supply, temp, gain in drift:
+        print(f"trimmed gain {gain:.3f} dB at {supply:g} V and {temp:g} C, {gain - predicted:+.3f} dB from the fit")
+    gains = [gain for _, _, gain in drift]
+    print(f"gain_low_db = {min(gains):.6g}")
+    print(f"gain_high_db = {max(gains):.6g}")
+    print(f"vce_min_v = {lowest:.6g}")
+    report_cost(costs)
+
+
+def report_cost(costs):
+    for name, cost in costs.items():
+        print(f"run {name}: {cost['tran_points']} time points, {cost['iterations']} iterations, "
+              f"{cost['tran_cpu_s']:.1f} CPU s in the transient")
+    for name, value in totals(list(costs.values())).items():
+        print(f"{name} = {value:.6g}")
+
+
+def report_settling(label, columns, start, stop):
+    settled, fits = settling_after(columns, start, stop)
+    for first, level, amplitude in fits:
+        print(f"{label}: window from {(first - start) * 1e9:.3f} ns, DC {level * 1e3:.3f} mV, "
+              f"amplitude {amplitude * 1e3:.3f} mV")
+    return settled
+
+
+def settling(folder, header, netlist, provided, step):
+    """Long runs that measure the settle from the start and after a code step (27 C) or a supply step (SIGNOFF_TEMP)."""
+    if step == "code":
+        name, vdd, temp = "settling_code", TRIM_SUPPLY, TRIM_TEMP
+        parameters = {"code": FULL_CODE, "code_next": LOW_CODE, "code_at": SETTLING_START_HOLD,
+                      "stop": SETTLING_START_HOLD + CODE_EDGE + SETTLING_HOLD}
+    else:
+        try:
+            code, temp = float(os.environ["SIGNOFF_CODE"]), float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"the supply settling run needs SIGNOFF_CODE and SIGNOFF_TEMP ({error})") from None
+        if code not in range(1, FULL_CODE + 1):
+            raise BenchError(f"code {code:g} is not a code from 1 to {FULL_CODE}")
+        code = int(code)
+        name, vdd = f"settling_code{code:02d}_supply_{temp:g}C", LOW_SUPPLY
+        parameters = {"code": code, "vdd_next": HIGH_SUPPLY, "supply_at": SETTLING_HOLD,
+                      "stop": SETTLING_HOLD + SUPPLY_EDGE + SETTLING_HOLD}
+    columns, lowest, cost = run(folder, name, header, netlist, vdd, temp, parameters, provided)
+
+    time = columns["time"]
+    try:
+        if step == "code":
+            segments = [(start, stop) for _, start, stop in held_codes(columns)]
+        else:
+            segments = [(start, stop) for start, stop in supply_segments(time, columns["vsup"])
+                        if stop - start > FIT_WINDOW]
+        if len(segments) != 2:
+            raise BenchError(f"{folder / name}: {len(segments)} held levels, not two")
+        settles = {"start": report_settling("start", columns, *segments[0]),
+                   step: report_settling(f"after the {step} step", columns, *segments[1])}
+    except MeasurementError as error:
+        raise BenchError(f"{folder / name}: {error}") from None
+    for label, settle in settles.items():
+        if settle is None:
+            print(f"{label}: no two successive windows agree")
+        else:
+            print(f"settle_{label}_ns = {settle * 1e9:.6g}")
+    if step == "code":
+        for code, gain in read_codes(columns, folder / name, [FULL_CODE, LOW_CODE]).items():
+            print(f"code {code}: {gain:.3f} dB by the bench's settles")
+    else:
+        for supply, gain in read_supplies(columns, folder / name):
+            print(f"{supply:.3f} V: {gain:.3f} dB by the bench's settles")
+    print(f"vce_min_v = {lowest:.6g}")
+    report_cost({name: cost})
+    if None in settles.values():
+        raise BenchError(f"{folder / name}: the run is too short to show its settle")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["settling", "code"], ["settling", "supply"]):
+        print("usage: python3 -m rawmix.trim_bench [settling code|supply]", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -107,22 +264,13 @@ def main():
 
     # One run at a time, since signoff already gives every core a bench
     try:
-        full, low = (run(folder, header, netlist, code, *TRIM_POINT, provided) for code in (FULL_CODE, LOW_CODE))
-        code = choose_code(full[0], low[0])
-        drift = [run(folder, header, netlist, code, *point, provided) for point in DRIFT_POINTS]
-    except (BenchError, StartError, TrimError) as error:
+        if argv:
+            settling(folder, header, netlist, provided, argv[1])
+        else:
+            trim(folder, header, netlist, provided)
+    except (BenchError, StartError, TrimError, MeasurementError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
-
-    print(f"gain_full_27c_db = {full[0]:.6g}")
-    print(f"gain_code8_27c_db = {low[0]:.6g}")
-    print(f"trimmed_code = {code}")
-    for (vdd, temp), (gain, _) in zip(DRIFT_POINTS, drift):
-        print(f"trimmed gain {gain:.3f} dB at {vdd:g} V and {temp:g} C")
-    gains = [gain for gain, _ in drift]
-    print(f"gain_low_db = {min(gains):.6g}")
-    print(f"gain_high_db = {max(gains):.6g}")
-    print(f"vce_min_v = {min(lowest for _, lowest in [full, low, *drift]):.6g}")
     return 0
 
 
