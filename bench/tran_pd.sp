@@ -29,10 +29,10 @@ Rc0 codesrc code0 500
 .save v(supply) v(vcc)
 
 * The LO-on reading dips as the LO starts, then overshoots and falls slowly. In the 25 ns runs of make tolerance
-* (0.45 ps step, circuit of commit af5e61d) the averages over 20 to 25 ns read 0.1575, 0.0127 and 0.0114 uA at
-* fast, tt and slow, and every 0.5 ns window from the one over 1.3 to 1.8 ns on read within 0.02 uA of them. That
-* window reads 0.1410, -0.0064 and -0.0081 uA, since it still lies in the dip. The run therefore stops at 1.8 ns
-* and averages over its last 47 LO periods.
+* (0.45 ps step to stay within 60,000 time points, circuit of commit af5e61d) the averages over 20 to 25 ns read
+* 0.1575, 0.0127 and 0.0114 uA at fast, tt and slow, and every 0.5 ns window from the one over 1.3 to 1.8 ns on
+* read within 0.02 uA of them. That window reads 0.1410, -0.0064 and -0.0081 uA, since it still lies in the dip.
+* The run therefore stops at 1.8 ns and averages over its last 47 LO periods.
 .param on_step = 0.4p
 .param on_from = 1.3n
 .param on_stop = 1.8n
