@@ -28,14 +28,14 @@ Rc0 codesrc code0 500
 
 .save v(supply) v(vcc)
 
-* The LO-on reading dips as the LO starts, then overshoots and falls slowly. In the 25 ns runs of make tolerance
-* (0.45 ps step to stay within 60,000 time points, circuit of commit af5e61d) the averages over 20 to 25 ns read
-* 0.1575, 0.0127 and 0.0114 uA at fast, tt and slow, and every 0.5 ns window from the one over 1.3 to 1.8 ns on
-* read within 0.02 uA of them. That window reads 0.1410, -0.0064 and -0.0081 uA, since it still lies in the dip.
-* The run therefore stops at 1.8 ns and averages over its last 47 LO periods.
+* The LO-on reading dips below zero as the LO starts, then overshoots and falls slowly. In the 25 ns runs of make
+* tolerance (0.45 ps step to stay within 60,000 time points, circuit of commit af5e61d) the averages over 20 to 25 ns
+* read 0.1575, 0.0127 and 0.0114 uA at fast, tt and slow. Every 0.5 ns window from the one over 1.8 to 2.3 ns on reads
+* within 0.02 uA of them and above zero, which the row needs of a supply current. That window reads 0.1535, 0.0033
+* and 0.0003 uA. The run therefore stops at 2.3 ns and averages over its last 47 LO periods.
 .param on_step = 0.4p
-.param on_from = 1.3n
-.param on_stop = 1.8n
+.param on_from = 1.8n
+.param on_stop = 2.3n
 .csparam on_step = {on_step}
 .csparam on_from = {on_from}
 .csparam on_stop = {on_stop}

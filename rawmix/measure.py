@@ -284,13 +284,14 @@ def average(time, values, start, stop):
     return float(np.trapezoid(values, time) / (stop - start))
 
 
-def earliest_window(runs, tolerance, length_step, end_step):
+def earliest_window(runs, tolerance, length_step, end_step, floor=None):
     """(start, stop) of the window that ends first, then is shortest, whose mean lies within tolerance of the
     reference in every run of runs [(time, values, reference), ...], and so does the mean of every later window of
     its length.
 
     Windows end on multiples of end_step and last a whole multiple of length_step. A window that reads within the
-    tolerance only while the waveform crosses the band on its way elsewhere is not taken."""
+    tolerance only while the waveform crosses the band on its way elsewhere is not taken. With a floor, every one of
+    those means must also lie above it."""
     if not (tolerance > 0 and length_step > 0 and end_step > 0):
         raise MeasurementError("the tolerance and both steps must be above zero")
     if not runs:
@@ -313,7 +314,7 @@ def earliest_window(runs, tolerance, length_step, end_step):
         first = 0
         for time, area, reference in checked:
             means = (np.interp(ends, time, area) - np.interp(np.maximum(ends - length, 0.0), time, area)) / length
-            outside = np.flatnonzero(np.abs(means - reference) > tolerance)
+            outside = np.flatnonzero((np.abs(means - reference) > tolerance) | (means <= (-np.inf if floor is None else floor)))
             first = max(first, outside[-1] + 1 if outside.size else 0)
         if first < ends.size and (best is None or ends[first] < best[1] - 1e-6 * end_step):
             best = (float(max(ends[first] - length, 0.0)), float(ends[first]))

@@ -8,6 +8,7 @@ from .measure import F_LO, MeasurementError, average, earliest_window, read_colu
 REFERENCE_FROM = 20e-9
 REFERENCE_TO = 25e-9
 TOLERANCE_UA = 0.02
+# The row takes a supply current that reads zero or below for a missing sign, so the window must read above zero
 # 47 LO periods, and bench lengths to 0.1 ns
 LENGTH_STEP = 47 / F_LO
 END_STEP = 0.1e-9
@@ -28,7 +29,7 @@ def main(argv=None):
         return 2
     try:
         runs = [read_run(path) for path in argv]
-        start, stop = earliest_window(runs, TOLERANCE_UA, LENGTH_STEP, END_STEP)
+        start, stop = earliest_window(runs, TOLERANCE_UA, LENGTH_STEP, END_STEP, floor=0.0)
         readings = [average(time, drawn, start, stop) for time, drawn, _ in runs]
     except MeasurementError as error:
         print(f"pd window: {error}", file=sys.stderr)

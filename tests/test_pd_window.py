@@ -32,9 +32,10 @@ def test_the_window_holds_at_every_corner_given(tmp_path, capsys):
     assert pd_window.main([str(tmp_path / "fast.txt"), str(tmp_path / "slow.txt")]) == 0
     found = figures(capsys.readouterr().out)
     # the slow run's reference is 0.018064, and 0.02 - 0.08 * 12 * (exp(-a / 6) - exp(-b / 6)) first reads within
-    # 0.02 of it from 7.6 to 8.1 ns (-0.00163), far later than the fast run's 5.3 ns
-    assert found["window_to_ns"] == 8.1
-    assert abs(found["window_from_ns"] - 7.6) < 1e-9
+    # 0.02 of it from 7.6 to 8.1 ns (-0.00163), but above zero only from 8.1 to 8.6 ns (0.0001), far later than the
+    # fast run's 5.3 ns
+    assert found["window_to_ns"] == 8.6
+    assert abs(found["window_from_ns"] - 8.1) < 1e-9
 
 
 def test_a_run_that_ends_short_or_a_garbled_file_fails(tmp_path):

@@ -165,6 +165,19 @@ def test_earliest_window_skips_a_crossing_and_holds_for_every_run():
     assert both == measure.earliest_window([(time, falling(time), 0.164), (time, swing, 0.164)], 0.02, 0.5e-9, 0.1e-9)
 
 
+def test_earliest_window_above_a_floor():
+    time = uneven_time(25e-9, 0.4e-12)
+    dip = falling(time, final=0.01, start=-0.05, constant=3e-9)
+    free = measure.earliest_window([(time, dip, 0.01)], 0.02, 0.5e-9, 0.1e-9)
+    floored = measure.earliest_window([(time, dip, 0.01)], 0.02, 0.5e-9, 0.1e-9, floor=0.0)
+    assert measure.average(time, dip, *free) < 0
+    assert floored[1] > free[1]
+    assert measure.average(time, dip, *floored) > 0
+    assert measure.average(time, dip, floored[0] - 0.1e-9, floored[1] - 0.1e-9) <= 0
+    lifted = measure.earliest_window([(time, dip + 0.1, 0.11)], 0.02, 0.5e-9, 0.1e-9, floor=0.0)
+    assert lifted == free
+
+
 def test_earliest_window_refuses_what_never_reads_close():
     time = uneven_time(10e-9, 0.4e-12)
     with pytest.raises(MeasurementError, match="no window"):
