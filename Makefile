@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := bias_ptat lna lo_buffer mixer_unit trim_driver if_amp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: signoff-mixer_core signoff-rawmix all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance clean
+.PHONY: signoff-mixer_core signoff-rawmix all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance tolerance-codes clean
 
 all: netlists probes layout build/extracted/mixer_core.spice
 
@@ -72,17 +72,25 @@ signoff-rawmix:
 
 check: test signoff
 
-# The codes bench with the five mismatch samples of the monotonic row, and the 30-sample run
+# The codes bench with the five mismatch samples of the monotonic row, and the 30-sample run (make mismatch JOBS=3)
+JOBS ?= $(CORES)
+
 codes: deps all
-	signoff sim sweeps/codes.toml codes --corner tt --out build/codes
+	signoff sim signoff/rawmix.toml codes --corner tt --out build/codes
 
 mismatch: deps all
-	signoff sim sweeps/codes.toml codes --corner tt --samples 30 --out build/mismatch
+	signoff sim signoff/rawmix.toml codes --corner tt --samples 30 -j $(JOBS) --out build/mismatch
 
-# The stepped codes run against static runs of codes 1, 8 and 15 read by whole-period Fourier
+# The codes built in the nominal stepped run against every code stepped, eight a run, each within 0.05 dB; code 1
+# and then code 2 held for 13.8 ns each, for the settling after a code step; static runs of codes 1, 8 and 15 read
+# by whole-period Fourier
 fitcheck: deps all
-	signoff sim sweeps/codes.toml codes --corner tt --samples 0 --out build/fitcheck/codes
+	signoff sim signoff/rawmix.toml codes --corner tt --samples 0 --out build/fitcheck/codes
+	signoff sim sweeps/codes.toml allcodes --corner tt --at upper=0,1 --out build/fitcheck/allcodes
+	signoff sim sweeps/codes.toml held --corner tt --at slots=2 --at s0=1 --at s1=2 --at slot=13.8n --out build/fitcheck/settling
 	signoff sim sweeps/codes.toml static --corner tt --at code=1,8,15 --at stop=14n --out build/fitcheck/static
+	$(PYTHON) -m rawmix.codes settling build/fitcheck/settling
+	$(PYTHON) -m rawmix.codes codes build/fitcheck/codes build/fitcheck/allcodes
 
 # Each corner factor alone and the crossings: LNA gain, unit conversion and LO swing, then the other blocks'
 # shortest benches at the crossings
@@ -92,7 +100,8 @@ sensitivity: deps all
 	signoff sim sweeps/sensitivity.toml sparam unit loswing --out build/sensitivity
 	signoff sim sweeps/sensitivity.toml ifac startup biasloop --corner $(CROSSINGS) --out build/crossings
 
-# conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved
+# conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved; then
+# the codes bench's step control
 tolerance: deps all
 	signoff sim signoff/rawmix.toml conv --corner tt --at save_from=0.1n --out build/tolerance/reference
 	signoff sim signoff/rawmix.toml conv --corner tt --at max_step=0.2p --out build/tolerance/half_step
@@ -101,6 +110,21 @@ tolerance: deps all
 	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=0.2p --out build/tolerance/gear_half_step
 	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=2p --at truncation=20 --out build/tolerance/gear_trtol
 	signoff sim signoff/rawmix.toml conv --corner tt --at gear=1 --at max_step=2p --at relative=3e-3 --out build/tolerance/gear_reltol
+	$(MAKE) tolerance-codes
+
+# codes at tt: code 0 and the single slices held one to a run, built code steps against a 0.2 ps run. The bench's
+# own step control (0.8 ps, trtol 20) must hold 0.05 dB; a 1 ps step and the 0.8 ps cap with trtol 7 do not, and
+# are kept for the record.
+CODES_HELD := sweeps/codes.toml held --corner tt --at slots=1 --at s0=0,1,2,4,8
+
+tolerance-codes: deps all
+	signoff sim $(CODES_HELD) --at max_step=0.2p --at truncation=7 --out build/tolerance/codes_0.2p
+	signoff sim $(CODES_HELD) --out build/tolerance/codes_bench
+	$(PYTHON) -m rawmix.codes steps build/tolerance/codes_0.2p build/tolerance/codes_bench
+	signoff sim $(CODES_HELD) --at max_step=1p --out build/tolerance/codes_1p
+	-$(PYTHON) -m rawmix.codes steps build/tolerance/codes_0.2p build/tolerance/codes_1p
+	signoff sim $(CODES_HELD) --at truncation=7 --out build/tolerance/codes_0.8p_trtol7
+	-$(PYTHON) -m rawmix.codes steps build/tolerance/codes_0.2p build/tolerance/codes_0.8p_trtol7
 
 # mixer_core drawn in Magic (layout/mixer_core.tcl), EXTBlock added to its resistors, and the
 # schematic that LVS holds it to: netlist/mixer_core.spice with the xschem netlist of mixer_unit

@@ -148,7 +148,11 @@ def _held_codes(columns):
         if name not in columns:
             raise MeasurementError(f"the data has no column {name}")
     pins = [columns[f"code{bit}"] for bit in (3, 2, 1, 0)]
-    threshold = 0.5 * max(float(np.max(pin)) for pin in pins)
+    # Half the supply where the run writes it, so that a run held at code 0 can be read
+    if "supply" in columns:
+        threshold = 0.5 * float(np.min(columns["supply"]))
+    else:
+        threshold = 0.5 * max(float(np.max(pin)) for pin in pins)
     if threshold <= 0:
         raise MeasurementError("no code pin is ever high, so no code can be read")
     return code_segments(columns["time"], pins, threshold)
@@ -172,18 +176,31 @@ def gains_by_code(columns, read_periods=1):
     return gains
 
 
-def fits_by_code(columns):
-    """(gain in dB, IF DC in V) at each code, by fit_tone over FIT_WINDOW after FIT_SETTLE from the code's start."""
+def phasors_by_code(columns):
+    """(complex gain, IF DC in V) at each code, by fit_tone over FIT_WINDOW after FIT_SETTLE from the code's start.
+
+    The complex gain is the IF phasor, referred to t = 0, over the incident RF amplitude, so gains read in different
+    windows of one run, or of runs with the same sources, can be added."""
     found = {}
     for code, start, stop in _held_codes(columns):
         first, last = start + FIT_SETTLE, start + FIT_SETTLE + FIT_WINDOW
         if last + 0.5 / F_LO > stop + CODE_EDGE_SLACK:
             continue
+        if code in found:
+            raise MeasurementError(f"code {code} is held twice in one run")
         level, output = fit_tone(columns["time"], columns["vif"], F_IF, first, last)
-        found[code] = (gain_db(output, _incident(columns, first, last)), level)
+        incident = _incident(columns, first, last)
+        if not incident > 0:
+            raise MeasurementError("the incident RF amplitude is zero")
+        found[code] = (output / incident, level)
     if not found:
         raise MeasurementError(f"no code was held for {FIT_SETTLE + FIT_WINDOW:g} s")
     return found
+
+
+def fits_by_code(columns):
+    """(gain in dB, IF DC in V) at each code, by fit_tone over FIT_WINDOW after FIT_SETTLE from the code's start."""
+    return {code: (gain_db(ratio, 1.0), level) for code, (ratio, level) in phasors_by_code(columns).items()}
 
 
 def smallest_step(gains):

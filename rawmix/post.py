@@ -6,8 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .codes import superposition
 from .cost import read_log, totals
-from .measure import F_IF, F_RF, MeasurementError, fits_by_code, gain_db, gains_by_code, read_columns, settling_time, smallest_step, tone
+from .measure import (F_IF, F_RF, MeasurementError, fits_by_code, gain_db, gains_by_code, phasors_by_code, read_columns,
+                      settling_time, smallest_step, tone)
 
 CURRENT_BAND = 0.02
 IF_BAND = 0.010
@@ -24,14 +26,23 @@ def conv(folder):
 
 
 def codes(folder):
-    found = fits_by_code(read_columns(folder / "codes.txt"))
-    if sorted(found) != list(range(16)):
-        raise MeasurementError(f"codes read: {sorted(found)}, not 0 to 15")
+    """Gains of the 16 codes built from code 0 and the single slices, and the built code 15 against the measured."""
+    measured = {code: ratio for code, (ratio, _) in phasors_by_code(read_columns(folder / "codes.txt")).items()}
+    built, full_built, full_measured = superposition(measured)
+    figures = {f"gain_code{code:02d}_db": gain for code, gain in sorted(built.items())}
+    figures["min_step_db"] = smallest_step(built)
+    figures["gain_code15_built_db"] = full_built
+    figures["gain_code15_measured_db"] = full_measured
+    figures["superposition_error_db"] = abs(full_built - full_measured)
+    return figures
+
+
+def held(folder):
+    """Gain and IF DC of every code that the run held, with no code built."""
     figures = {}
-    for code, (gain, level) in sorted(found.items()):
+    for code, (gain, level) in sorted(fits_by_code(read_columns(folder / "codes.txt")).items()):
         figures[f"gain_code{code:02d}_db"] = gain
         figures[f"if_dc_code{code:02d}_mv"] = level * 1e3
-    figures["min_step_db"] = smallest_step({code: gain for code, (gain, _) in found.items()})
     return figures
 
 
@@ -114,7 +125,7 @@ def cost(folder):
     return {}
 
 
-BENCHES = {"conv": conv, "codes": codes, "core": core, "static": static, "wake": wake, "cost": cost}
+BENCHES = {"conv": conv, "codes": codes, "held": held, "core": core, "static": static, "wake": wake, "cost": cost}
 
 
 def main(argv=None):

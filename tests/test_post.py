@@ -81,24 +81,16 @@ def write_columns(path, columns):
     path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def test_codes_reads_every_code_with_its_dc(tmp_path):
+def test_held_reads_every_code_with_its_dc(tmp_path):
     from test_fit import stepped_run
     wanted = {code: (0.0007 + 0.0018 * code, 1e-5 + 1.2e-3 * code) for code in range(16)}
     columns, incident = stepped_run(wanted)
     write_columns(tmp_path / "codes.txt", columns)
-    figures = post.codes(tmp_path)
+    figures = post.held(tmp_path)
     assert figures["gain_code15_db"] == pytest.approx(20 * math.log10(wanted[15][1] / incident), abs=0.02)
+    assert figures["gain_code08_db"] == pytest.approx(20 * math.log10(wanted[8][1] / incident), abs=0.02)
     assert figures["if_dc_code15_mv"] == pytest.approx(27.7, abs=0.01)
     assert figures["if_dc_code00_mv"] == pytest.approx(0.7, abs=0.01)
-    assert figures["min_step_db"] == pytest.approx(20 * math.log10(wanted[15][1] / wanted[14][1]), abs=0.02)
-
-
-def test_codes_fails_when_a_code_is_missing(tmp_path):
-    from test_fit import stepped_run
-    columns, _ = stepped_run({code: (0.0, 1e-3 * (code + 1)) for code in range(15)})
-    write_columns(tmp_path / "codes.txt", columns)
-    with pytest.raises(MeasurementError, match="not 0 to 15"):
-        post.codes(tmp_path)
 
 
 def test_static_reads_one_code_and_refuses_two(tmp_path):
