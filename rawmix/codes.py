@@ -1,8 +1,9 @@
 """Gain at every trim code, built from the IF phasors of code 0 and the four single-slice codes.
 
-Each slice adds its own IF phasor to what the rest of the mixer gives, since the quads, tails and loads do not move
-with the code. Code n is therefore code 0's complex gain plus, for every slice that n switches on, that slice's
-single-slice gain less code 0's. The figures compared here are gains in dB and the steps between codes."""
+Each slice is taken to add its own IF phasor to what the rest of the mixer gives, which holds as far as the quads,
+tails and loads do not move with the code. Code n is then code 0's complex gain plus, for every slice that n switches
+on, that slice's single-slice gain less code 0's. The figures compared here are gains in dB and the steps between
+codes."""
 
 import argparse
 import cmath

@@ -11,3 +11,5 @@ The notes written for the drawn core (lna-gain-corners, lna-extracted-core-load,
 lo-buffer-extracted-load, bias-tail-current-corners, rf-minus-bases-resonance) name the `signoff sim` runs behind
 their tables. Where a figure came from a scratch copy of a committed bench (an extra print, or a size turned into a
 parameter and swept), the note says so, and those copies were not kept.
+
+codes-bench and codes-mismatch name the `signoff sim` runs and make targets behind their tables.

@@ -46,10 +46,31 @@ run.
 |---|---|---|---|
 | 0.2 ps cap (reference) | 38,008 | | |
 | 0.8 ps cap, trtol 7 | 13,255 to 15,744 | -0.197 dB (code 3 to 4) | over 0.05 dB |
-| 0.8 ps cap, trtol 20 | 9,510 | STEP08 | VERDICT08 |
+| 0.8 ps cap, trtol 20 | 9,510 | -0.046 dB (code 0 to 1) | within 0.05 dB |
 | 1 ps cap, trtol 20 | 7,640 to 7,646 | -0.091 dB (code 0 to 1) | over 0.05 dB |
 
-TABLE08
+The built steps at the bench's own setting against the 0.2 ps run:
+
+| Step from code | 0.2 ps | 0.8 ps, trtol 20 | Difference |
+|---|---|---|---|
+| 0 | 7.092 dB | 7.046 dB | -0.046 dB |
+| 1 | 3.965 dB | 3.960 dB | -0.005 dB |
+| 2 | 2.658 dB | 2.653 dB | -0.005 dB |
+| 3 | 2.237 dB | 2.240 dB | +0.003 dB |
+| 4 | 1.612 dB | 1.610 dB | -0.002 dB |
+| 5 | 1.393 dB | 1.393 dB | +0.000 dB |
+| 6 | 1.171 dB | 1.170 dB | -0.002 dB |
+| 7 | 1.389 dB | 1.407 dB | +0.018 dB |
+| 8 | 0.887 dB | 0.884 dB | -0.003 dB |
+| 9 | 0.825 dB | 0.824 dB | -0.001 dB |
+| 10 | 0.735 dB | 0.733 dB | -0.002 dB |
+| 11 | 0.752 dB | 0.752 dB | +0.001 dB |
+| 12 | 0.623 dB | 0.622 dB | -0.002 dB |
+| 13 | 0.597 dB | 0.596 dB | -0.001 dB |
+| 14 | 0.544 dB | 0.543 dB | -0.001 dB |
+
+The runs are /work/runs/codes/ref_0p2, held_0p8, held_0p8_trtol20 and held_1p_trtol20, and `make tolerance-codes`
+repeats them.
 
 The bench therefore runs at a fixed 0.8 ps step (max_step = 0.8p, truncation = 20), the largest of these that holds
 0.05 dB. The largest step difference is always the one from code 0, whose small phasor (about 11 dB below code 1)
@@ -62,6 +83,65 @@ gmin steppings failed and the transient's own operating point stopped with a sin
 xfe.xcore.x34.nr1#i1 (run /work/runs/codes/ref_0p2 before the change). KLU was dropped, and the deck starts from the
 temperature sweep with Sparse, whose operating point converged in every run below.
 
-## Cost
+## Code steps do not settle in 1.5 ns
 
-COST
+The nominal stepped run (`make fitcheck`'s first run, here /work/runs/codes/nominal) read every code after a step
+well above the same code held alone from the operating point (bench held, /work/runs/codes/held_0p8_trtol20 and
+held_0p8_trtol20_code15), both at the bench's 0.8 ps step:
+
+| Code | Held alone | Stepped, fit 1.5 ns after the step | Difference |
+|---|---|---|---|
+| 0 | -8.483 dB | -8.483 dB | 0 |
+| 1 | -1.437 dB | -0.528 dB | +0.909 dB |
+| 2 | 2.524 dB | 6.102 dB | +3.578 dB |
+| 4 | 7.417 dB | 9.031 dB | +1.614 dB |
+| 8 | 12.997 dB | 13.813 dB | +0.816 dB |
+| 15 | 18.415 dB | 18.282 dB | -0.133 dB |
+
+Code 0 is the same stretch of the same run in both. Every code step kicks the differential IF DC by several mV
+(-2.9 mV after the step to code 1, +4.6 mV after the step to code 2), against an IF tone of 1 to 30 mV, and a 3 ns
+fit that is a third of an IF period can't tell a decaying DC from the tone. Code 1 held for 13.8 ns and then code 2
+for 13.8 ns (/work/runs/codes/settling, `python3 -m rawmix.codes settling`) show how long that lasts:
+
+| Fit from, after the code starts | Code 1 from the operating point | Code 2 after the step from code 1 | IF DC at code 2 |
+|---|---|---|---|
+| 1.5 ns | -1.437 dB | 6.191 dB | 1.318 mV |
+| 2.5 ns | -1.434 dB | 5.946 dB | 1.837 mV |
+| 4.5 ns | -1.335 dB | 4.460 dB | 0.220 mV |
+| 6.5 ns | -1.435 dB | 3.202 dB | -0.465 mV |
+| 8.5 ns | -1.546 dB | 3.211 dB | -0.317 mV |
+| 10.5 ns | -1.465 dB | 2.852 dB | -0.109 mV |
+
+Code 2 held alone reads 2.524 dB with -0.074 mV of DC, so 10.5 ns after the step the reading is still 0.33 dB high.
+Code 1 from the operating point stays within the fit's own scatter of about 0.1 dB (which follows the IF phase at
+the window's start) from 1.5 ns on. The step that the deck can afford, 1.5 ns of settling, is therefore far too
+short on this circuit, and a slot long enough for 0.05 dB would take each sample past 60,000 points. Which node
+holds the slow part (the shared von and voff levels of the trim drivers, the switched slice's tail, or the IF
+amplifier) has not been traced yet.
+
+## Slices do not add within 0.05 dB
+
+Held alone, code 0 and the single slices build code 15 to 17.951 dB, while code 15 held alone reads 18.415 dB, so
+the built code is 0.46 dB low even without any code step. The slices' conversion grows with the number of units on,
+so the premise that the quads, tails and loads do not move with the code holds to about 0.5 dB at full code, not
+0.05 dB. The smallest step of those built codes is 0.543 dB (code 14 to 15).
+
+## Five samples
+
+`signoff sim signoff/rawmix.toml codes --corner tt -j 2 --out /work/runs/codes/five` ran the monotonic row's five
+samples on this deck (2026-12-21). The operating point converged in every sample with Sparse after dynamic gmin
+stepping.
+
+| Sample | min_step_db | Smallest step from code | Built code 15 | Measured code 15 | superposition_error_db | Points | Iterations | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.084 | 7 | 13.759 dB | 12.431 dB | 1.328 | 38,290 | 170,112 | 882 s |
+| 2 | -0.343 | 7 | 18.603 dB | 17.374 dB | 1.229 | 38,290 | 173,318 | 601 s |
+| 3 | -0.582 | 7 | 22.910 dB | 21.695 dB | 1.215 | 38,292 | 175,137 | 441 s |
+| 4 | 0.066 | 7 | 20.960 dB | 19.731 dB | 1.228 | 38,290 | 174,708 | 462 s |
+| 5 | -1.091 | 7 | 18.075 dB | 16.643 dB | 1.432 | 38,290 | 172,773 | 458 s |
+
+The five samples together took 191,452 points. CPU seconds are those of a machine shared with other simulations.
+Both rows miss in every sample, and the smallest step always falls from code 7 to code 8, because code 7 is built
+from the stepped readings of codes 1, 2 and 4, which the code steps lift most. Those figures therefore measure the
+settling of the stepped run more than the mismatch of the slices. Note also that code 15 spreads from 12.4 to
+21.7 dB over the five samples, far more than the 1.5% per unit that the mismatch budget assumes.
