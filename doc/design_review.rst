@@ -224,7 +224,7 @@ and 19 were found in simulation.
      - A budget in time points (at most 1,000,000 with codes and model, no run over 60,000). The codes bench reads
        code 0, the single slices and code 15 and builds the other codes from the slices' phasors, and the trim
        bench reads two codes and two supplies a run.
-     - the cost table in ``doc/notes/simulation-cost.md``; row ``code15_superposition`` (bench ``codes``); ``make
+     - the cost table in ``doc/notes/simulation-cost.md``; row ``superposition`` (bench ``codes``); ``make
        fitcheck``, all 16 codes stepped against the built ones
    * - 29
      - A cascode whose base is vrf (1.45 V) still leaves about 1.61 V at tt and 1.65 V at fast on a device whose

@@ -150,7 +150,11 @@ def held_codes(columns):
         if name not in columns:
             raise MeasurementError(f"the data has no column {name}")
     pins = [columns[f"code{bit}"] for bit in (3, 2, 1, 0)]
-    threshold = 0.5 * max(float(np.max(pin)) for pin in pins)
+    # Half the supply where the run writes it, so that a run held at code 0 can be read
+    if "supply" in columns:
+        threshold = 0.5 * float(np.min(columns["supply"]))
+    else:
+        threshold = 0.5 * max(float(np.max(pin)) for pin in pins)
     if threshold <= 0:
         raise MeasurementError("no code pin is ever high, so no code can be read")
     return code_segments(columns["time"], pins, threshold)
@@ -175,9 +179,11 @@ def gains_by_code(columns, read_periods=1):
 
 
 def _fits(columns, segments, settle, first_settle):
-    """(key, fit start, gain in dB, IF DC in V) of every segment that holds its settle and a FIT_WINDOW fit.
+    """(key, fit start, complex gain, IF DC in V) of every segment that holds its settle and a FIT_WINDOW fit.
 
-    The first segment of the data waits first_settle, if given, and every other one settle."""
+    The complex gain is the IF phasor, referred to t = 0, over the incident RF amplitude, so gains read in different
+    windows of one run, or of runs with the same sources, can be added. The first segment of the data waits
+    first_settle, if given, and every other one settle."""
     found = []
     for key, start, stop in segments:
         wait = first_settle if first_settle is not None and start <= columns["time"][0] else settle
@@ -185,16 +191,28 @@ def _fits(columns, segments, settle, first_settle):
         if last + 0.5 / F_LO > stop + CODE_EDGE_SLACK:
             continue
         level, output = fit_tone(columns["time"], columns["vif"], F_IF, first, last)
-        found.append((key, first, gain_db(output, _incident(columns, first, last)), level))
+        incident = _incident(columns, first, last)
+        if not incident > 0:
+            raise MeasurementError("the incident RF amplitude is zero")
+        found.append((key, first, output / incident, level))
+    return found
+
+
+def phasors_by_code(columns, settle=FIT_SETTLE, first_settle=None):
+    """(complex gain, IF DC in V) at each code, by fit_tone over FIT_WINDOW after settle from the code's start."""
+    found = {}
+    for code, _, ratio, level in _fits(columns, held_codes(columns), settle, first_settle):
+        if code in found:
+            raise MeasurementError(f"code {code} is held twice in one run")
+        found[code] = (ratio, level)
+    if not found:
+        raise MeasurementError(f"no code was held for {settle + FIT_WINDOW:g} s")
     return found
 
 
 def fits_by_code(columns, settle=FIT_SETTLE, first_settle=None):
-    """(gain in dB, IF DC in V) at each code, by fit_tone over FIT_WINDOW after settle from the code's start."""
-    found = {code: (gain, level) for code, _, gain, level in _fits(columns, held_codes(columns), settle, first_settle)}
-    if not found:
-        raise MeasurementError(f"no code was held for {settle + FIT_WINDOW:g} s")
-    return found
+    """(gain in dB, IF DC in V) at each code, as phasors_by_code reads them."""
+    return {code: (gain_db(ratio, 1.0), level) for code, (ratio, level) in phasors_by_code(columns, settle, first_settle).items()}
 
 
 def supply_segments(time, supply, band=SUPPLY_BAND):
@@ -223,9 +241,9 @@ def fits_by_supply(columns, settle, first_settle=None):
     time = columns["time"]
     segments = [(None, start, stop) for start, stop in supply_segments(time, columns["vsup"])]
     found = []
-    for _, first, gain, level in _fits(columns, segments, settle, first_settle):
+    for _, first, ratio, level in _fits(columns, segments, settle, first_settle):
         inside = (time >= first) & (time <= first + FIT_WINDOW)
-        found.append((float(np.mean(columns["vsup"][inside])), gain, level))
+        found.append((float(np.mean(columns["vsup"][inside])), gain_db(ratio, 1.0), level))
     if not found:
         raise MeasurementError(f"no supply was held for {settle + FIT_WINDOW:g} s")
     return found
