@@ -50,8 +50,8 @@ and 19 were found in simulation.
      - With the start-up branch open, the bias cell stays at zero, and both the start-up ratio and the wake time
        pass on leakage.
      - false pass on bias_startup and wakeup
-     - Both benches hold every current against the same cell started by force (.ic in the start-up bench, a
-       nodeset on the core in the wake bench) and print a failing figure below 90% of it.
+     - Both benches hold every current against the same cell started by force (.ic in the start-up bench, a forced
+       run of the same deck before the released one in the wake bench) and print a failing figure below 90% of it.
      - faults ``bias_startup_open`` and ``bias_startup_open_wake``
    * - 6
      - With the LO running in power-down, the follower's base-collector capacitance puts up to 1 mA peak on vcc,
@@ -97,18 +97,19 @@ and 19 were found in simulation.
      - wrong gain and code steps on silicon
      - The core's layout must bring LO and RF feeds out per row, and the lines are modelled in rawmix_fe as RLC
        sections sized from the layout before the tank is tuned.
-     - the drawn core's trees are measured by ``layout/feeds.py`` and modelled as series RL in the core bench of
-       ``signoff/mixer_core.toml``; the front end is not yet judged on the extracted core, listed in
-       ``signoff/pending``
+     - the drawn core's trees are measured by ``layout/feeds.py`` and modelled as series RL in rawmix_fe and in the
+       core bench, and the front end is judged on the extracted core. The four rows still share one feed a phase
+       (row 24)
    * - 13
      - A 3.5 ns code slot can't hold a settle and a 3 ns fit. The IF's DC moves with the code (28 mV at code 15,
        0.7 mV at code 0), and a DC step still decaying in the fit window can make a legal 0-to-1 step read negative.
      - false fail or pass on monotonic
      - 4.6 ns a code: 1.5 ns of settle, a 3 ns fit of DC, in-phase and quadrature, and the half LO period that the
        fit's smoothing reaches past the window. DC is fitted per code.
-     - tests of the fit in ``tests/test_fit.py`` (decaying step, LO interferer, factor of 2, sign, short window);
-       ``make fitcheck``, the stepped nominal run against static runs of codes 1, 8 and 15, which agreed within
-       0.02 dB at codes 1 and 15 and missed by 0.135 dB at code 8 (listed in ``signoff/pending``)
+     - tests of the fit in ``tests/test_fit.py`` (decaying step, LO interferer, factor of 2, sign, short window).
+       On the drawn core's circuit the IF's DC still moved 10 ns after a code step, so the stepped run read codes
+       0.8 to 3.6 dB high, and the codes bench now holds each code from its own operating point
+       (``doc/notes/codes-bench.md``, ``make fitcheck``)
    * - 14
      - A 1 ns mean of the IF can never settle within 1% of the IF amplitude while the tone is there, so settle
        windows set from it were unverified.
@@ -122,23 +123,23 @@ and 19 were found in simulation.
      - blocks vce_max at fast and caps the slow gain
      - LO tail current flat over temperature and the rppd corner, VCE budgeted at the largest swing of any corner.
      - rows ``vce_max`` and ``lo_swing`` at every corner; ``make sensitivity`` at the crossings. The LO tail is
-       now flat over temperature within 1% but moves 6 to 7% with the rppd corner, and ``vce_max`` is not
-       measured at fast, where the front end finds no operating point (listed in ``signoff/pending``)
+       now flat over temperature within 1% but moves 6 to 7% with the rppd corner, and ``vce_max`` reads 1.569 V
+       at fast (listed in ``signoff/pending``)
    * - 16
      - Tails that wait for the levels above them make the wake-up serial, 980 ns with 60 ns distribution time
        constants, and 1220 ns with the IF amplifier as a third tier.
      - blocks wakeup, or breaks 1.5 V on the edges
      - Distribution time constants of at most 30 ns, the IF amplifier's tail on its own ramp.
-     - rows ``wakeup`` and ``pd_edge_vce`` at every corner (bench ``wake``). Not built yet: ``pd_edge_vce`` is
-       still missed and listed in ``signoff/pending``
+     - rows ``wakeup`` and ``pd_edge_vce`` at every corner (bench ``wake``). ``wakeup`` is met (224 ns at worst),
+       ``pd_edge_vce`` is still missed and listed in ``signoff/pending``
    * - 17
      - The CPU budget left out the model bench's own whole-chain run and used too low a cost per nanosecond. The
        sum is about 250 CPU minutes, over 30 minutes on 8 cores.
      - blocks CI on small machines, misses the 30-minute aim
      - Every bench one run on one core, trim runs one after another, looser step control only where the gain
        holds within 0.05 dB (it did not, so none is used), KLU only where its operating point converges.
-     - the wall and CPU time of ``.ci/run`` on a clean clone, in ``doc/notes/simulation-cost.md``; one codes
-       sample costs about 50 CPU minutes, so the codes bench is still out of CI and listed in ``signoff/pending``
+     - the wall and CPU time and the time points of ``.ci/run`` on a clean clone, in
+       ``doc/notes/simulation-cost.md`` (see row 28)
    * - 18
      - Found on the drawn core, not by the review: the RF pairs' minus bases were decoupled by 2 pF at the LNA,
        ahead of the core's 13.4 pH rfm tree, which then resonated in parallel with the tree's 234 fF near 94 GHz.

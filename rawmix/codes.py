@@ -60,10 +60,10 @@ def superposition(measured):
 
 
 def measured_codes(folder):
-    """Complex gain of every code read in the codes.txt files under a folder; a code read twice is an error."""
-    paths = sorted(Path(folder).rglob("codes.txt"))
+    """Complex gain of every code read in the codes*.txt files under a folder; a code read twice is an error."""
+    paths = sorted(Path(folder).rglob("codes*.txt"))
     if not paths:
-        raise MeasurementError(f"{folder} holds no codes.txt")
+        raise MeasurementError(f"{folder} holds no codes*.txt")
     found, where = {}, {}
     for path in paths:
         for code, (ratio, _) in phasors_by_code(read_columns(path)).items():

@@ -38,12 +38,28 @@ def read_cost(text):
     return found
 
 
-def read_log(path):
+def read_costs(text):
+    """Counts of every rusage in an ngspice log, for a deck that resets its circuit before each analysis."""
+    found = {key: re.findall(rf"(?m)^{label}\s*=\s*(\S+)\s*$", text) for key, label in LINES.items()}
+    counts = {len(values) for values in found.values()}
+    if counts != {max(counts)} or not max(counts):
+        raise MeasurementError("the log's rusage lines are missing or incomplete")
+    blocks = []
+    for index in range(max(counts)):
+        block = "\n".join(f"{LINES[key]} = {values[index]}" for key, values in found.items())
+        blocks.append(read_cost(block))
+    return blocks
+
+
+def read_text(path):
     try:
-        text = open(path, encoding="utf-8", errors="replace").read()
+        return open(path, encoding="utf-8", errors="replace").read()
     except OSError as error:
         raise MeasurementError(f"can't read {path}: {error}") from None
-    return read_cost(text)
+
+
+def read_log(path):
+    return read_cost(read_text(path))
 
 
 def totals(costs):

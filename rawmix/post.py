@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .codes import superposition
-from .cost import read_log, totals
-from .measure import (F_IF, F_RF, MeasurementError, fits_by_code, gain_db, gains_by_code, phasors_by_code, read_columns,
+from .codes import measured_codes, superposition
+from .cost import read_costs, read_log, read_text, totals
+from .measure import (F_IF, F_RF, MeasurementError, fits_by_code, gain_db, gains_by_code, read_columns,
                       settling_time, smallest_step, tone)
 
 CURRENT_BAND = 0.02
@@ -26,14 +26,16 @@ def conv(folder):
 
 
 def codes(folder):
-    """Gains of the 16 codes built from code 0 and the single slices, and the built code 15 against the measured."""
-    measured = {code: ratio for code, (ratio, _) in phasors_by_code(read_columns(folder / "codes.txt")).items()}
-    built, full_built, full_measured = superposition(measured)
+    """Gains of the 16 codes built from code 0 and the single slices, and the built code 15 against the measured.
+
+    Each code is a run of its own after a reset, so the cost is the sum of every rusage in the log."""
+    built, full_built, full_measured = superposition(measured_codes(folder))
     figures = {f"gain_code{code:02d}_db": gain for code, gain in sorted(built.items())}
     figures["min_step_db"] = smallest_step(built)
     figures["gain_code15_built_db"] = full_built
     figures["gain_code15_measured_db"] = full_measured
     figures["superposition_error_db"] = abs(full_built - full_measured)
+    figures.update(totals(read_costs(read_text(folder / "run.log"))))
     return figures
 
 
@@ -130,7 +132,8 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[0]](folder)
-        figures.update(totals([read_log(folder / "run.log")]))
+        if "tran_points" not in figures:
+            figures.update(totals([read_log(folder / "run.log")]))
     except MeasurementError as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -126,9 +126,19 @@ def slices_with_phases(full_error_db=0.0):
     return {code: abs(value) for code, value in values.items()}, {code: cmath.phase(value) for code, value in values.items()}
 
 
+RUSAGE = "Total iterations = {0}\nTransient iterations = {1}\nTransient timepoints = {2}\nTransient analysis time = 2.5\n"
+
+
+def write_held_runs(folder, gains, phases):
+    """One file a code, as the deck writes them after each reset, and a log with one rusage a run."""
+    for code in gains:
+        write_columns(folder / f"codes_{code}.txt", held_run({code: gains[code]}, phases, lead=6.1e-9))
+    (folder / "run.log").write_text("".join(RUSAGE.format(4000 + code, 3000 + code, 1000 + code) for code in gains))
+
+
 def test_post_builds_every_code_and_checks_the_full_code(tmp_path):
     gains, phases = slices_with_phases()
-    write_columns(tmp_path / "codes.txt", held_run(gains, phases))
+    write_held_runs(tmp_path, gains, phases)
     figures = post.codes(tmp_path)
     expected = codes.gains_db(codes.build({code: gains[code] * cmath.exp(1j * phases[code]) for code in gains}))
     for code in range(16):
@@ -137,16 +147,29 @@ def test_post_builds_every_code_and_checks_the_full_code(tmp_path):
     assert figures["min_step_db"] == pytest.approx(measure.smallest_step(expected), abs=0.02)
 
     gains, phases = slices_with_phases(full_error_db=-0.3)
-    write_columns(tmp_path / "codes.txt", held_run(gains, phases))
+    write_held_runs(tmp_path, gains, phases)
     figures = post.codes(tmp_path)
     assert figures["superposition_error_db"] == pytest.approx(0.3, abs=0.02)
     assert figures["gain_code15_measured_db"] < figures["gain_code15_built_db"]
 
 
+def test_post_adds_the_cost_of_every_held_run(tmp_path):
+    gains, phases = slices_with_phases()
+    write_held_runs(tmp_path, gains, phases)
+    figures = post.codes(tmp_path)
+    assert figures["tran_points"] == 6000 + sum(gains)
+    assert figures["tran_points_max"] == 1015
+    assert figures["tran_cpu_s"] == pytest.approx(15.0)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log.replace("Transient timepoints = 1015\n", ""))
+    with pytest.raises(MeasurementError, match="incomplete"):
+        post.codes(tmp_path)
+
+
 def test_post_fails_without_a_slice(tmp_path):
     gains, phases = slices_with_phases()
     del gains[4]
-    write_columns(tmp_path / "codes.txt", held_run(gains, phases))
+    write_held_runs(tmp_path, gains, phases)
     with pytest.raises(MeasurementError, match="code 4"):
         post.codes(tmp_path)
 
@@ -187,7 +210,7 @@ def test_report_judges_the_largest_difference_in_either_order(shift, capsys):
 
 def test_command_fails_on_a_folder_without_runs(tmp_path, capsys):
     assert codes.main(["steps", str(tmp_path), str(tmp_path)]) == 1
-    assert "holds no codes.txt" in capsys.readouterr().err
+    assert "holds no codes*.txt" in capsys.readouterr().err
 
 
 def test_a_run_held_at_code_zero_needs_its_supply():
