@@ -145,3 +145,41 @@ Both rows miss in every sample, and the smallest step always falls from code 7 t
 from the stepped readings of codes 1, 2 and 4, which the code steps lift most. Those figures therefore measure the
 settling of the stepped run more than the mismatch of the slices. Note also that code 15 spreads from 12.4 to
 21.7 dB over the five samples, far more than the 1.5% per unit that the mismatch budget assumes.
+
+## Every code stepped
+
+`make fitcheck` also runs the 16-code deck (bench/tran_codes_all.sp, codes 0 to 7 and 8 to 15 in two runs of
+39.8 ns, 49,802 points each, at the same 0.8 ps step) and compares its codes with those built in the nominal run
+(`python3 -m rawmix.codes codes`, runs /work/runs/codes/nominal and /work/runs/codes/allcodes):
+
+| Code | Built | Measured, stepped | Difference |
+|---|---|---|---|
+| 0 | -8.483 dB | -8.483 dB | 0.000 dB |
+| 1 | -0.528 dB | -0.528 dB | 0.000 dB |
+| 2 | 6.102 dB | 6.102 dB | 0.000 dB |
+| 3 | 8.238 dB | 5.459 dB | +2.779 dB |
+| 4 | 9.031 dB | 9.616 dB | -0.585 dB |
+| 5 | 10.610 dB | 9.587 dB | +1.023 dB |
+| 6 | 13.008 dB | 11.414 dB | +1.594 dB |
+| 7 | 14.039 dB | 11.983 dB | +2.056 dB |
+| 8 | 13.813 dB | 12.997 dB | +0.816 dB |
+| 9 | 14.761 dB | 13.845 dB | +0.916 dB |
+| 10 | 16.258 dB | 15.081 dB | +1.177 dB |
+| 11 | 16.986 dB | 15.613 dB | +1.373 dB |
+| 12 | 17.269 dB | 16.705 dB | +0.564 dB |
+| 13 | 17.921 dB | 17.185 dB | +0.736 dB |
+| 14 | 19.007 dB | 17.676 dB | +1.331 dB |
+| 15 | 19.544 dB | 18.467 dB | +1.078 dB |
+
+Codes 0 to 2 agree because they are the same stretches in both decks. Every other code misses 0.05 dB, by up to
+2.78 dB at code 3, and the stepped 16 codes are not monotonic themselves (code 3 reads below code 2). Code 8, which
+the second run holds from its operating point, reads exactly as code 8 held alone (12.997 dB), which agrees with
+the settling run above.
+
+## What is open
+
+The deck, the phasor sum and the step control work as intended, but on this circuit the stepped bench can't give
+the monotonic row a meaningful figure. A code step must settle for more than 10 ns before a 3 ns fit reads within a
+few tenths of a dB, and even held codes build code 15 0.46 dB low. Reading each code in a run of its own (7.6 ns,
+9,510 points at 0.8 ps, so 57,060 points for the six codes of a sample) removes the first error but not the second,
+and takes the five samples to about 285,000 points.
