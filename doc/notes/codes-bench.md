@@ -45,7 +45,7 @@ run.
 | Step control | Points a run | Largest step difference | Verdict |
 |---|---|---|---|
 | 0.2 ps cap (reference) | 38,008 | | |
-| 0.8 ps cap, trtol 7 | 13,255 to 15,744 | -0.197 dB (code 3 to 4) | over 0.05 dB |
+| 0.8 ps cap, trtol 7 | 13,233 to 15,744 | -0.197 dB (code 3 to 4) | over 0.05 dB |
 | 0.8 ps cap, trtol 20 | 9,510 | -0.046 dB (code 0 to 1) | within 0.05 dB |
 | 1 ps cap, trtol 20 | 7,640 to 7,646 | -0.091 dB (code 0 to 1) | over 0.05 dB |
 
