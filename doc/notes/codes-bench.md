@@ -10,21 +10,19 @@ referred to t = 0, so phasors read in different windows, or in different runs wi
 
 ## Deck
 
-bench/tran_codes.sp steps the code pins through 500 ohm with 100 ps edges, in the order of its parameters s0 to s5.
+The bench (bench/tran_codes.sp) holds each of codes 0, 1, 2, 4, 8 and 15 from an operating point of its own, in one
+ngspice run. The first control block runs the temperature sweep of rawmix/start.py, and the second then loops over
+the six codes: `alterparam code`, `reset`, and a transient of 6.1 ns, saved from 1.5 ns, whose fit runs from 3 to
+6 ns. The sweep's nodesets start every code's operating point, and alterparam keeps the sample's mismatch across
+the resets. Each code writes codes_NN.txt and prints its own rusage, since a reset starts ngspice's counts again,
+so the post script adds them up. A reset also drops the options set in the control block, so the step control is
+set again after each one. The first try set it once before the loop, and its runs took 16,815 time points a code
+at Gear's default error control instead of 7,635.
 
-| Time | Code | Fit window |
-|---|---|---|
-| 0 to 7.6 ns | 0 | 4.5 to 7.5 ns |
-| 7.6 to 12.2 ns | 1 | 9.1 to 12.1 ns |
-| 12.2 to 16.8 ns | 2 | 13.7 to 16.7 ns |
-| 16.8 to 21.4 ns | 4 | 18.3 to 21.3 ns |
-| 21.4 to 26.0 ns | 8 | 22.9 to 25.9 ns |
-| 26.0 to 30.6 ns | 15 | 27.5 to 30.5 ns |
-
-The first 3 ns let the chain settle from its operating point, and every code then gets 1.5 ns to settle, the 3 ns
-fit and the fit's half LO period of smoothing on either side. The deck saves from 3 ns, writes the supply beside the
-pins (so a run held at code 0 can still be read), and starts from the temperature sweep of rawmix/start.py like the
-other chain benches. With slots = 1 it holds s0 alone for 7.6 ns, which the step-control runs use.
+The plan's deck stepped the six codes in one run of 30.6 ns, 1.5 ns of settle and a 3 ns fit a code after 3 ns from
+the operating point. A code step turned out to leave the IF moving for more than 10 ns (below), so that deck is
+kept as bench/tran_codes_stepped.sp for `make tolerance-codes` and `make fitcheck`, and the figures below that
+name it come from it.
 
 The post script prints the 16 built gains (gain_code00_db to gain_code15_db), min_step_db from them, the built and
 the measured code 15 and superposition_error_db, the magnitude of their difference. The project row superposition
@@ -126,7 +124,25 @@ the built code is 0.46 dB low even without any code step. The slices' conversion
 so the premise that the quads, tails and loads do not move with the code holds to about 0.5 dB at full code, not
 0.05 dB. The smallest step of those built codes is 0.543 dB (code 14 to 15).
 
-## Five samples
+## Five samples, each code held
+
+`signoff sim signoff/rawmix.toml codes --corner tt -j 5` on commit 5bf0c29 (held deck, 2026-12-21) ran the monotonic
+row's five samples. Every code's operating point converged with Sparse after dynamic gmin stepping. CPU is the
+transients' alone, on a machine shared with other simulations.
+
+| Sample | min_step_db | Built code 15 | Measured code 15 | superposition_error_db | Points | Iterations | CPU |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.558 | 12.269 dB | 12.507 dB | 0.238 | 45,810 | 202,224 | 576 s |
+| 2 | 0.532 | 17.156 dB | 17.525 dB | 0.369 | 45,811 | 203,883 | 621 s |
+| 3 | 0.506 | 21.053 dB | 21.774 dB | 0.721 | 45,813 | 207,332 | 583 s |
+| 4 | 0.521 | 19.317 dB | 19.691 dB | 0.373 | 45,810 | 206,001 | 583 s |
+| 5 | 0.506 | 16.387 dB | 16.902 dB | 0.515 | 45,810 | 205,180 | 583 s |
+
+The monotonic row is met on the built codes in every sample, and the superposition row is missed in every sample,
+with the built code 15 always low. The nominal circuit (`--samples 0`, same commit) read a smallest step of 0.545 dB
+and a built code 15 0.432 dB below the measured one. No run exceeds 7,636 points, and the five samples take 229,054.
+
+## Five samples of the stepped deck
 
 `signoff sim signoff/rawmix.toml codes --corner tt -j 2 --out /work/runs/codes/five` ran the monotonic row's five
 samples on this deck (2026-12-21). The operating point converged in every sample with Sparse after dynamic gmin
@@ -178,8 +194,9 @@ the settling run above.
 
 ## What is open
 
-The deck, the phasor sum and the step control work as intended, but on this circuit the stepped bench can't give
-the monotonic row a meaningful figure. A code step must settle for more than 10 ns before a 3 ns fit reads within a
-few tenths of a dB, and even held codes build code 15 0.46 dB low. Reading each code in a run of its own (7.6 ns,
-9,510 points at 0.8 ps, so 57,060 points for the six codes of a sample) removes the first error but not the second,
-and takes the five samples to about 285,000 points.
+The stepped deck can't give the monotonic row a meaningful figure on this circuit, since a code step must settle for
+more than 10 ns. The bench therefore holds each code from its own operating point, at 45,810 points a sample
+against 38,290 for the stepped run. That removes the settling error but not the slices' own, so the built codes
+carry up to about 0.7 dB of error at code 15 in the five samples, spread over the codes, against smallest steps of
+0.5 dB. Which device makes the slices add short of their sum, and which node holds the slow settling after a code
+step, have not been traced.
