@@ -10,6 +10,7 @@ simulation-cost come from the `signoff sim` and `signoff run` runs that each of 
 The notes written for the drawn core (lna-gain-corners, lna-extracted-core-load, lna-output-capacitor-size,
 lo-buffer-extracted-load, bias-tail-current-corners, rf-minus-bases-resonance) name the `signoff sim` runs behind
 their tables. Where a figure came from a scratch copy of a committed bench (an extra print, or a size turned into a
-parameter and swept), the note says so, and those copies were not kept.
+parameter and swept), the note says so, and those copies were not kept. Each note that quotes such a run ends with a
+section that says which of its figures a kept bench or make target reproduces and which can't be reproduced.
 
 codes-bench and codes-mismatch name the `signoff sim` runs and make targets behind their tables.

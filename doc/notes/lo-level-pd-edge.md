@@ -109,3 +109,11 @@ The wake bench at slow also reads 2.237 V on xlna.xqlevel2 in the LNA. The fast 
 1.46 V at 70 C and 2.625 V. That deck reads about 65 mV below the wake bench at tt, so Q4 will sit near 1.5 V at fast.
 A 50 uA bleeder from Q9's emitter to ground would raise Q9's VBE at 10 uA in Q4 by Vt ln 6 (about 45 mV), at the cost
 of a smaller R5. It has not been tried.
+
+## Reproducing these figures
+
+The wake figures come from `signoff sim signoff/rawmix.toml wake` on the commits named, with the two-copy wake bench
+of that time. The steady VCE figures and the table of every LO buffer device came from scratch decks (bias_ptat with
+lo_buffer, and a copy of the wake deck with one print a device) that were not kept, so they can't be reproduced as
+they stand. Bench wake now prints every conducting npn13G2 above 1.5 V on the pd edges with its current
+(wake-bench-one-copy.md), which gives the devices over 1.5 V on the circuit as it stands.

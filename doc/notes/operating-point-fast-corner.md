@@ -140,3 +140,10 @@ The wake bench now holds one copy of the front end and makes a forced run and th
 sweep (wake-bench-one-copy.md). It finds both operating points at fast, where the forced run's search needed true
 gmin stepping. Bench ramp shows that a slow supply ramp from zero ends on the swept state within 0.007% of every
 conducting device's current at tt, slow, fast and the two hot, low-supply crossings (supply-ramp-state.md).
+
+## Reproducing these figures
+
+The ramp table, the optran table, the option trials and the Newton traces came from scratch decks and copies of
+bench sparam that were not kept, so they can't be reproduced from the repository. Bench ramp now runs a supply ramp
+from zero at every corner, and `make sensitivity` runs it at slow_hot_low and fast_hot_low (supply-ramp-state.md).
+It prints the largest current difference against the swept state, not the table's levels.
