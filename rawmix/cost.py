@@ -4,6 +4,7 @@ ngspice adds up its transient counts over every analysis of a circuit, so one ru
 gives the whole run. The counts do not depend on the machine, the seconds do."""
 
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -69,6 +70,14 @@ def totals(costs):
     figures = {key: sum(cost[key] for cost in costs) for key in LINES}
     figures["tran_points_max"] = max(cost["tran_points"] for cost in costs)
     return figures
+
+
+def print_totals(costs):
+    """Print a command bench's totals over its runs, and the CPU seconds of every process it started, as name = number."""
+    for name, value in totals(costs).items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
 
 
 FIGURE = re.compile(r"(?m)^(tran_points|tran_points_max|tran_iterations|tran_cpu_s)\s*=\s*(\S+)\s*$")

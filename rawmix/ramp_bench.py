@@ -1,12 +1,11 @@
 """Ramp bench: the front end's currents at the end of a slow supply ramp from zero, against the swept state."""
 
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from .cost import read_log, totals
+from .cost import print_totals, read_log
 from .measure import MeasurementError, read_raw_last
 from .probes import CONDUCTING_AMPS
 from .start import StartError
@@ -66,7 +65,7 @@ def main():
         ramped = read_raw_last(place / "ramp.raw")
         errors = current_errors(swept, ramped)
         nodes = node_errors(swept, ramped)
-        cost = totals([read_log(place / "run.log")])
+        costs = [read_log(place / "run.log")]
     except (BenchError, StartError, MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"ramp bench: {error}", file=sys.stderr)
         return 1
@@ -76,10 +75,7 @@ def main():
         print(f"  {device}: {after * 1e6:.2f} uA against {before * 1e6:.2f} uA swept, {error * 100:.3f}%")
     print(f"largest node difference: {nodes[0][1]}, {nodes[0][0] * 1e3:.3f} mV")
     print(f"current_error_pct = {errors[0][0] * 100:.6g}")
-    for name, value in cost.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
+    print_totals(costs)
     return 0
 
 

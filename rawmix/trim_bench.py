@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from .cost import read_cost, totals
+from .cost import print_totals, read_cost
 from .measure import (F_LO, FIT_WINDOW, MeasurementError, fits_by_code, fits_by_supply, held_codes, read_columns,
                       read_raw_last, settling_after, supply_segments)
 from .start import StartError, ngspice, start_lines, sweep_text
@@ -204,8 +204,7 @@ def report_cost(costs):
     for name, cost in costs.items():
         print(f"run {name}: {cost['tran_points']} time points, {cost['iterations']} iterations, "
               f"{cost['tran_cpu_s']:.1f} CPU s in the transient")
-    for name, value in totals(list(costs.values())).items():
-        print(f"{name} = {value:.6g}")
+    print_totals(list(costs.values()))
 
 
 def report_settling(label, columns, start, stop):

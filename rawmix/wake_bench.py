@@ -1,14 +1,13 @@
 """Wake bench: the front end forced awake for its reference currents, then released from power-down."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .cost import read_log, totals
+from .cost import print_totals, read_log
 from .measure import MeasurementError, read_columns
 from .post import wake_time
 from .probes import NetlistError, read_device_lines
@@ -105,7 +104,7 @@ def main():
         columns = released_columns(read_run(place, swept), forced)
         seconds, reason = wake_time(columns, hold=HOLD)
         highest, over = edge_figures(output)
-        cost = totals([read_log(folder / run / "run.log") for run in ("forced", "released")])
+        costs = [read_log(folder / run / "run.log") for run in ("forced", "released")]
     except (BenchError, StartError, MeasurementError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"wake bench: {error}", file=sys.stderr)
         return 1
@@ -122,10 +121,7 @@ def main():
             print(f"above {VCE_LIMIT:g} V: {path} {vce:.3f} V at {current * 1e3:.3f} mA")
         print(f"vce_max_v = {highest[1]:.6g}")
         print(f"vce_over_count = {len(over)}")
-    for name, value in cost.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
+    print_totals(costs)
     return 0
 
 

@@ -76,3 +76,11 @@ def test_incomplete_cost_figures_fail(tmp_path):
     (run / "post.log").write_text("tran_points = 5000\ntran_cpu_s = 3\n")
     with pytest.raises(MeasurementError, match="incomplete"):
         cost.table(tmp_path)
+
+
+def test_totals_are_printed_with_the_cpu_of_the_runs(capsys):
+    cost.print_totals([cost.read_cost(LOG), cost.read_cost(LOG.replace("= 2008", "= 3000"))])
+    printed = capsys.readouterr().out
+    assert "tran_points = 5008\n" in printed
+    assert "tran_points_max = 3000\n" in printed
+    assert "cpu_s = " in printed
