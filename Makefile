@@ -53,9 +53,10 @@ typical: deps all
 	@echo "conv: the whole front end at the typical corner, 17 ns of 94 GHz transient on one core (about 10 minutes)"
 	signoff sim signoff/rawmix.toml conv --corner tt -j 1
 
-# The two configurations run side by side: the drawn core's on two cores, the front end's on the rest
+# The two configurations run side by side, the drawn core's on two cores and the front end's on every core,
+# since the core's finishes first and would leave its cores idle
 CORES := $(shell nproc)
-FRONT_END_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo 1)
+
 
 signoff: deps all
 	$(MAKE) -j2 --output-sync=target signoff-mixer_core signoff-rawmix
@@ -64,7 +65,7 @@ signoff-mixer_core:
 	signoff run signoff/mixer_core.toml -j 2
 
 signoff-rawmix:
-	signoff run signoff/rawmix.toml -j $(FRONT_END_CORES)
+	signoff run signoff/rawmix.toml -j $(CORES)
 
 check: test signoff
 

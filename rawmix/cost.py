@@ -99,13 +99,14 @@ def printed(text):
 def table(folder):
     """Rows (run, points, longest run's points, iterations, CPU s) for every run under a signoff out folder.
 
-    A run is a folder with a post.log or run.log that prints the cost figures; its path below the folder names the
-    bench, corner and sample."""
+    A run is a folder whose post.log, run.log or command.log (a command bench's) prints the cost figures; its path
+    below the folder names the bench, corner and sample."""
     folder = Path(folder)
     rows = []
-    for run in sorted({log.parent for name in ("post.log", "run.log") for log in folder.rglob(name)}):
+    logs = ("run.log", "post.log", "command.log")
+    for run in sorted({log.parent for name in logs for log in folder.rglob(name)}):
         found = {}
-        for name in ("run.log", "post.log"):
+        for name in logs:
             if (run / name).is_file():
                 found.update(printed((run / name).read_text(encoding="utf-8", errors="replace")))
         if found:

@@ -57,11 +57,12 @@ def write_run(folder, name, points, seconds=1.5, log="post.log"):
 def test_table_lists_every_run_and_the_sum(tmp_path):
     write_run(tmp_path, "spec/conv/tt", 42000)
     write_run(tmp_path, "spec/conv/fast", 41000, log="run.log")
+    write_run(tmp_path, "spec/trim/tt", 90000, log="command.log")
     (tmp_path / "spec/ifac/tt").mkdir(parents=True)
     (tmp_path / "spec/ifac/tt/run.log").write_text("flatness_db = 0.06\n")
     rows = cost.table(tmp_path)
-    assert [row[0] for row in rows] == ["spec/conv/fast", "spec/conv/tt"]
-    assert sum(row[1] for row in rows) == 83000
+    assert [row[0] for row in rows] == ["spec/conv/fast", "spec/conv/tt", "spec/trim/tt"]
+    assert sum(row[1] for row in rows) == 173000
     assert rows[0][3] == 164000
 
 
