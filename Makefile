@@ -57,7 +57,6 @@ typical: deps all
 # since the core's finishes first and would leave its cores idle
 CORES := $(shell nproc)
 
-
 signoff: deps all
 	$(MAKE) -j2 --output-sync=target signoff-mixer_core signoff-rawmix
 
