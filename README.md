@@ -20,7 +20,7 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit CICOMMIT (2026-12-21), whose reports are
+The figures below come from `.ci/run` on a clean clone of commit 779661c (2026-12-21), whose reports are
 build/signoff/rawmix/report.json and build/signoff/mixer_core/report.json and the run logs beside them, except
 where a note names another run. The front end is judged with the drawn mixer core as extracted (capacitance only)
 and the row trees' series L and R of netlist/feed.spice, and with every other block as its schematic. Worst values
@@ -80,9 +80,10 @@ and code 9 at fast (14.62 and 9.45 dB). The chosen code then read, at 2.375 V an
 10.72, 9.71 and 10.32 dB at fast. At slow the gain falls 3.0 dB below the fit's 27 C value at 2.375 V and 70 C.
 
 CI's cost is budgeted in transient time points of the 94 GHz chain, which do not depend on the machine. The CI run
-above took CIWALL and CICPU of CPU on 8 cores, with CIPOINTS time points of 94 GHz chain transient and none over
-CIMAXRUN in one run (doc/notes/simulation-cost.md). What is open, and why, is listed in `signoff/pending`, which CI
-prints.
+above took 37.5 minutes and 241 CPU minutes on 8 cores, with 784,053 time points of 94 GHz chain transient and none
+over 42,516 in one run. That is within the 40 minutes that CI is held to on this machine, but over its 200 CPU
+minutes, and it would take about two hours on 2 cores (doc/notes/simulation-cost.md). What is open, and why, is
+listed in `signoff/pending`, which CI prints.
 
 ## Ports
 

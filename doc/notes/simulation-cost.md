@@ -1,13 +1,127 @@
 # Simulation cost of the whole chain
 
-## What was seen
+## Budget
+
+CI's cost is counted in transient time points of the 94 GHz chain, which do not depend on the machine, while CPU
+time differs by three to four times between machines of this kind. Every LO bench ends its control block with
+`rusage totiter traniter tranpoints trantime`, and rawmix/cost.py turns those lines into the figures tran_points,
+tran_points_max, tran_iterations, iterations and tran_cpu_s (a command bench sums its runs). The budget is at most
+850,000 points for today's benches, which leaves about 150,000 for the model bench and its fault within 1,000,000,
+and no single ngspice run over 60,000. The project rows points_conv and points_pd hold the second limit in CI for
+the two deck benches that run at every corner. The trim bench prints tran_points_max over its runs, and the codes
+bench's runs are a sixth of a sample each.
+
+| Bench | Runs in CI | Time points a run | 94 GHz points in CI |
+|---|---|---|---|
+| conv | 3 corners | 42,516 | 127,548 |
+| trim | 3 corners, 5 runs each | 30,392 (code step), 15,073 (each drift point) | 272,057 |
+| codes | 5 samples, 6 runs each | 7,635 | 229,054 |
+| pd and its fault pd_vcc_leak | 6 | 8,269 (LO off and on) | 49,614 |
+| core (mixer_core) | 3 corners | 35,260 | 105,780 |
+| all | | at most 42,516 | 784,053 |
+
+wake, its fault and ramp run with the LO off (19,100 and 8,000 points a corner, with 0.1 ns and 1 ns steps) and are
+left out of the 94 GHz count. Their points are in the table below.
+
+## The clean-clone CI runs
+
+`.ci/run` on a clean clone of commit 779661c with an empty HOME (`env -i` with PATH, HOME, CI and PDK_ROOT only), on
+8 cores with nothing else running, 2026-12-21: 37 min 34 s of wall time and 241 min 12 s of user CPU (bash's
+`time`), SIGNOFF OPEN for both configurations. That is within the 40 minutes that CI is held to on this machine and
+within the budget in points, but over the 200 CPU minutes. The table is the output of `python3 -m rawmix.cost
+build/signoff/rawmix build/signoff/mixer_core` on that run. CPU is the transients' alone, 195 minutes in all. The
+temperature sweeps, the operating-point searches, KLayout's DRC and the Python and xschem steps make up the rest.
+
+| Run | Time points | Longest run | Newton iterations | CPU s |
+|---|---|---|---|---|
+| faults/bias_startup_open_wake/run/spec/wake/fast | 19,064 | 18,050 | 40,720 | 114 |
+| faults/bias_startup_open_wake/run/spec/wake/slow | 19,047 | 18,033 | 39,210 | 103 |
+| faults/bias_startup_open_wake/run/spec/wake/tt | 19,065 | 18,051 | 40,784 | 93 |
+| faults/pd_vcc_leak/run/spec/pd/fast | 8,269 | 8,269 | 22,286 | 55 |
+| faults/pd_vcc_leak/run/spec/pd/slow | 8,269 | 8,269 | 22,284 | 70 |
+| faults/pd_vcc_leak/run/spec/pd/tt | 8,269 | 8,269 | 22,284 | 61 |
+| spec/codes/tt_sample_1 | 45,810 | 7,635 | 202,224 | 697 |
+| spec/codes/tt_sample_2 | 45,811 | 7,636 | 203,883 | 729 |
+| spec/codes/tt_sample_3 | 45,813 | 7,636 | 207,332 | 655 |
+| spec/codes/tt_sample_4 | 45,810 | 7,635 | 206,001 | 690 |
+| spec/codes/tt_sample_5 | 45,810 | 7,635 | 205,180 | 650 |
+| spec/conv/fast | 42,516 | 42,516 | 156,463 | 655 |
+| spec/conv/slow | 42,516 | 42,516 | 184,349 | 610 |
+| spec/conv/tt | 42,516 | 42,516 | 162,559 | 564 |
+| spec/pd/fast | 8,269 | 8,269 | 22,284 | 78 |
+| spec/pd/slow | 8,269 | 8,269 | 22,284 | 75 |
+| spec/pd/tt | 8,269 | 8,269 | 22,284 | 70 |
+| spec/ramp/fast | 8,018 | 8,018 | 21,708 | 67 |
+| spec/ramp/slow | 8,027 | 8,027 | 20,793 | 65 |
+| spec/ramp/tt | 8,023 | 8,023 | 21,290 | 68 |
+| spec/trim/fast | 90,689 | 30,396 | 358,044 | 1213 |
+| spec/trim/slow | 90,684 | 30,392 | 365,754 | 1296 |
+| spec/trim/tt | 90,684 | 30,392 | 359,169 | 1176 |
+| spec/wake/fast | 19,146 | 18,132 | 43,152 | 145 |
+| spec/wake/slow | 19,124 | 18,110 | 42,183 | 127 |
+| spec/wake/tt | 19,137 | 18,123 | 42,102 | 123 |
+| spec/core/fast | 35,260 | 35,260 | 130,205 | 510 |
+| spec/core/slow | 35,260 | 35,260 | 148,229 | 502 |
+| spec/core/tt | 35,260 | 35,260 | 133,141 | 446 |
+| all | 922,704 | 42,516 | 3,468,181 | 11707 |
+
+The run before it, of commit 3b83c93, gave the same points and figures in 46 min 9 s and 241 min 48 s. There
+signoff started the benches in the order of signoff/rawmix.toml on 6 cores, conv and trim first, so codes samples 4
+and 5 started only when the trim corners ended, 23 minutes in, and finished at 38 minutes, ahead of the faults'
+7 minutes. Commit 779661c lists the trim and codes benches first and runs the front end's configuration on every
+core, while the drawn core's takes two more until it ends after about 17 minutes. The transients' CPU rose from 178
+to 195 minutes with the cores shared that way, and the whole run's CPU stayed the same.
+
+On a machine of this kind with 2 cores the same 241 CPU minutes would take about two hours, and on one that is
+slower per point longer still, so CI does not yet fit CI's 120 minutes everywhere (signoff/pending, ci_time).
+
+## Step control of the codes bench
+
+The codes bench's figure is a step between codes, in which the warp of trapezoidal integration at a larger step is
+common to every code, so it may take a larger step cap where its code steps stay within 0.05 dB of a 0.2 ps run.
+`make tolerance-codes` (part of `make tolerance`) holds code 0 and the four single slices one to a run at tt and
+compares the built code steps of each setting with those of the 0.2 ps run (runs of commit 53be584, 2026-12-21,
+doc/notes/codes-bench.md has every step):
+
+| Step control | Points a run | Largest step difference | Verdict |
+|---|---|---|---|
+| 0.2 ps cap (reference) | 38,008 | | |
+| 0.8 ps cap, trtol 7 | 13,233 to 15,744 | -0.197 dB (code 3 to 4) | over 0.05 dB |
+| 0.8 ps cap, trtol 20 | 9,510 | -0.046 dB (code 0 to 1) | within 0.05 dB |
+| 1 ps cap, trtol 20 | 7,640 | -0.091 dB (code 0 to 1) | over 0.05 dB |
+
+With trtol 7 the error control shortens some steps, so the warp differs from code to code. With trtol 20 every step
+sits at the cap. The codes bench runs at a fixed 0.8 ps step. The benches that read an absolute gain (conv, trim,
+core) keep the 0.4 ps cap, since the warp there is the gain's own error (see Integration method and step below).
+
+## Power-down window
+
+The pd bench's LO-on reading dips below zero as the LO starts, overshoots and then falls slowly. `make tolerance`
+runs the LO-on run for 25 ns at every corner (0.45 ps steps, to stay within 60,000 points) and `python3 -m
+rawmix.pd_window` picks the earliest 0.5 ns window (47 LO periods) from which every window of that length reads
+within 0.02 uA of the 25 ns run's average over 20 to 25 ns and above zero. On the circuit of commit af5e61d the late
+averages were 0.1575, 0.0127 and 0.0114 uA at fast, tt and slow, and the window is 1.8 to 2.3 ns, which read 0.1535,
+0.0033 and 0.0003 uA there. The bench, at its 0.4 ps step, then read 0.158, 0.0067 and 0.0037 uA (`signoff sim
+signoff/rawmix.toml pd --corner tt,slow,fast` on the tree of commit e21052b). The window must read above zero because the row
+takes a supply current of zero or below for a missing sign. The run stops at 2.3 ns, 8,269 points with the LO-off
+run, against 25,000 for the LO-on run before.
+
+## Earlier circuits
+
+The sections below were written for earlier states of the benches and are kept for their measurements. Where they
+say that the codes bench is out of CI, that the pd bench reads from 6 to 10 ns, or that KLU serves the codes bench,
+the sections above supersede them. The KLU operating point of the five samples and the pd windows of commit 33cdb4c
+came from scratch decks that were not kept, so they can't be reproduced. The pd windows are measured again by
+`make tolerance`, and the codes bench now runs with Sparse.
+
+### What was seen
 
 The first whole-chain run of bench `conv` at the typical corner (30 ns of 94 GHz transient) took 13 min 40 s of CPU
 on one thread, which is 27 CPU seconds per simulated nanosecond against the 6 s that the plan had assumed. At that
 rate the codes bench (195 ns a sample, 5 samples) needed 88 CPU minutes a sample, so it was kept out of CI, and CI
 still took 52 minutes on 8 cores and 277 CPU minutes (clean clone of commit a448bd0).
 
-## Cause
+### Cause
 
 The chain holds 211 npn13G2, about 140 rppd resistors (the kit's r3_cmc OSDI model) and about 65 hv MOS (PSP 103
 OSDI). Small testbenches of each device on this machine gave 5.2 us per npn13G2, 1.7 us per rppd and 5.7 us per MOS
@@ -15,7 +129,7 @@ for each Newton iteration. The 94 GHz LO holds the step near 0.4 ps whatever ste
 about four iterations a point. The benches also ran longer than they needed: conv settled for 15 ns, and the codes
 bench read every code over a whole 10 ns IF period.
 
-## Fix
+### Fix
 
 Every bench was cut to the time that its settling needs, and each code is read by a fit of DC, in-phase and
 quadrature at 100 MHz over 3 ns (`rawmix.measure.fit_tone`), which first averages over one LO period so that the
@@ -28,7 +142,7 @@ LO and its harmonics do not leak into the fit.
 | trim | six runs of 7.5 ns (fit from 4 ns), one after another | 3 corners |
 | core (mixer_core) | 14.1 ns, read over the IF period from 4 ns | 3 corners |
 
-### Cost of the codes bench
+#### Cost of the codes bench
 
 The nominal codes run of `make fitcheck` (76.7 ns, KLU, Gear) took about 50 minutes on one core while four to six
 other simulations shared the machine, about 39 CPU seconds per simulated nanosecond. Five samples then cost about
@@ -38,7 +152,7 @@ is evaluating the devices, for 3680 equations and about 3.8 Newton iterations a 
 where the time goes. The codes bench therefore stays out of CI again, runs as `make codes` (five samples) and `make
 mismatch` (thirty), and the monotonic row is listed in signoff/pending.
 
-### Settling
+#### Settling
 
 A run of conv at tt saved from 0.1 ns (Gear, schematic core of commit 92bc03a; `make tolerance` repeats it as its
 first run), and `rawmix.measure.settling` fitted successive 3 ns windows of the IF from 0.11 ns:
@@ -57,7 +171,7 @@ by -0.12 to +0.11 dB around the whole-period reading. That scatter follows the I
 starts, and fitting the second and third IF harmonics as well made it several times larger, so it is kept as the
 fit's error on this chain.
 
-### Looser time-step control
+#### Looser time-step control
 
 The two looser settings that had cut the step count by 30% were measured against the 0.4 ps run (Gear, same
 circuit):
@@ -71,7 +185,7 @@ circuit):
 Gear integration damps a 94 GHz resonance when it takes only ten steps a period, so both settings are far outside
 the 0.05 dB that would allow them, and every bench keeps tran's step at 0.4 ps.
 
-### Integration method and step
+#### Integration method and step
 
 The same chain (schematic core, conv at tt) was run with Gear and with trapezoidal integration at two step caps:
 
@@ -89,7 +203,7 @@ integration at a 0.4 ps cap, and the others keep the configuration's Gear. These
 core of commit 92bc03a with the method changed in a copy of the conv deck. conv now takes the method as a parameter
 (gear = 1), and `make tolerance` repeats them on the current circuit.
 
-### Codes read by fit against static runs
+#### Codes read by fit against static runs
 
 `make fitcheck` ran the codes bench's nominal stepped run and static runs of codes 1, 8 and 15 read by whole-period
 Fourier (bench static, 14 ns), all at tt on the schematic core with the estimated wire loads of that time:
@@ -106,7 +220,7 @@ so 1.5 ns of settle and a 3 ns fit do not give 0.05 dB at every code. The smalle
 13 to 14), far above both errors, so the monotonic row is still read by the fit, and the miss at code 8 is listed in
 signoff/pending.
 
-### KLU
+#### KLU
 
 KLU's operating point fails where Sparse's succeeds. At the fast corner the whole chain stopped with "singular
 matrix" at a unit's tail emitter after a NaN in an npn13G2's self-heating limiter, also with noopiter,
@@ -117,7 +231,7 @@ that error, so a bench can't fall back to Sparse. KLU therefore serves only the 
 the operating point converged for the nominal circuit and each of the five mismatch samples (a scratch deck that
 ran the operating point alone with the row's sample seeds, not kept). Every other transient keeps Sparse.
 
-### Power-down bench
+#### Power-down bench
 
 The power-down bench's LO-on run was 25 ns long and read from 20 ns. A run of 25 ns at fast on commit 33cdb4c
 (scratch deck, the pd deck's LO-on run with averages over successive windows) gave 0.213, 0.211, 0.202, 0.193 and
@@ -126,7 +240,7 @@ The reading falls slowly after the LO starts and is far below the 1 uA limit, so
 run now stops at 10 ns and averages over the 376 LO periods from 6 ns, which saves 15 ns of 94 GHz transient in
 each of its six runs (three corners and the planted leak).
 
-### CI
+#### CI
 
 `.ci/run` on a clean clone of commit 279f410 with an empty HOME took 77 minutes and 264 CPU minutes on 8 cores
 (2026-12-20), with the codes bench out, while other simulations ran beside it at low priority for most of the run.
