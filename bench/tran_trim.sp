@@ -48,14 +48,16 @@ Rc0 c0src code0 500
 
 .param stop = 7.5n
 .param save_from = 0
+.param max_step = 0.4p
 .csparam stop = {stop}
 .csparam save_from = {save_from}
+.csparam max_step = {max_step}
 
 .control
 set num_threads=1
 * Trapezoidal integration: Gear damps the 94 GHz tanks at this step
 option method=trap
-tran 0.4p $&stop $&save_from
+tran $&max_step $&stop $&save_from
 let vtail_start_v = v(xfe.vtail)[0]
 print vtail_start_v
 let vif = v(ifp) - v(ifn)

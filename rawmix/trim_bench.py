@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 from .cost import print_totals, read_cost
-from .measure import (F_LO, FIT_WINDOW, MeasurementError, fits_by_code, fits_by_supply, held_codes, read_columns,
-                      read_raw_last, settling_after, supply_segments)
+from .measure import (F_IF, F_LO, FIT_WINDOW, MeasurementError, fits_by_code, fits_by_supply, gains_by_code,
+                      held_codes, read_columns, read_raw_last, settling_after, supply_segments)
 from .start import StartError, ngspice, start_lines, sweep_text
 from .trim import FULL_CODE, LOW_CODE, TrimError, choose_code, fit, predicted_db
 
@@ -23,6 +23,13 @@ DRIFT_POINTS = [(LOW_SUPPLY, 0.0), (HIGH_SUPPLY, 0.0), (LOW_SUPPLY, 70.0), (HIGH
 SETTLE_START = 3e-9
 SETTLE_CODE = 3e-9
 SETTLE_SUPPLY = 3e-9
+
+# The cold, high-supply drift point, where the trimmed gain peaks, is read over one whole IF period at a 0.2 ps
+# step. There a 3 ns fit scatters by about 0.1 dB and a 0.4 ps step reads about 0.1 dB low. The settle keeps the
+# run under 60,000 time points.
+WHOLE_POINT = (HIGH_SUPPLY, 0.0)
+WHOLE_STEP = 0.2e-12
+WHOLE_SETTLE = 1.9e-9
 
 CODE_EDGE = 100e-12
 SUPPLY_EDGE = 1e-9
@@ -142,6 +149,11 @@ def held(code, settle_start):
     return {"code": code, "stop": settle_start + FIT_WINDOW + MARGIN}
 
 
+def held_whole(code):
+    """Parameters of a run at one code and supply, held for its settle and one whole IF period at the fine step."""
+    return {"code": code, "stop": WHOLE_SETTLE + 1 / F_IF, "max_step": WHOLE_STEP}
+
+
 def read_supplies(columns, place):
     """Gains at the low and the high supply of a supply-step run."""
     try:
@@ -166,6 +178,17 @@ def read_codes(columns, place, codes):
     return {code: gain for code, (gain, _) in found.items()}
 
 
+def read_whole(columns, place, code):
+    """Gain of the one code of a run, by Fourier integral over its last whole IF period."""
+    try:
+        found = gains_by_code(columns)
+    except MeasurementError as error:
+        raise BenchError(f"{place}: {error}") from None
+    if sorted(found) != [code]:
+        raise BenchError(f"{place}: read codes {sorted(found)}, not [{code}]")
+    return found[code]
+
+
 def trim(folder, header, netlist, provided):
     """Codes 15 and 8 at 27 C and 2.5 V in one run, the chosen code, then its gain at each drift point.
 
@@ -183,9 +206,16 @@ def trim(folder, header, netlist, provided):
     drift = []
     for supply, temp in DRIFT_POINTS:
         name = f"code{code:02d}_{supply:g}V_{temp:g}C"
-        columns, low_vce, costs[name] = run(folder, name, header, netlist, supply, temp, held(code, SETTLE_START), provided)
+        whole = (supply, temp) == WHOLE_POINT
+        parameters = held_whole(code) if whole else held(code, SETTLE_START)
+        columns, low_vce, costs[name] = run(folder, name, header, netlist, supply, temp, parameters, provided)
         lowest = min(lowest, low_vce)
-        drift.append((supply, temp, read_codes(columns, folder / name, [code])[code]))
+        if whole:
+            gain = read_whole(columns, folder / name, code)
+            whole_gain = gain
+        else:
+            gain = read_codes(columns, folder / name, [code])[code]
+        drift.append((supply, temp, gain))
 
     print(f"gain_full_27c_db = {full:.6g}")
     print(f"gain_code8_27c_db = {low:.6g}")
@@ -196,6 +226,7 @@ def trim(folder, header, netlist, provided):
     gains = [gain for _, _, gain in drift]
     print(f"gain_low_db = {min(gains):.6g}")
     print(f"gain_high_db = {max(gains):.6g}")
+    print(f"gain_cold_high_supply_db = {whole_gain:.6g}")
     print(f"vce_min_v = {lowest:.6g}")
     report_cost(costs)
 

@@ -1,9 +1,10 @@
 import re
 
+import numpy as np
 import pytest
 
 from rawmix import trim_bench
-from rawmix.measure import F_LO, FIT_WINDOW
+from rawmix.measure import F_IF, F_LO, F_RF, FIT_WINDOW
 
 HEADER = """.lib /kit/cornerHBT.lib hbt_wcs
 .option seed=1 method=gear
@@ -82,10 +83,11 @@ def test_code_step_holds_each_code_for_its_settle_and_fit(start, after):
 
 def test_the_trim_runs_keep_to_the_budget():
     runs = [trim_bench.code_step(trim_bench.SETTLE_START, trim_bench.SETTLE_CODE)]
-    runs += [trim_bench.held(9, trim_bench.SETTLE_START)] * len(trim_bench.DRIFT_POINTS)
-    points = [parameters["stop"] / 0.4e-12 for parameters in runs]
+    runs += [trim_bench.held(9, trim_bench.SETTLE_START)] * (len(trim_bench.DRIFT_POINTS) - 1)
+    runs += [trim_bench.held_whole(9)]
+    points = [parameters["stop"] / parameters.get("max_step", 0.4e-12) for parameters in runs]
     assert max(points) < 60000
-    assert sum(points) < 91000
+    assert sum(points) < 136000
     assert trim_bench.SETTLING_START_HOLD + trim_bench.CODE_EDGE + trim_bench.SETTLING_HOLD < 60000 * 0.4e-12
     assert 2 * trim_bench.SETTLING_HOLD + trim_bench.SUPPLY_EDGE < 60000 * 0.4e-12
 
@@ -94,6 +96,37 @@ def test_a_held_run_fits_after_its_settle():
     parameters = trim_bench.held(11, 3e-9)
     assert parameters == {"code": 11, "stop": pytest.approx(3e-9 + FIT_WINDOW + trim_bench.MARGIN)}
     assert parameters["stop"] >= 3e-9 + FIT_WINDOW + 0.5 / F_LO
+
+
+def test_the_whole_period_run_holds_its_settle_and_one_if_period_at_the_fine_step():
+    parameters = trim_bench.held_whole(11)
+    assert parameters["code"] == 11
+    assert parameters["max_step"] == pytest.approx(0.2e-12)
+    assert parameters["stop"] == pytest.approx(trim_bench.WHOLE_SETTLE + 1 / F_IF)
+    assert trim_bench.WHOLE_POINT in trim_bench.DRIFT_POINTS
+
+
+def tone_columns(output, incident, code=11, stop=12e-9, step=1e-12):
+    time = np.arange(0, stop + step / 2, step)
+    pins = {f"code{bit}": np.full_like(time, 2.5 * ((code >> bit) & 1)) for bit in range(4)}
+    return {"time": time, "vif": output * np.cos(2 * np.pi * F_IF * time + 0.3),
+            "vsrc": 2 * incident * np.sin(2 * np.pi * F_RF * time), **pins}
+
+
+@pytest.mark.parametrize("output, incident, expected", [(0.02, 0.01, 6.0206), (0.01, 0.02, -6.0206)])
+def test_read_whole_gives_the_gain_of_a_known_tone(output, incident, expected):
+    assert trim_bench.read_whole(tone_columns(output, incident), "run", 11) == pytest.approx(expected, abs=0.01)
+
+
+def test_read_whole_refuses_another_code_a_short_run_and_a_missing_column():
+    with pytest.raises(trim_bench.BenchError, match="read codes"):
+        trim_bench.read_whole(tone_columns(0.02, 0.01, code=9), "run", 11)
+    with pytest.raises(trim_bench.BenchError, match="whole IF period"):
+        trim_bench.read_whole(tone_columns(0.02, 0.01, stop=8e-9), "run", 11)
+    columns = tone_columns(0.02, 0.01)
+    del columns["vif"]
+    with pytest.raises(trim_bench.BenchError, match="vif"):
+        trim_bench.read_whole(columns, "run", 11)
 
 
 def test_read_codes_wants_exactly_the_codes_of_the_run(monkeypatch):
