@@ -48,8 +48,8 @@ and vdd=2.466 with vquad=2.258 and vrf=1.552; folders /tmp/gain/usup_*, commit 1
 | quad collector level, vquad and vrf | 2.750 mS | 0.03 dB |
 | all three | 2.866 mS | 0.39 dB |
 
-The three add up to the core's 0.415 dB in the chain. So two thirds of the core's term is the tail current, and the
-levels and the quads' headroom hardly matter.
+Together they give 0.39 dB, close to the core's 0.415 dB in the chain. So two thirds of the core's term is the tail
+current, and the levels and the quads' headroom hardly matter.
 
 ## Why the tail current follows the supply
 
@@ -83,11 +83,14 @@ Three things stack up:
 | Min_a, Min_b | w=20u l=1u ng=4 | w=40u l=2u ng=8 | amplifier gain; the offset drift falls from 0.65 to 0.45 mV |
 | MRep | w=20u l=0.5u ng=2 | w=53u l=1u ng=4 | lower channel-length modulation; w set so the unit tail stays at 1.0 mA at tt |
 
-Longer input devices with the same W/L gave no more (l=4u: 0.47 mV), and w=20u l=2u gave 0.56 mV, since the loss in
-gm ate the gain in output resistance. Doubling Rld_a and Rld_b gave 0.39 mV but shifted the static offset by 0.3 mV,
-so it was left out. The remaining drift is set by the amplifier's gain, and a further cut needs a cascode in it.
+We tried three other variants with bench taillaw on uncommitted copies of the schematic (folders
+/tmp/gain/try_min_l4, try_min_l2w20 and try_rld2). Longer input devices with the same W/L gave no more (l=4u:
+0.47 mV), and w=20u l=2u gave 0.56 mV, since the loss in gm ate the gain in output resistance. Doubling Rld_a and
+Rld_b gave 0.39 mV but shifted the static offset by 0.3 mV, so it was left out. The remaining drift is set by the amplifier's gain, and a further cut needs a cascode in it.
 
-Bench taillaw after the change (commit b162424, folders /tmp/gain/try_rep_w53_*):
+Bench taillaw after the change, on the circuit of commit b162424 (`taillaw --corner tt`, `--corner slow --at
+vdd=2.375,2.625` and `--corner fast,slow --at vdd=2.5 --at temp=0,70`, folders /tmp/gain/try_rep_w53_tt, _slow and
+_temp). The figures before are from the runs on commit 13b8442 above:
 
 | Corner | Before | After |
 |---|---|---|
@@ -119,14 +122,15 @@ the same way, and its level string hangs from vcc through R5.
 The bias cell still starts and its loop keeps its margin (`signoff sim sweeps/sensitivity.toml startup biasloop
 --corner slow,tt,fast -j 2 --out /tmp/gain/biascheck_b162424`): start-up ratio 1.000 at every corner, phase margin
 101.3, 104.4 and 107.4 deg at slow, tt and fast (108 to 114 deg before, the larger input devices cost about 7 deg).
-No branch was added, so the power-down current is unchanged. The wake bench was not run. The input devices' gate
+No branch was added. MRep's W/L went from 40 to 53, so its leakage in power-down can grow by a third, against
+0.158 uA at fast in the last CI run (limit 1 uA). The wake bench was not run. The input devices' gate
 area went from 20 to 80 um², which loads core_a more at wake-up, and the wake-up time (224 ns at slow against 1000
 ns) should be checked in the next CI run.
 
 At fast (2.625 V, 70 C) bench split on commit b162424 (`signoff sim sweeps/sensitivity.toml split --corner fast -j 1
 --out /tmp/gain/split2_fast`) reads a chain of 8.31 dB (about 14.3 dB in bench conv's terms, against 14.56 dB in the
 last CI run), a lowest VCE of 0.424 V on a unit tail (xfe.xcore.x114, 0.424 V in the last CI run too) and a highest
-VCE of 1.559 V on the LO pair (1.569 V before, an open row). r2c1's quad reads 0.794 V at the least and its RF
+VCE of 1.559 V on the LO buffer's xfe.xlo.xq8 (1.569 V on the LO pair in the last CI run, an open row). r2c1's quad reads 0.794 V at the least and its RF
 device 0.793 V.
 
 ## The unit's own temperature law
@@ -177,6 +181,7 @@ the tail law can add at most about 10% at fast and 70 C (0.4 dB).
 
 ## Reproducing these figures
 
-Every figure above comes from a kept bench (split, taillaw and unit in sweeps/sensitivity.toml; startup and biasloop)
-and the commands and commits named beside it. Bench split takes about 15 CPU minutes a run, and the others take
+Every figure above comes from a kept bench (split, taillaw and unit in sweeps/sensitivity.toml, startup and biasloop)
+and the commands and commits named beside it, except the three rejected amplifier variants, whose schematics were
+not kept. Bench split takes about 15 CPU minutes a run, and the others take
 seconds to a minute.
