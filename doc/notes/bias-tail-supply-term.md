@@ -119,6 +119,22 @@ is the LNA's 0.32 dB, the tail's remaining 3% (about 0.16 dB of the core's 0.28 
 of its share is its own, and part is ilna, which carries the PTAT core's drift (now 1.8%). The LO swing follows ilo in
 the same way, and its level string hangs from vcc through R5.
 
+At 70 C the term is larger. Bench split at slow and 70 C on commit b162424 (`signoff sim sweeps/sensitivity.toml split
+--corner slow --at vdd=2.375 --at temp=70 -j 1 --out /tmp/gain/split2_slow70_2375`, and the same at 2.625 V) reads:
+
+| Figure | 2.375 V | 2.625 V | Change |
+|---|---|---|---|
+| LNA | 4.590 dB | 5.055 dB | 0.465 dB |
+| Core | -0.412 dB | -0.037 dB | 0.375 dB |
+| IF amplifier | -0.169 dB | -0.152 dB | 0.017 dB |
+| Chain | 4.009 dB | 4.866 dB | 0.858 dB |
+| LO swing at the quads | 0.347 V pp | 0.364 V pp | +5.1% |
+| RF device Q1, mean collector current | 0.494 mA | 0.508 mA | +2.8% |
+
+So at the hot end the LNA carries more than half of what is left, and the LO swing, which is smaller there, weighs
+more in the core's share. No run was made at 70 C before the change, so this pair can only be compared with the trim
+bench's code 11 in the last CI run (1.04 dB between 2.375 and 2.625 V at slow and 70 C).
+
 The bias cell still starts and its loop keeps its margin (`signoff sim sweeps/sensitivity.toml startup biasloop
 --corner slow,tt,fast -j 2 --out /tmp/gain/biascheck_b162424`): start-up ratio 1.000 at every corner, phase margin
 101.3, 104.4 and 107.4 deg at slow, tt and fast (108 to 114 deg before, the larger input devices cost about 7 deg).
