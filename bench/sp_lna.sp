@@ -36,6 +36,12 @@ let s11max = vecmax(s11)
 echo s11_max_db = $&s11max
 let lna_gain = db(v(xfe.rfp_core))
 meas ac lna_gain_db find lna_gain at=94.1e9
+
+* differential drive into the core and its spread over the band
+let lna_drive = db(v(xfe.rfp_core) - v(xfe.rfm_core))
+meas ac lna_drive_db find lna_drive at=94.1e9
+let drive_ripple = vecmax(lna_drive) - vecmin(lna_drive)
+echo lna_drive_ripple_db = $&drive_ripple
 .endc
 
 .end
