@@ -30,6 +30,25 @@ Rc0 codesrc code0 500
 .endc
 
 .control
+* operating point of the LNA's devices; the stage currents are those of the load coils
+op
+let vce_q1 = v(xfe.xlna.collector1) - v(xfe.xlna.emitter1)
+let vce_q2 = v(xfe.xlna.load1) - v(xfe.xlna.collector1)
+let vce_q3 = v(xfe.xlna.collector2) - v(xfe.xlna.emitter2)
+let vce_q4 = v(xfe.xlna.load2) - v(xfe.xlna.collector2)
+let vce_level1 = v(xfe.xlna.level1_drop) - v(xfe.xlna.level1_emitter)
+let vce_level2 = v(xfe.xlna.level2_drop) - v(xfe.xlna.level2_emitter)
+echo lna_vce_q1_v = $&vce_q1
+echo lna_vce_q2_v = $&vce_q2
+echo lna_vce_q3_v = $&vce_q3
+echo lna_vce_q4_v = $&vce_q4
+echo lna_vce_level1_v = $&vce_level1
+echo lna_vce_level2_v = $&vce_level2
+let stage1 = 1000*l.xfe.xlna.xlload1.l1#branch
+let stage2 = 1000*l.xfe.xlna.xlload2.l1#branch
+echo lna_stage1_ma = $&stage1
+echo lna_stage2_ma = $&stage2
+
 ac lin 41 92e9 96e9
 let s11 = db(v(rfin) - 1)
 let s11max = vecmax(s11)
