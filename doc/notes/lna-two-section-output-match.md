@@ -3,7 +3,7 @@
 ## Design
 
 The LNA's output now reaches the core through two L sections. The lower section is the RF row feed itself (13.4 pH,
-0.373 Ω) as the series arm and CSHUNT, a 18.8 µm cap_cmim from rfp to ground, as the shunt arm. The upper section is
+0.373 Ω) as the series arm and CSHUNT, an 18.8 µm cap_cmim from rfp to ground, as the shunt arm. The upper section is
 COUT (5.2 µm cap_cmim, about 41 fF) in series from load2 to rfp with LLOAD2 (70 pH) as the shunt arm at load2. Stage 2's
 degeneration RDEG2 is now rhigh instead of rppd, and LLOAD1 went from 68 to 69 pH. Everything else in the LNA is as it
 was, and the rfm side (RRFM, CRFM of 12 x 12 µm) is untouched.
@@ -16,20 +16,19 @@ was, and the rfm side (RRFM, CRFM of 12 x 12 µm) is untouched.
 | RDEG2 | rppd 11 x 0.51 µm, 18 Ω | rhigh 40 x 0.41 µm, 18 Ω at 27 C | falls by 15% from 0 to 70 C, so stage 2 gains when hot |
 | LLOAD1 | 68 pH | 69 pH | interstage centre after the new load on Q3 |
 
-The old single section lifted the core to a few hundred ohms with a series arm whose Q works out by hand near 90, which is why 0.5 µm of COUT
-moved the gain by 8 dB and the drive followed the MIM corner.
+The old single section lifted the core to a few hundred ohms with a series arm whose Q works out by hand near
+90, which is why 0.5 µm of COUT moved the gain by 8 dB and the drive followed the MIM corner.
 
 ### What rfp really looks into
 
-The plan assumed 4.6 + j1.4 Ω at rfp. That figure dates from the 2 pF CRFM, when the minus bases followed rfp. With the
+The plan assumed 4.6 + j1.4 Ω at rfp. That figure was read while CRFM was still 2 pF and the minus bases followed rfp. With the
 minus bases held at RF ground by the series-resonant CRFM, the feed and core together read 0.56 + j2.95 Ω at 94 GHz at
 tt (0.64 + j3.05 Ω at slow, 0.71 + j3.12 Ω at slow_hot_low), taken as v(rfp) over the feed's own branch current in
 scratch copies of the sparam deck. The core alone is close to a capacitor (about -j4.95 Ω with 0.19 Ω behind it), and
 the feed's 0.373 Ω is most of the loss. The load therefore has a Q of about 5 of its own, and no series element at rfp
 can lower that. So we used the feed's inductance as the lower section's series arm, and CSHUNT resonates it up to about
-16 Ω at rfp. COUT and LLOAD2 were sized by hand to take 16 Ω to about 120 Ω at load2 with a Q near 2.5, then
-trimmed in the scratch decks. A third section would be needed
-to bring both Q values down to 3 or below.
+16 Ω at rfp. COUT and LLOAD2 were sized by hand to take 16 Ω to about 120 Ω at load2 with a Q near 2.5, then trimmed in
+the scratch decks. A third section would be needed to bring both Q values down to 3 or below.
 
 ## Results
 
