@@ -112,7 +112,7 @@ C {lab_pin.sym} 1820 -300 0 0 {name=l53 sig_type=std_logic lab=cascode1}
 C {lab_pin.sym} 1860 -270 0 1 {name=l54 sig_type=std_logic lab=collector1}
 C {lab_pin.sym} 1860 -300 0 1 {name=l55 sig_type=std_logic lab=gnd}
 T {stage 1 cascode} 1885 -310 0 0 0.2 0.2 {}
-C {coil.sym} 2120 -300 0 0 {name=LLOAD1 spiceprefix=X l=69p}
+C {coil.sym} 2120 -300 0 0 {name=LLOAD1 spiceprefix=X l=68p}
 C {lab_pin.sym} 2120 -330 3 0 {name=l56 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2120 -270 1 0 {name=l57 sig_type=std_logic lab=load1}
 T {interstage coil, tuned with Q2 and Q3} 2165 -310 0 0 0.2 0.2 {}
@@ -155,20 +155,15 @@ C {lab_pin.sym} 980 50 0 0 {name=l76 sig_type=std_logic lab=cascode2}
 C {lab_pin.sym} 1020 80 0 1 {name=l77 sig_type=std_logic lab=collector2}
 C {lab_pin.sym} 1020 50 0 1 {name=l78 sig_type=std_logic lab=gnd}
 T {stage 2 cascode} 1045 40 0 0 0.2 0.2 {}
-C {coil.sym} 1280 50 0 0 {name=LLOAD2 spiceprefix=X l=70p}
+C {coil.sym} 1280 50 0 0 {name=LLOAD2 spiceprefix=X l=60p}
 C {lab_pin.sym} 1280 20 3 0 {name=l79 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1280 80 1 0 {name=l80 sig_type=std_logic lab=load2}
-T {output coil, shunt arm of the upper L section} 1325 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 50 0 0 {name=COUT model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+T {output coil, L match into the feed and the core} 1325 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1840 50 0 0 {name=COUT model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1840 20 3 0 {name=l83 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1840 80 1 0 {name=l84 sig_type=std_logic lab=load2}
-T {series arm of the upper L section, about 41 fF cmim (rfcmim starts at 7 um),
-bottom plate on load2; lifts about 16 ohm at rfp to about 120 ohm at load2} 1885 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 50 0 0 {name=CSHUNT model=cap_cmim w=18.8u l=18.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 20 3 0 {name=l81 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 2400 80 1 0 {name=l82 sig_type=std_logic lab=gnd}
-T {lower L section, about 530 fF with the route's 20 fF; the row feed's 13.4 pH is its series arm,
-so the feed and core's 0.56 + j2.95 ohm rises to about 16 ohm at rfp with a Q near 5} 2445 40 0 0 0.2 0.2 {}
+T {L match series arm, about 31 fF cmim (rfcmim starts at 7 um), bottom plate on load2;
+retuned with LLOAD1 and LLOAD2 for the grounded minus bases, slow and tt within 1 dB}  1885 40 0 0 0.2 0.2 {}
 T {RF pair base bias} -460 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 400 0 0 {name=RRFP w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 370 3 0 {name=l86 sig_type=std_logic lab=vrf}
