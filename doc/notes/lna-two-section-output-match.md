@@ -149,3 +149,26 @@ which the output match should be centred a little lower to flatten tt. The tt re
 The Results tables come from the `signoff sim` runs named above. The impedance at rfp, the node-voltage split and the
 sweeps of LLOAD1, RDEG2 and RLOAD1 came from scratch copies of the sparam deck that were not kept, so they can't be
 reproduced from the repository.
+
+## Back to one section, with RDEG2 kept in rhigh
+
+The two sections were taken out again in commit 9d1b45e. The chain's code is chosen at each process, so what the
+trim rows need from the LNA is a drive that holds over temperature and supply, and what gain_full_slow_hot needs is
+drive at slow_hot_low compared with the other corners. The two sections lifted tt by 5.6 dB and slow_hot_low by only
+1.0 dB, which would have pushed the trimmed code at tt and fast down to about 4, where one code step is 2 dB.
+The single section with the rhigh RDEG2 keeps the old level and most of the temperature gain. Commit 9d1b45e,
+`signoff sim sweeps/sensitivity.toml sparam --corner tt,slow,slow_hot_low,fast,cold,hot -j 3`, against the old match
+with rppd RDEG2 (the baseline table above):
+
+| Corner | Drive, rppd RDEG2 (dB) | Drive, rhigh RDEG2 (dB) | S11 (dB) |
+|---|---|---|---|
+| tt | 12.43 | 12.64 | -11.16 |
+| slow | 13.26 | 12.72 | -10.91 |
+| slow_hot_low | 10.69 | 10.79 | -10.26 |
+| fast | | 10.73 | -10.85 |
+| cold | 12.73 | 12.60 | -10.65 |
+| hot | 11.82 | 12.52 | -11.85 |
+
+From 0 to 70 C the drive now falls 0.08 dB at tt (0.91 dB before) and 1.93 dB at the slow process (2.57 dB before).
+The MIM corner still moves the single section as before (lna_output_match in signoff/pending).
+
