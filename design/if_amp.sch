@@ -49,17 +49,17 @@ C {lab_pin.sym} 480 30 0 1 {name=l28 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 480 0 0 1 {name=l29 sig_type=std_logic lab=gnd}
 T {1 mA, two units keep it
 clear of high injection} 550 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 160 0 0 {name=Rdeg_p w=2e-6 l=2.708e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 160 0 0 {name=Rdeg_p w=2e-6 l=1.87e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 130 0 0 {name=l30 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 460 190 0 0 {name=l31 sig_type=std_logic lab=tail}
-T {with re, equals the load:
-0 dB differential} 550 135 0 0 0.2 0.2 {}
+T {with re, 0.75 of the load: 2.5 dB differential,
+so full code keeps 12 dB at slow, 70 C, 2.375 V} 550 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 320 0 0 {name=Qinn model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 480 290 0 1 {name=l32 sig_type=std_logic lab=coll_n}
 C {lab_pin.sym} 440 320 0 0 {name=l33 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 480 350 0 1 {name=l34 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 480 320 0 1 {name=l35 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 460 480 0 0 {name=Rdeg_n w=2e-6 l=2.708e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 480 0 0 {name=Rdeg_n w=2e-6 l=1.87e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 450 0 0 {name=l36 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 460 510 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {sg13g2_pr/rppd.sym} 460 640 0 0 {name=Rload_p w=2e-6 l=3.125e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
