@@ -211,15 +211,14 @@ C {lab_pin.sym} 1280 130 0 1 {name=l142 sig_type=std_logic lab=src_tail}
 C {lab_pin.sym} 1280 160 0 1 {name=l143 sig_type=std_logic lab=vcc}
 T {20 uA tail, sets the
 loop near 11 MHz} 1350 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=Min_a l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=Min_a l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 350 0 1 {name=l144 sig_type=std_logic lab=ota_out}
 C {lab_pin.sym} 1240 320 0 0 {name=l145 sig_type=std_logic lab=core_a}
 C {lab_pin.sym} 1280 290 0 1 {name=l146 sig_type=std_logic lab=ota_tail}
 C {lab_pin.sym} 1280 320 0 1 {name=l147 sig_type=std_logic lab=ota_tail}
-T {weak inversion for gm; 2 um long for gain, since ztat follows vcc
-and the offset left by it moves every PTAT copy with the supply;
-no larger, since its gate charge kicks core_a at wake-up} 1350 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 480 0 0 {name=Min_b l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion for gm; kept small,
+since its gate charge kicks core_a at wake-up} 1350 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 480 0 0 {name=Min_b l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 510 0 1 {name=l148 sig_type=std_logic lab=ota_diode}
 C {lab_pin.sym} 1240 480 0 0 {name=l149 sig_type=std_logic lab=core_b}
 C {lab_pin.sym} 1280 450 0 1 {name=l150 sig_type=std_logic lab=ota_tail}
@@ -585,13 +584,12 @@ T {Tail base line} 5000 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 5040 0 0 0 {name=Rs_rep w=1e-6 l=15.207e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5040 -30 0 0 {name=l374 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 5040 30 0 0 {name=l375 sig_type=std_logic lab=src_rep}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5040 160 0 0 {name=MRep l=1u w=53.0u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 160 0 0 {name=MRep l=0.5u w=20.0u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5060 190 0 1 {name=l376 sig_type=std_logic lab=rep_top}
 C {lab_pin.sym} 5020 160 0 0 {name=l377 sig_type=std_logic lab=ptat}
 C {lab_pin.sym} 5060 130 0 1 {name=l378 sig_type=std_logic lab=src_rep}
 C {lab_pin.sym} 5060 160 0 1 {name=l379 sig_type=std_logic lab=vcc}
-T {50 uA into the replica stack; 1 um long, since its VSD
-moves with vcc and a unit tail follows the replica 1.5 times over} 5130 135 0 0 0.2 0.2 {}
+T {50 uA into the replica stack} 5130 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5040 320 0 0 {name=Qdrop model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 5060 290 0 1 {name=l380 sig_type=std_logic lab=rep_top}
 C {lab_pin.sym} 5020 320 0 0 {name=l381 sig_type=std_logic lab=rep_top}
