@@ -149,6 +149,15 @@ last CI run), a lowest VCE of 0.424 V on a unit tail (xfe.xcore.x114, 0.424 V in
 VCE of 1.559 V on the LO buffer's xfe.xlo.xq8 (1.569 V on the LO pair in the last CI run, an open row). r2c1's quad reads 0.794 V at the least and its RF
 device 0.793 V.
 
+### Taken back out
+
+The change was reverted in commit b223c81. With it, the trim bench's temperature sweep at slow and 2.5 V (0 to
+27 C in 0.5 C steps) stopped at 1 C, with gmin stepping and the transient operating point both failing on
+xfe.xbias.xqa (`signoff sim signoff/rawmix.toml trim --corner slow` on commit 4d95b8c, folder
+/tmp/runs/v1_trim_slow). The same sweep deck with the old bias cell swapped in passed in 36 s. A sign-off bench
+that can't find its operating point fails, so the supply term stays at 0.80 dB until the amplifier gets its gain
+in a way that keeps the sweep converging (a cascode in it, as said above).
+
 ## The unit's own temperature law
 
 Bench unit was run with the tail current that the bias cell gives at each process and temperature (bench taillaw at
