@@ -1,36 +1,15 @@
-rawmix LO amplitude loop: start from the operating point and a 1 dB step of the LO drive
+rawmix LO amplitude loop, whole front end with the RF port terminated: LO start and a 1 dB step of its drive
 
+.include ../netlist/rawmix_fe.spice
 .include ../netlist/mixer_core.spice
-
-.include ../netlist/feed.spice
 
 .param lo_open = {sqrt(8 * 50 * 1e-3)}
 .param lo_step = {lo_open * (pow(10, -1 / 20) - 1)}
 
 Vsup vcc 0 {vdd}
-Vpd pd 0 0
-Xbias vcc 0 pd ilna ilo iif vtail vrf vquad von voff bias_ptat
-Xlo vcc 0 loin lop lon vquad ilo lo_buffer
-Xcore vcc 0 rfp_core rfm_core lop_core lon_core ifmp ifmn vtail steer0 steer1 steer2 steer3 vrf vquad mixer_core
-Xfeed_lop lop lop_core feed l=13.5p r=0.364
-Xfeed_lon lon lon_core feed l=13.4p r=0.371
-Xfeed_rfp rfp rfp_core feed l=13.4p r=0.373
-Xfeed_rfm rfm rfm_core feed l=13.4p r=0.379
-Xif vcc 0 ifmp ifmn ifp ifn iif if_amp
+Xfe vcc 0 rfin loin ifp ifn pd code3 code2 code1 code0 rawmix_fe
 
-* The LNA's reference current into about its diode's level
-Rlna_load ilna 0 8k
-
-* Full code from the trim drivers
-Vcode code 0 {vdd}
-Xtrim0 vcc 0 code steer0 von voff trim_driver
-Xtrim1 vcc 0 code steer1 von voff trim_driver
-Xtrim2 vcc 0 code steer2 von voff trim_driver
-Xtrim3 vcc 0 code steer3 von voff trim_driver
-
-* RF port terminated on the vrf level
-Rrf vrf rfp 50
-Rrfm vrf rfm 50
+Rrf rfin 0 50
 
 * LO of 0 dBm available from t = 0, 1 dB less from 3 ns; 282 whole LO periods, so the step keeps the phase
 Vlo losrc lostep dc 0 sin(0 {lo_open} 94G)
@@ -41,8 +20,16 @@ Cifp ifp 0 1p
 Cifn ifn 0 1p
 Rif ifp ifn 10k
 
-.save v(lop_core) v(lon_core) v(vcc) v(lop) v(lon) v(xlo.cascode_emitter) v(xlo.collector_n) v(xlo.collector_p) v(xlo.control_n) v(xlo.control_p) v(xlo.control_sink_emitter) v(xlo.control_tail) v(xlo.detector_low) v(xlo.detector_peak) v(xlo.detector_sink_emitter) v(xlo.error_n) v(xlo.error_p) v(xlo.error_tail) v(xlo.follower_emitter) v(xlo.helper_collector) v(xlo.level_emitter) v(xlo.level_low) v(xlo.level_sink) v(xlo.pair_tail) v(xlo.reference_collector) v(xlo.reference_emitter) v(xlo.replica) v(xlo.replica_sink_emitter) v(xlo.sink_emitter) v(xlo.tail_bias) v(xlo.tail_dump) v(xlo.tail_emitter) v(xlo.tail_steer)
-.save @q.xlo.xq1.qnpn13g2[ic] @q.xlo.xq2.qnpn13g2[ic] @q.xlo.xq3.qnpn13g2[ic] @q.xlo.xq4.qnpn13g2[ic] @q.xlo.xq5.qnpn13g2[ic] @q.xlo.xq6.qnpn13g2[ic] @q.xlo.xq7.qnpn13g2[ic] @q.xlo.xq8.qnpn13g2[ic] @q.xlo.xq9.qnpn13g2[ic] @q.xlo.xq10.qnpn13g2[ic] @q.xlo.xq11.qnpn13g2[ic] @q.xlo.xq12.qnpn13g2[ic] @q.xlo.xq13.qnpn13g2[ic] @q.xlo.xq14.qnpn13g2[ic] @q.xlo.xq15.qnpn13g2[ic] @q.xlo.xq16.qnpn13g2[ic] @q.xlo.xq17.qnpn13g2[ic] @q.xlo.xq18.qnpn13g2[ic] @q.xlo.xq19.qnpn13g2[ic] @q.xlo.xq20.qnpn13g2[ic] @q.xlo.xq21.qnpn13g2[ic] @q.xlo.xq22.qnpn13g2[ic]
+Vpd pdsrc 0 0
+Rpd pdsrc pd 500
+Vcode codesrc 0 {vdd}
+Rc3 codesrc code3 500
+Rc2 codesrc code2 500
+Rc1 codesrc code1 500
+Rc0 codesrc code0 500
+
+.save v(xfe.lop_core) v(xfe.lon_core) v(vcc) v(xfe.lop) v(xfe.lon) v(xfe.xlo.cascode_emitter) v(xfe.xlo.collector_n) v(xfe.xlo.collector_p) v(xfe.xlo.control_n) v(xfe.xlo.control_p) v(xfe.xlo.control_sink_emitter) v(xfe.xlo.control_tail) v(xfe.xlo.detector_low) v(xfe.xlo.detector_peak) v(xfe.xlo.detector_sink_emitter) v(xfe.xlo.error_n) v(xfe.xlo.error_p) v(xfe.xlo.error_tail) v(xfe.xlo.follower_emitter) v(xfe.xlo.helper_collector) v(xfe.xlo.level_emitter) v(xfe.xlo.level_low) v(xfe.xlo.level_sink) v(xfe.xlo.pair_tail) v(xfe.xlo.reference_collector) v(xfe.xlo.reference_emitter) v(xfe.xlo.replica) v(xfe.xlo.replica_sink_emitter) v(xfe.xlo.sink_emitter) v(xfe.xlo.tail_bias) v(xfe.xlo.tail_dump) v(xfe.xlo.tail_emitter) v(xfe.xlo.tail_steer)
+.save @q.xfe.xlo.xq1.qnpn13g2[ic] @q.xfe.xlo.xq2.qnpn13g2[ic] @q.xfe.xlo.xq3.qnpn13g2[ic] @q.xfe.xlo.xq4.qnpn13g2[ic] @q.xfe.xlo.xq5.qnpn13g2[ic] @q.xfe.xlo.xq6.qnpn13g2[ic] @q.xfe.xlo.xq7.qnpn13g2[ic] @q.xfe.xlo.xq8.qnpn13g2[ic] @q.xfe.xlo.xq9.qnpn13g2[ic] @q.xfe.xlo.xq10.qnpn13g2[ic] @q.xfe.xlo.xq11.qnpn13g2[ic] @q.xfe.xlo.xq12.qnpn13g2[ic] @q.xfe.xlo.xq13.qnpn13g2[ic] @q.xfe.xlo.xq14.qnpn13g2[ic] @q.xfe.xlo.xq15.qnpn13g2[ic] @q.xfe.xlo.xq16.qnpn13g2[ic] @q.xfe.xlo.xq17.qnpn13g2[ic] @q.xfe.xlo.xq18.qnpn13g2[ic] @q.xfe.xlo.xq19.qnpn13g2[ic] @q.xfe.xlo.xq20.qnpn13g2[ic] @q.xfe.xlo.xq21.qnpn13g2[ic] @q.xfe.xlo.xq22.qnpn13g2[ic]
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
 * temperature sweep up from 0 C (rawmix/start.py)
@@ -55,17 +42,17 @@ Rif ifp ifn 10k
 option method=trap
 tran 0.4p 6n
 rusage totiter traniter tranpoints trantime
-let vlo = v(lop_core) - v(lon_core)
-let itail = @q.xlo.xq20.qnpn13g2[ic]
-let control = v(xlo.control_p) - v(xlo.control_n)
+let vlo = v(xfe.lop_core) - v(xfe.lon_core)
+let itail = @q.xfe.xlo.xq20.qnpn13g2[ic]
+let control = v(xfe.xlo.control_p) - v(xfe.xlo.control_n)
 meas tran lo_swing_vpp pp vlo from=2.5n to=3n
 meas tran lo_swing_step_vpp pp vlo from=5.5n to=6n
 meas tran tail_avg avg itail from=2.5n to=3n
 meas tran lo_control_v avg control from=2.5n to=3n
 meas tran lo_control_step_v avg control from=5.5n to=6n
-let detected = v(xlo.detector_peak) - v(xlo.replica)
+let detected = v(xfe.xlo.detector_peak) - v(xfe.xlo.replica)
 meas tran lo_detected_v avg detected from=2.5n to=3n
-let vlo_buffer = v(lop) - v(lon)
+let vlo_buffer = v(xfe.lop) - v(xfe.lon)
 meas tran lo_buffer_vpp pp vlo_buffer from=2.5n to=3n
 let lo_tail_ma = tail_avg * 1e3
 echo lo_tail_ma = $&lo_tail_ma
@@ -169,8 +156,8 @@ echo lo_loop_settle_ns = $&lo_loop_settle_ns
 setplot tran1
 let vce_low = 10
 let vce_high = 0
-let vce_q1 = v(xlo.reference_collector) - v(xlo.reference_emitter)
-let ic_q1 = @q.xlo.xq1.qnpn13g2[ic]
+let vce_q1 = v(xfe.xlo.reference_collector) - v(xfe.xlo.reference_emitter)
+let ic_q1 = @q.xfe.xlo.xq1.qnpn13g2[ic]
 meas tran ic_q1_w min ic_q1 from=5n to=6n
 meas tran vce_q1_w min vce_q1 from=5n to=6n
 meas tran vcemax_q1_w max vce_q1 from=5n to=6n
@@ -178,8 +165,8 @@ if ic_q1_w > 10u
   let vce_low = min(vce_low, vce_q1_w)
   let vce_high = max(vce_high, vcemax_q1_w)
 end
-let vce_q2 = v(xlo.tail_steer) - v(xlo.tail_emitter)
-let ic_q2 = @q.xlo.xq2.qnpn13g2[ic]
+let vce_q2 = v(xfe.xlo.tail_steer) - v(xfe.xlo.tail_emitter)
+let ic_q2 = @q.xfe.xlo.xq2.qnpn13g2[ic]
 meas tran ic_q2_w min ic_q2 from=5n to=6n
 meas tran vce_q2_w min vce_q2 from=5n to=6n
 meas tran vcemax_q2_w max vce_q2 from=5n to=6n
@@ -187,8 +174,8 @@ if ic_q2_w > 10u
   let vce_low = min(vce_low, vce_q2_w)
   let vce_high = max(vce_high, vcemax_q2_w)
 end
-let vce_q3 = v(xlo.follower_emitter) - v(xlo.sink_emitter)
-let ic_q3 = @q.xlo.xq3.qnpn13g2[ic]
+let vce_q3 = v(xfe.xlo.follower_emitter) - v(xfe.xlo.sink_emitter)
+let ic_q3 = @q.xfe.xlo.xq3.qnpn13g2[ic]
 meas tran ic_q3_w min ic_q3 from=5n to=6n
 meas tran vce_q3_w min vce_q3 from=5n to=6n
 meas tran vcemax_q3_w max vce_q3 from=5n to=6n
@@ -196,8 +183,8 @@ if ic_q3_w > 10u
   let vce_low = min(vce_low, vce_q3_w)
   let vce_high = max(vce_high, vcemax_q3_w)
 end
-let vce_q4 = v(xlo.level_sink) - v(xlo.level_emitter)
-let ic_q4 = @q.xlo.xq4.qnpn13g2[ic]
+let vce_q4 = v(xfe.xlo.level_sink) - v(xfe.xlo.level_emitter)
+let ic_q4 = @q.xfe.xlo.xq4.qnpn13g2[ic]
 meas tran ic_q4_w min ic_q4 from=5n to=6n
 meas tran vce_q4_w min vce_q4 from=5n to=6n
 meas tran vcemax_q4_w max vce_q4 from=5n to=6n
@@ -205,8 +192,8 @@ if ic_q4_w > 10u
   let vce_low = min(vce_low, vce_q4_w)
   let vce_high = max(vce_high, vcemax_q4_w)
 end
-let vce_q5 = v(vcc) - v(xlo.follower_emitter)
-let ic_q5 = @q.xlo.xq5.qnpn13g2[ic]
+let vce_q5 = v(vcc) - v(xfe.xlo.follower_emitter)
+let ic_q5 = @q.xfe.xlo.xq5.qnpn13g2[ic]
 meas tran ic_q5_w min ic_q5 from=5n to=6n
 meas tran vce_q5_w min vce_q5 from=5n to=6n
 meas tran vcemax_q5_w max vce_q5 from=5n to=6n
@@ -214,8 +201,8 @@ if ic_q5_w > 10u
   let vce_low = min(vce_low, vce_q5_w)
   let vce_high = max(vce_high, vcemax_q5_w)
 end
-let vce_q6 = v(xlo.collector_p) - v(xlo.pair_tail)
-let ic_q6 = @q.xlo.xq6.qnpn13g2[ic]
+let vce_q6 = v(xfe.xlo.collector_p) - v(xfe.xlo.pair_tail)
+let ic_q6 = @q.xfe.xlo.xq6.qnpn13g2[ic]
 meas tran ic_q6_w min ic_q6 from=5n to=6n
 meas tran vce_q6_w min vce_q6 from=5n to=6n
 meas tran vcemax_q6_w max vce_q6 from=5n to=6n
@@ -223,8 +210,8 @@ if ic_q6_w > 10u
   let vce_low = min(vce_low, vce_q6_w)
   let vce_high = max(vce_high, vcemax_q6_w)
 end
-let vce_q7 = v(xlo.collector_n) - v(xlo.pair_tail)
-let ic_q7 = @q.xlo.xq7.qnpn13g2[ic]
+let vce_q7 = v(xfe.xlo.collector_n) - v(xfe.xlo.pair_tail)
+let ic_q7 = @q.xfe.xlo.xq7.qnpn13g2[ic]
 meas tran ic_q7_w min ic_q7 from=5n to=6n
 meas tran vce_q7_w min vce_q7 from=5n to=6n
 meas tran vcemax_q7_w max vce_q7 from=5n to=6n
@@ -232,8 +219,8 @@ if ic_q7_w > 10u
   let vce_low = min(vce_low, vce_q7_w)
   let vce_high = max(vce_high, vcemax_q7_w)
 end
-let vce_q8 = v(xlo.helper_collector) - v(xlo.tail_bias)
-let ic_q8 = @q.xlo.xq8.qnpn13g2[ic]
+let vce_q8 = v(xfe.xlo.helper_collector) - v(xfe.xlo.tail_bias)
+let ic_q8 = @q.xfe.xlo.xq8.qnpn13g2[ic]
 meas tran ic_q8_w min ic_q8 from=5n to=6n
 meas tran vce_q8_w min vce_q8 from=5n to=6n
 meas tran vcemax_q8_w max vce_q8 from=5n to=6n
@@ -241,8 +228,8 @@ if ic_q8_w > 10u
   let vce_low = min(vce_low, vce_q8_w)
   let vce_high = max(vce_high, vcemax_q8_w)
 end
-let vce_q9 = v(xlo.level_low) - v(xlo.cascode_emitter)
-let ic_q9 = @q.xlo.xq9.qnpn13g2[ic]
+let vce_q9 = v(xfe.xlo.level_low) - v(xfe.xlo.cascode_emitter)
+let ic_q9 = @q.xfe.xlo.xq9.qnpn13g2[ic]
 meas tran ic_q9_w min ic_q9 from=5n to=6n
 meas tran vce_q9_w min vce_q9 from=5n to=6n
 meas tran vcemax_q9_w max vce_q9 from=5n to=6n
@@ -250,8 +237,8 @@ if ic_q9_w > 10u
   let vce_low = min(vce_low, vce_q9_w)
   let vce_high = max(vce_high, vcemax_q9_w)
 end
-let vce_q10 = v(vcc) - v(xlo.detector_peak)
-let ic_q10 = @q.xlo.xq10.qnpn13g2[ic]
+let vce_q10 = v(vcc) - v(xfe.xlo.detector_peak)
+let ic_q10 = @q.xfe.xlo.xq10.qnpn13g2[ic]
 meas tran ic_q10_w min ic_q10 from=5n to=6n
 meas tran vce_q10_w min vce_q10 from=5n to=6n
 meas tran vcemax_q10_w max vce_q10 from=5n to=6n
@@ -259,8 +246,8 @@ if ic_q10_w > 10u
   let vce_low = min(vce_low, vce_q10_w)
   let vce_high = max(vce_high, vcemax_q10_w)
 end
-let vce_q11 = v(vcc) - v(xlo.detector_peak)
-let ic_q11 = @q.xlo.xq11.qnpn13g2[ic]
+let vce_q11 = v(vcc) - v(xfe.xlo.detector_peak)
+let ic_q11 = @q.xfe.xlo.xq11.qnpn13g2[ic]
 meas tran ic_q11_w min ic_q11 from=5n to=6n
 meas tran vce_q11_w min vce_q11 from=5n to=6n
 meas tran vcemax_q11_w max vce_q11 from=5n to=6n
@@ -268,8 +255,8 @@ if ic_q11_w > 10u
   let vce_low = min(vce_low, vce_q11_w)
   let vce_high = max(vce_high, vcemax_q11_w)
 end
-let vce_q12 = v(xlo.detector_low) - v(xlo.detector_sink_emitter)
-let ic_q12 = @q.xlo.xq12.qnpn13g2[ic]
+let vce_q12 = v(xfe.xlo.detector_low) - v(xfe.xlo.detector_sink_emitter)
+let ic_q12 = @q.xfe.xlo.xq12.qnpn13g2[ic]
 meas tran ic_q12_w min ic_q12 from=5n to=6n
 meas tran vce_q12_w min vce_q12 from=5n to=6n
 meas tran vcemax_q12_w max vce_q12 from=5n to=6n
@@ -277,8 +264,8 @@ if ic_q12_w > 10u
   let vce_low = min(vce_low, vce_q12_w)
   let vce_high = max(vce_high, vcemax_q12_w)
 end
-let vce_q13 = v(vcc) - v(xlo.replica)
-let ic_q13 = @q.xlo.xq13.qnpn13g2[ic]
+let vce_q13 = v(vcc) - v(xfe.xlo.replica)
+let ic_q13 = @q.xfe.xlo.xq13.qnpn13g2[ic]
 meas tran ic_q13_w min ic_q13 from=5n to=6n
 meas tran vce_q13_w min vce_q13 from=5n to=6n
 meas tran vcemax_q13_w max vce_q13 from=5n to=6n
@@ -286,8 +273,8 @@ if ic_q13_w > 10u
   let vce_low = min(vce_low, vce_q13_w)
   let vce_high = max(vce_high, vcemax_q13_w)
 end
-let vce_q14 = v(xlo.replica) - v(xlo.replica_sink_emitter)
-let ic_q14 = @q.xlo.xq14.qnpn13g2[ic]
+let vce_q14 = v(xfe.xlo.replica) - v(xfe.xlo.replica_sink_emitter)
+let ic_q14 = @q.xfe.xlo.xq14.qnpn13g2[ic]
 meas tran ic_q14_w min ic_q14 from=5n to=6n
 meas tran vce_q14_w min vce_q14 from=5n to=6n
 meas tran vcemax_q14_w max vce_q14 from=5n to=6n
@@ -295,8 +282,8 @@ if ic_q14_w > 10u
   let vce_low = min(vce_low, vce_q14_w)
   let vce_high = max(vce_high, vcemax_q14_w)
 end
-let vce_q15 = v(xlo.error_p) - v(xlo.error_tail)
-let ic_q15 = @q.xlo.xq15.qnpn13g2[ic]
+let vce_q15 = v(xfe.xlo.error_p) - v(xfe.xlo.error_tail)
+let ic_q15 = @q.xfe.xlo.xq15.qnpn13g2[ic]
 meas tran ic_q15_w min ic_q15 from=5n to=6n
 meas tran vce_q15_w min vce_q15 from=5n to=6n
 meas tran vcemax_q15_w max vce_q15 from=5n to=6n
@@ -304,8 +291,8 @@ if ic_q15_w > 10u
   let vce_low = min(vce_low, vce_q15_w)
   let vce_high = max(vce_high, vcemax_q15_w)
 end
-let vce_q16 = v(xlo.error_n) - v(xlo.error_tail)
-let ic_q16 = @q.xlo.xq16.qnpn13g2[ic]
+let vce_q16 = v(xfe.xlo.error_n) - v(xfe.xlo.error_tail)
+let ic_q16 = @q.xfe.xlo.xq16.qnpn13g2[ic]
 meas tran ic_q16_w min ic_q16 from=5n to=6n
 meas tran vce_q16_w min vce_q16 from=5n to=6n
 meas tran vcemax_q16_w max vce_q16 from=5n to=6n
@@ -313,8 +300,8 @@ if ic_q16_w > 10u
   let vce_low = min(vce_low, vce_q16_w)
   let vce_high = max(vce_high, vcemax_q16_w)
 end
-let vce_q17 = v(xlo.control_p) - v(xlo.control_tail)
-let ic_q17 = @q.xlo.xq17.qnpn13g2[ic]
+let vce_q17 = v(xfe.xlo.control_p) - v(xfe.xlo.control_tail)
+let ic_q17 = @q.xfe.xlo.xq17.qnpn13g2[ic]
 meas tran ic_q17_w min ic_q17 from=5n to=6n
 meas tran vce_q17_w min vce_q17 from=5n to=6n
 meas tran vcemax_q17_w max vce_q17 from=5n to=6n
@@ -322,8 +309,8 @@ if ic_q17_w > 10u
   let vce_low = min(vce_low, vce_q17_w)
   let vce_high = max(vce_high, vcemax_q17_w)
 end
-let vce_q18 = v(xlo.control_n) - v(xlo.control_tail)
-let ic_q18 = @q.xlo.xq18.qnpn13g2[ic]
+let vce_q18 = v(xfe.xlo.control_n) - v(xfe.xlo.control_tail)
+let ic_q18 = @q.xfe.xlo.xq18.qnpn13g2[ic]
 meas tran ic_q18_w min ic_q18 from=5n to=6n
 meas tran vce_q18_w min vce_q18 from=5n to=6n
 meas tran vcemax_q18_w max vce_q18 from=5n to=6n
@@ -331,8 +318,8 @@ if ic_q18_w > 10u
   let vce_low = min(vce_low, vce_q18_w)
   let vce_high = max(vce_high, vcemax_q18_w)
 end
-let vce_q19 = v(xlo.control_tail) - v(xlo.control_sink_emitter)
-let ic_q19 = @q.xlo.xq19.qnpn13g2[ic]
+let vce_q19 = v(xfe.xlo.control_tail) - v(xfe.xlo.control_sink_emitter)
+let ic_q19 = @q.xfe.xlo.xq19.qnpn13g2[ic]
 meas tran ic_q19_w min ic_q19 from=5n to=6n
 meas tran vce_q19_w min vce_q19 from=5n to=6n
 meas tran vcemax_q19_w max vce_q19 from=5n to=6n
@@ -340,8 +327,8 @@ if ic_q19_w > 10u
   let vce_low = min(vce_low, vce_q19_w)
   let vce_high = max(vce_high, vcemax_q19_w)
 end
-let vce_q20 = v(xlo.pair_tail) - v(xlo.tail_steer)
-let ic_q20 = @q.xlo.xq20.qnpn13g2[ic]
+let vce_q20 = v(xfe.xlo.pair_tail) - v(xfe.xlo.tail_steer)
+let ic_q20 = @q.xfe.xlo.xq20.qnpn13g2[ic]
 meas tran ic_q20_w min ic_q20 from=5n to=6n
 meas tran vce_q20_w min vce_q20 from=5n to=6n
 meas tran vcemax_q20_w max vce_q20 from=5n to=6n
@@ -349,8 +336,8 @@ if ic_q20_w > 10u
   let vce_low = min(vce_low, vce_q20_w)
   let vce_high = max(vce_high, vcemax_q20_w)
 end
-let vce_q21 = v(xlo.tail_dump) - v(xlo.tail_steer)
-let ic_q21 = @q.xlo.xq21.qnpn13g2[ic]
+let vce_q21 = v(xfe.xlo.tail_dump) - v(xfe.xlo.tail_steer)
+let ic_q21 = @q.xfe.xlo.xq21.qnpn13g2[ic]
 meas tran ic_q21_w min ic_q21 from=5n to=6n
 meas tran vce_q21_w min vce_q21 from=5n to=6n
 meas tran vcemax_q21_w max vce_q21 from=5n to=6n
@@ -358,8 +345,8 @@ if ic_q21_w > 10u
   let vce_low = min(vce_low, vce_q21_w)
   let vce_high = max(vce_high, vcemax_q21_w)
 end
-let vce_q22 = v(vcc) - v(xlo.tail_dump)
-let ic_q22 = @q.xlo.xq22.qnpn13g2[ic]
+let vce_q22 = v(vcc) - v(xfe.xlo.tail_dump)
+let ic_q22 = @q.xfe.xlo.xq22.qnpn13g2[ic]
 meas tran ic_q22_w min ic_q22 from=5n to=6n
 meas tran vce_q22_w min vce_q22 from=5n to=6n
 meas tran vcemax_q22_w max vce_q22 from=5n to=6n
