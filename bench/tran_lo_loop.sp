@@ -152,13 +152,13 @@ echo lo_tail_step_ma = $&lo_tail_step_ma
 echo lo_step_overshoot_pct = $&lo_step_overshoot_pct
 echo lo_loop_settle_ns = $&lo_loop_settle_ns
 
-* Buffer devices at the end of the run: lowest VCE of those above 10 uA, highest VCE of any
+* Buffer devices at the end of the run: lowest VCE of those above 10 uA on average, highest VCE of any
 setplot tran1
 let vce_low = 10
 let vce_high = 0
 let vce_q1 = v(xfe.xlo.reference_collector) - v(xfe.xlo.reference_emitter)
 let ic_q1 = @q.xfe.xlo.xq1.qnpn13g2[ic]
-meas tran ic_q1_w min ic_q1 from=5n to=6n
+meas tran ic_q1_w avg ic_q1 from=5n to=6n
 meas tran vce_q1_w min vce_q1 from=5n to=6n
 meas tran vcemax_q1_w max vce_q1 from=5n to=6n
 if ic_q1_w > 10u
@@ -167,7 +167,7 @@ if ic_q1_w > 10u
 end
 let vce_q2 = v(xfe.xlo.tail_steer) - v(xfe.xlo.tail_emitter)
 let ic_q2 = @q.xfe.xlo.xq2.qnpn13g2[ic]
-meas tran ic_q2_w min ic_q2 from=5n to=6n
+meas tran ic_q2_w avg ic_q2 from=5n to=6n
 meas tran vce_q2_w min vce_q2 from=5n to=6n
 meas tran vcemax_q2_w max vce_q2 from=5n to=6n
 if ic_q2_w > 10u
@@ -176,7 +176,7 @@ if ic_q2_w > 10u
 end
 let vce_q3 = v(xfe.xlo.follower_emitter) - v(xfe.xlo.sink_emitter)
 let ic_q3 = @q.xfe.xlo.xq3.qnpn13g2[ic]
-meas tran ic_q3_w min ic_q3 from=5n to=6n
+meas tran ic_q3_w avg ic_q3 from=5n to=6n
 meas tran vce_q3_w min vce_q3 from=5n to=6n
 meas tran vcemax_q3_w max vce_q3 from=5n to=6n
 if ic_q3_w > 10u
@@ -185,7 +185,7 @@ if ic_q3_w > 10u
 end
 let vce_q4 = v(xfe.xlo.level_sink) - v(xfe.xlo.level_emitter)
 let ic_q4 = @q.xfe.xlo.xq4.qnpn13g2[ic]
-meas tran ic_q4_w min ic_q4 from=5n to=6n
+meas tran ic_q4_w avg ic_q4 from=5n to=6n
 meas tran vce_q4_w min vce_q4 from=5n to=6n
 meas tran vcemax_q4_w max vce_q4 from=5n to=6n
 if ic_q4_w > 10u
@@ -194,7 +194,7 @@ if ic_q4_w > 10u
 end
 let vce_q5 = v(vcc) - v(xfe.xlo.follower_emitter)
 let ic_q5 = @q.xfe.xlo.xq5.qnpn13g2[ic]
-meas tran ic_q5_w min ic_q5 from=5n to=6n
+meas tran ic_q5_w avg ic_q5 from=5n to=6n
 meas tran vce_q5_w min vce_q5 from=5n to=6n
 meas tran vcemax_q5_w max vce_q5 from=5n to=6n
 if ic_q5_w > 10u
@@ -203,7 +203,7 @@ if ic_q5_w > 10u
 end
 let vce_q6 = v(xfe.xlo.collector_p) - v(xfe.xlo.pair_tail)
 let ic_q6 = @q.xfe.xlo.xq6.qnpn13g2[ic]
-meas tran ic_q6_w min ic_q6 from=5n to=6n
+meas tran ic_q6_w avg ic_q6 from=5n to=6n
 meas tran vce_q6_w min vce_q6 from=5n to=6n
 meas tran vcemax_q6_w max vce_q6 from=5n to=6n
 if ic_q6_w > 10u
@@ -212,7 +212,7 @@ if ic_q6_w > 10u
 end
 let vce_q7 = v(xfe.xlo.collector_n) - v(xfe.xlo.pair_tail)
 let ic_q7 = @q.xfe.xlo.xq7.qnpn13g2[ic]
-meas tran ic_q7_w min ic_q7 from=5n to=6n
+meas tran ic_q7_w avg ic_q7 from=5n to=6n
 meas tran vce_q7_w min vce_q7 from=5n to=6n
 meas tran vcemax_q7_w max vce_q7 from=5n to=6n
 if ic_q7_w > 10u
@@ -221,7 +221,7 @@ if ic_q7_w > 10u
 end
 let vce_q8 = v(xfe.xlo.helper_collector) - v(xfe.xlo.tail_bias)
 let ic_q8 = @q.xfe.xlo.xq8.qnpn13g2[ic]
-meas tran ic_q8_w min ic_q8 from=5n to=6n
+meas tran ic_q8_w avg ic_q8 from=5n to=6n
 meas tran vce_q8_w min vce_q8 from=5n to=6n
 meas tran vcemax_q8_w max vce_q8 from=5n to=6n
 if ic_q8_w > 10u
@@ -230,7 +230,7 @@ if ic_q8_w > 10u
 end
 let vce_q9 = v(xfe.xlo.level_low) - v(xfe.xlo.cascode_emitter)
 let ic_q9 = @q.xfe.xlo.xq9.qnpn13g2[ic]
-meas tran ic_q9_w min ic_q9 from=5n to=6n
+meas tran ic_q9_w avg ic_q9 from=5n to=6n
 meas tran vce_q9_w min vce_q9 from=5n to=6n
 meas tran vcemax_q9_w max vce_q9 from=5n to=6n
 if ic_q9_w > 10u
@@ -239,7 +239,7 @@ if ic_q9_w > 10u
 end
 let vce_q10 = v(vcc) - v(xfe.xlo.detector_peak)
 let ic_q10 = @q.xfe.xlo.xq10.qnpn13g2[ic]
-meas tran ic_q10_w min ic_q10 from=5n to=6n
+meas tran ic_q10_w avg ic_q10 from=5n to=6n
 meas tran vce_q10_w min vce_q10 from=5n to=6n
 meas tran vcemax_q10_w max vce_q10 from=5n to=6n
 if ic_q10_w > 10u
@@ -248,7 +248,7 @@ if ic_q10_w > 10u
 end
 let vce_q11 = v(vcc) - v(xfe.xlo.detector_peak)
 let ic_q11 = @q.xfe.xlo.xq11.qnpn13g2[ic]
-meas tran ic_q11_w min ic_q11 from=5n to=6n
+meas tran ic_q11_w avg ic_q11 from=5n to=6n
 meas tran vce_q11_w min vce_q11 from=5n to=6n
 meas tran vcemax_q11_w max vce_q11 from=5n to=6n
 if ic_q11_w > 10u
@@ -257,7 +257,7 @@ if ic_q11_w > 10u
 end
 let vce_q12 = v(xfe.xlo.detector_low) - v(xfe.xlo.detector_sink_emitter)
 let ic_q12 = @q.xfe.xlo.xq12.qnpn13g2[ic]
-meas tran ic_q12_w min ic_q12 from=5n to=6n
+meas tran ic_q12_w avg ic_q12 from=5n to=6n
 meas tran vce_q12_w min vce_q12 from=5n to=6n
 meas tran vcemax_q12_w max vce_q12 from=5n to=6n
 if ic_q12_w > 10u
@@ -266,7 +266,7 @@ if ic_q12_w > 10u
 end
 let vce_q13 = v(vcc) - v(xfe.xlo.replica)
 let ic_q13 = @q.xfe.xlo.xq13.qnpn13g2[ic]
-meas tran ic_q13_w min ic_q13 from=5n to=6n
+meas tran ic_q13_w avg ic_q13 from=5n to=6n
 meas tran vce_q13_w min vce_q13 from=5n to=6n
 meas tran vcemax_q13_w max vce_q13 from=5n to=6n
 if ic_q13_w > 10u
@@ -275,7 +275,7 @@ if ic_q13_w > 10u
 end
 let vce_q14 = v(xfe.xlo.replica) - v(xfe.xlo.replica_sink_emitter)
 let ic_q14 = @q.xfe.xlo.xq14.qnpn13g2[ic]
-meas tran ic_q14_w min ic_q14 from=5n to=6n
+meas tran ic_q14_w avg ic_q14 from=5n to=6n
 meas tran vce_q14_w min vce_q14 from=5n to=6n
 meas tran vcemax_q14_w max vce_q14 from=5n to=6n
 if ic_q14_w > 10u
@@ -284,7 +284,7 @@ if ic_q14_w > 10u
 end
 let vce_q15 = v(xfe.xlo.error_p) - v(xfe.xlo.error_tail)
 let ic_q15 = @q.xfe.xlo.xq15.qnpn13g2[ic]
-meas tran ic_q15_w min ic_q15 from=5n to=6n
+meas tran ic_q15_w avg ic_q15 from=5n to=6n
 meas tran vce_q15_w min vce_q15 from=5n to=6n
 meas tran vcemax_q15_w max vce_q15 from=5n to=6n
 if ic_q15_w > 10u
@@ -293,7 +293,7 @@ if ic_q15_w > 10u
 end
 let vce_q16 = v(xfe.xlo.error_n) - v(xfe.xlo.error_tail)
 let ic_q16 = @q.xfe.xlo.xq16.qnpn13g2[ic]
-meas tran ic_q16_w min ic_q16 from=5n to=6n
+meas tran ic_q16_w avg ic_q16 from=5n to=6n
 meas tran vce_q16_w min vce_q16 from=5n to=6n
 meas tran vcemax_q16_w max vce_q16 from=5n to=6n
 if ic_q16_w > 10u
@@ -302,7 +302,7 @@ if ic_q16_w > 10u
 end
 let vce_q17 = v(xfe.xlo.control_p) - v(xfe.xlo.control_tail)
 let ic_q17 = @q.xfe.xlo.xq17.qnpn13g2[ic]
-meas tran ic_q17_w min ic_q17 from=5n to=6n
+meas tran ic_q17_w avg ic_q17 from=5n to=6n
 meas tran vce_q17_w min vce_q17 from=5n to=6n
 meas tran vcemax_q17_w max vce_q17 from=5n to=6n
 if ic_q17_w > 10u
@@ -311,7 +311,7 @@ if ic_q17_w > 10u
 end
 let vce_q18 = v(xfe.xlo.control_n) - v(xfe.xlo.control_tail)
 let ic_q18 = @q.xfe.xlo.xq18.qnpn13g2[ic]
-meas tran ic_q18_w min ic_q18 from=5n to=6n
+meas tran ic_q18_w avg ic_q18 from=5n to=6n
 meas tran vce_q18_w min vce_q18 from=5n to=6n
 meas tran vcemax_q18_w max vce_q18 from=5n to=6n
 if ic_q18_w > 10u
@@ -320,7 +320,7 @@ if ic_q18_w > 10u
 end
 let vce_q19 = v(xfe.xlo.control_tail) - v(xfe.xlo.control_sink_emitter)
 let ic_q19 = @q.xfe.xlo.xq19.qnpn13g2[ic]
-meas tran ic_q19_w min ic_q19 from=5n to=6n
+meas tran ic_q19_w avg ic_q19 from=5n to=6n
 meas tran vce_q19_w min vce_q19 from=5n to=6n
 meas tran vcemax_q19_w max vce_q19 from=5n to=6n
 if ic_q19_w > 10u
@@ -329,7 +329,7 @@ if ic_q19_w > 10u
 end
 let vce_q20 = v(xfe.xlo.pair_tail) - v(xfe.xlo.tail_steer)
 let ic_q20 = @q.xfe.xlo.xq20.qnpn13g2[ic]
-meas tran ic_q20_w min ic_q20 from=5n to=6n
+meas tran ic_q20_w avg ic_q20 from=5n to=6n
 meas tran vce_q20_w min vce_q20 from=5n to=6n
 meas tran vcemax_q20_w max vce_q20 from=5n to=6n
 if ic_q20_w > 10u
@@ -338,7 +338,7 @@ if ic_q20_w > 10u
 end
 let vce_q21 = v(xfe.xlo.tail_dump) - v(xfe.xlo.tail_steer)
 let ic_q21 = @q.xfe.xlo.xq21.qnpn13g2[ic]
-meas tran ic_q21_w min ic_q21 from=5n to=6n
+meas tran ic_q21_w avg ic_q21 from=5n to=6n
 meas tran vce_q21_w min vce_q21 from=5n to=6n
 meas tran vcemax_q21_w max vce_q21 from=5n to=6n
 if ic_q21_w > 10u
@@ -347,13 +347,16 @@ if ic_q21_w > 10u
 end
 let vce_q22 = v(vcc) - v(xfe.xlo.tail_dump)
 let ic_q22 = @q.xfe.xlo.xq22.qnpn13g2[ic]
-meas tran ic_q22_w min ic_q22 from=5n to=6n
+meas tran ic_q22_w avg ic_q22 from=5n to=6n
 meas tran vce_q22_w min vce_q22 from=5n to=6n
 meas tran vcemax_q22_w max vce_q22 from=5n to=6n
 if ic_q22_w > 10u
   let vce_low = min(vce_low, vce_q22_w)
   let vce_high = max(vce_high, vcemax_q22_w)
 end
+let buffer = ic_q1_w + ic_q2_w + ic_q3_w + ic_q4_w + ic_q8_w + ic_q12_w + ic_q14_w + ic_q15_w + ic_q16_w + ic_q19_w
+let lo_buffer_ma = buffer * 1e3
+echo lo_buffer_ma = $&lo_buffer_ma
 let lo_vce_min_v = vce_low
 let lo_vce_max_v = vce_high
 echo lo_vce_min_v = $&lo_vce_min_v
