@@ -210,10 +210,10 @@ C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=C14 model=cap_cmim w=18e-6 l=18e-
 C {lab_pin.sym} 2400 -430 0 0 {name=l209 lab=detector_peak}
 C {lab_pin.sym} 2400 -370 0 0 {name=l210 lab=gnd}
 T {hold, 0.5 pF, pole near 2.4 GHz at 0.2 mA} 2440 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 -400 0 0 {name=R18 w=1e-6 l=0.71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -400 0 0 {name=R18 w=1e-6 l=0.64e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -430 0 0 {name=l211 lab=detector_peak}
 C {lab_pin.sym} 2700 -370 0 0 {name=l212 lab=detector_low}
-T {0.22 kohm, set point, 44 mV at the flat 0.2 mA holds 0.52 V pp at tt} 2740 -465 0 0 0.2 0.2 {}
+T {0.2 kohm, set point, 40 mV at the flat 0.2 mA; 0.22 kohm held 0.584 V pp at fast} 2740 -465 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2700 -100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 2720 -130 0 1 {name=l213 lab=detector_low}
 C {lab_pin.sym} 2680 -100 0 0 {name=l214 lab=tail_bias}
