@@ -27,12 +27,11 @@ C {lab_pin.sym} 320 570 0 1 {name=l14 lab=tail_steer}
 C {lab_pin.sym} 280 600 0 0 {name=l15 lab=tail_bias}
 C {lab_pin.sym} 320 630 0 1 {name=l16 lab=tail_emitter}
 C {lab_pin.sym} 320 600 0 1 {name=l17 lab=gnd}
-T {tail and loop clamp, about 13.5 mA flat, Nx=10 for 1.3 mA per emitter} 340 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tail and loop clamp, about 13 mA flat, Nx=10 for 1.3 mA per emitter} 340 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 680 0 0 {name=l18 lab=tail_emitter}
 C {lab_pin.sym} 320 740 0 0 {name=l19 lab=gnd}
-T {8.5 ohm, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.3 mA per emitter;
-smaller than the old 10 ohm, so the clamp holds the slow corner's swing} 360 645 0 0 0.2 0.2 {}
+T {9 ohm, 0.12 V, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.3 mA per emitter; 10% above the old 10 ohm for the slow corners' clamp} 360 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 620 570 0 1 {name=l20 lab=follower_emitter}
 C {lab_pin.sym} 580 600 0 0 {name=l21 lab=tail_bias}
@@ -210,10 +209,10 @@ C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=C14 model=cap_cmim w=18e-6 l=18e-
 C {lab_pin.sym} 2400 -430 0 0 {name=l209 lab=detector_peak}
 C {lab_pin.sym} 2400 -370 0 0 {name=l210 lab=gnd}
 T {hold, 0.5 pF, pole near 2.4 GHz at 0.2 mA} 2440 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 -400 0 0 {name=R18 w=1e-6 l=0.64e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -400 0 0 {name=R18 w=1e-6 l=0.71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -430 0 0 {name=l211 lab=detector_peak}
 C {lab_pin.sym} 2700 -370 0 0 {name=l212 lab=detector_low}
-T {0.2 kohm, set point, 40 mV at the flat 0.2 mA; 0.22 kohm held 0.584 V pp at fast} 2740 -465 0 0 0.2 0.2 {}
+T {0.22 kohm, set point, 44 mV at the flat 0.2 mA holds 0.52 V pp at tt} 2740 -465 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2700 -100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 2720 -130 0 1 {name=l213 lab=detector_low}
 C {lab_pin.sym} 2680 -100 0 0 {name=l214 lab=tail_bias}
@@ -310,13 +309,13 @@ C {lab_pin.sym} 3080 900 0 0 {name=l268 lab=control_p}
 C {lab_pin.sym} 3120 930 0 1 {name=l269 lab=tail_steer}
 C {lab_pin.sym} 3120 900 0 1 {name=l270 lab=gnd}
 T {steers the tail to the pair} 3140 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3400 900 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 3400 900 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3420 870 0 1 {name=l271 lab=tail_dump}
 C {lab_pin.sym} 3380 900 0 0 {name=l272 lab=control_n}
 C {lab_pin.sym} 3420 930 0 1 {name=l273 lab=tail_steer}
 C {lab_pin.sym} 3420 900 0 1 {name=l274 lab=gnd}
-T {steers the rest away, Nx=2 against Q20's 8 so the clamp at slow loses little to it} 3440 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3400 600 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=2}
+T {steers the rest away} 3440 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3400 600 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3420 570 0 1 {name=l275 lab=vcc}
 C {lab_pin.sym} 3380 600 0 0 {name=l276 lab=vcc}
 C {lab_pin.sym} 3420 630 0 1 {name=l277 lab=tail_dump}
