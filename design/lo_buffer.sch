@@ -291,7 +291,7 @@ T {1.1 kohm} 3290 735 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3100 100 0 0 {name=R26 w=0.5e-6 l=0.81e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3100 70 0 0 {name=l259 lab=control_top}
 C {lab_pin.sym} 3100 130 0 0 {name=l260 lab=control_p}
-T {0.5 kohm, 0.1 V range reaches the clamp and little beyond, so the start winds up little} 3140 35 0 0 0.2 0.2 {}
+T {0.5 kohm, a 0.1 V range, small because the loop starts from its rail} 3140 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3400 100 0 0 {name=R27 w=0.5e-6 l=0.81e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 70 0 0 {name=l261 lab=control_top}
 C {lab_pin.sym} 3400 130 0 0 {name=l262 lab=control_n}
@@ -321,3 +321,11 @@ C {lab_pin.sym} 3380 600 0 0 {name=l276 lab=vcc}
 C {lab_pin.sym} 3420 630 0 1 {name=l277 lab=tail_dump}
 C {lab_pin.sym} 3420 600 0 1 {name=l278 lab=gnd}
 T {diode, holds Q21's VCE near 0.7 V} 3440 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 500 0 0 {name=R29 w=0.5e-6 l=97.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1650 470 0 0 {name=l301 lab=detector_low}
+C {lab_pin.sym} 1650 530 0 0 {name=l302 lab=error_tail}
+T {50 kohm across each first-stage base and emitter. In pd their bases are open with vcc on the collectors,
+and Q16 broke down and drew 158 uA at fast} 1690 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2450 500 0 0 {name=R30 w=0.5e-6 l=97.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2450 470 0 0 {name=l303 lab=replica}
+C {lab_pin.sym} 2450 530 0 0 {name=l304 lab=error_tail}
