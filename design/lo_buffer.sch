@@ -27,11 +27,11 @@ C {lab_pin.sym} 320 570 0 1 {name=l14 lab=tail_steer}
 C {lab_pin.sym} 280 600 0 0 {name=l15 lab=tail_bias}
 C {lab_pin.sym} 320 630 0 1 {name=l16 lab=tail_emitter}
 C {lab_pin.sym} 320 600 0 1 {name=l17 lab=gnd}
-T {tail and loop clamp, about 13 mA flat, Nx=10 for 1.3 mA per emitter} 340 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tail and loop clamp, about 15 mA flat, Nx=10 for 1.5 mA per emitter} 340 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.32e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 680 0 0 {name=l18 lab=tail_emitter}
 C {lab_pin.sym} 320 740 0 0 {name=l19 lab=gnd}
-T {9 ohm, 0.12 V, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.3 mA per emitter; 10% above the old 10 ohm for the slow corners' clamp} 360 645 0 0 0.2 0.2 {}
+T {7.6 ohm, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.5 mA per emitter; the clamp is set by the slow corners' swing and the current budget at tt} 360 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 620 570 0 1 {name=l20 lab=follower_emitter}
 C {lab_pin.sym} 580 600 0 0 {name=l21 lab=tail_bias}
@@ -288,21 +288,21 @@ C {sg13g2_pr/rppd.sym} 3250 800 0 0 {name=R25 w=0.5e-6 l=1.96e-6 model=rppd body
 C {lab_pin.sym} 3250 770 0 0 {name=l257 lab=control_sink_emitter}
 C {lab_pin.sym} 3250 830 0 0 {name=l258 lab=gnd}
 T {1.1 kohm} 3290 735 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3100 100 0 0 {name=R26 w=0.5e-6 l=0.81e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3100 100 0 0 {name=R26 w=0.5e-6 l=1.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3100 70 0 0 {name=l259 lab=control_top}
 C {lab_pin.sym} 3100 130 0 0 {name=l260 lab=control_p}
-T {0.5 kohm, a 0.1 V range, small because the loop starts from its rail} 3140 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3400 100 0 0 {name=R27 w=0.5e-6 l=0.81e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {1 kohm, a 0.2 V range, so Q21 turns fully off against Q20's ohmic drop at the rail} 3140 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 100 0 0 {name=R27 w=0.5e-6 l=1.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 70 0 0 {name=l261 lab=control_top}
 C {lab_pin.sym} 3400 130 0 0 {name=l262 lab=control_n}
-C {sg13g2_pr/rppd.sym} 3700 100 0 0 {name=R28 w=0.5e-6 l=6.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 100 0 0 {name=R28 w=0.5e-6 l=6.29e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 70 0 0 {name=l263 lab=vcc}
 C {lab_pin.sym} 3700 130 0 0 {name=l264 lab=control_top}
-T {3.6 kohm, control near vcc - 0.77 V, splits the tail's VCE between Q20 and Q2} 3740 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3700 -200 0 0 {name=C15 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+T {3.35 kohm, control near vcc - 0.77 V when balanced, splits the tail's VCE between Q20 and Q2} 3740 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 -200 0 0 {name=C15 model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -230 0 0 {name=l265 lab=control_p}
 C {lab_pin.sym} 3700 -170 0 0 {name=l266 lab=control_n}
-T {loop pole, about 3 pF across the outputs} 3740 -265 0 0 0.2 0.2 {}
+T {loop pole, about 1.5 pF across the outputs, halved with the doubled range to keep the wind-up} 3740 -265 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3100 900 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 3120 870 0 1 {name=l267 lab=pair_tail}
 C {lab_pin.sym} 3080 900 0 0 {name=l268 lab=control_p}
