@@ -27,11 +27,11 @@ C {lab_pin.sym} 320 570 0 1 {name=l14 lab=tail_steer}
 C {lab_pin.sym} 280 600 0 0 {name=l15 lab=tail_bias}
 C {lab_pin.sym} 320 630 0 1 {name=l16 lab=tail_emitter}
 C {lab_pin.sym} 320 600 0 1 {name=l17 lab=gnd}
-T {tail and loop clamp, about 15 mA flat, Nx=10 for 1.5 mA per emitter} 340 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.32e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tail and loop clamp, about 15 mA flat, Nx=10 for 1.5 mA per emitter at tt} 340 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 680 0 0 {name=l18 lab=tail_emitter}
 C {lab_pin.sym} 320 740 0 0 {name=l19 lab=gnd}
-T {7.6 ohm, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.5 mA per emitter; the clamp is set by the slow corners' swing and the current budget at tt} 360 645 0 0 0.2 0.2 {}
+T {6.8 ohm, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.5 mA per emitter; the clamp is set by the slow corners' swing and the current budget at tt} 360 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 620 570 0 1 {name=l20 lab=follower_emitter}
 C {lab_pin.sym} 580 600 0 0 {name=l21 lab=tail_bias}
