@@ -24,16 +24,16 @@ so the buffer still draws nothing in power-down. No new port or bias level is ne
 | R29, R30 | 50 kohm | across each first-stage base and emitter, so no base is open in power-down |
 | R22, R23, R24 | 2.4 kohm loads, 2.2 kohm common | gain of about 9, outputs near vcc - 0.68 V for the second stage's headroom |
 | Q17, Q18, Q19, R25 | Nx = 1, sink Nx = 2 with 1.1 kohm | second stage, 0.2 mA |
-| R26, R27, R28 | 0.5 kohm loads, 3.6 kohm common | a 0.1 V range, outputs near vcc - 0.77 V |
-| C15 | cap_cmim 45 x 45 um, about 3 pF | the loop's dominant pole, across the second stage's outputs |
+| R26, R27, R28 | 1 kohm loads, 3.35 kohm common | a 0.2 V range, outputs near vcc - 0.77 V when balanced |
+| C15 | cap_cmim 32 x 32 um, about 1.5 pF | the loop's dominant pole, across the second stage's outputs |
 | Q20 | Nx = 8 | steers the tail to the pair, and splits the tail's VCE with Q2 |
 | Q21, Q22 | Nx = 4 each | steer the rest to a diode from vcc, which holds Q21 near 0.7 V |
-| R2 | 20 x 0.40 um (was 0.46 um) | the clamp, 10% above the old fixed tail |
+| R2 | 20 x 0.27 um (was 0.46 um before the loop) | the clamp, 15.0 mA at tt, set by the buffer's current budget |
 
-The set point is a flat current in an rppd, as the plan asks. The first stage has a resistor tail, since its inputs
-sit only two VBE above ground and a mirror there would have less than 0.4 V. The second stage's range is kept small
-(0.1 V across 0.5 kohm) because the loop starts from that rail. A wider range gives more gain but also a longer
-wind-up.
+The set point is a flat current in an rppd. The first stage has a resistor tail, since its inputs sit only two VBE
+above ground and a mirror there would have less than 0.4 V. The second stage swings 0.2 V (0.2 mA in 1 kohm), so
+that Q21 turns off at the rail against the ohmic drop of Q20 at 12 mA. C15 was halved with that change to keep the
+slew from the rail to the balance point about as before.
 
 Note that the detector sits on lop and lon, ahead of the feeds, not on the quad bases. At tt lop carries 0.471 V pp
 when lop_core carries 0.512 V pp, and the ratio moves with the corner.
@@ -114,6 +114,51 @@ small numbers. The swing at slow fell 4% with the 1 dB step, where tt's moved by
 `signoff sim signoff/rawmix.toml pd --corner fast -j 1 --out /tmp/lo/v7_pd_fast` on 6dd612b read 0.155 uA with the LO
 off and 0.153 uA with it running.
 
+### Second attempt: full tail at the rail, higher clamp
+
+The first cut ended on its rail at slow with about 1 mA still in Q21, and its clamp gave slow less swing than the
+fixed tail had. We doubled the second stage's range to 0.2 V (R26 and R27 at 1 kohm, R28 at 3.35 kohm so the
+balanced outputs stay near vcc - 0.77 V), halved C15 and raised the clamp in two steps, R2 at 0.32 um (c681356) and
+then 0.27 um (42504a2). Every run is `signoff sim sweeps/sensitivity.toml BENCH --corner NAME -j 1 --out
+/tmp/lo2/FOLDER`, pd excepted:
+
+| Corner | Bench, commit, folder | Swing (V pp) | Q2 (mA) | Pair (mA) | Pair VCE (V) | Lowest VCE, buffer (V) | Buffer (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | loloop, c681356, a1_loloop_tt | 0.529 | 14.22 | 10.09 | 1.392 | 0.489 (Q20) | 18.37 |
+| slow_hot_low | loswing, c681356, a1_loswing_shl | 0.360 | 12.27 | 11.91 | 1.432 | | |
+| tt | loloop, 42504a2, a2_loloop_tt | 0.534 | 15.00 | 10.18 | 1.396 | 0.496 (Q20) | 19.16 |
+| slow | loloop, 42504a2, a2_loloop_slow | 0.438 | 12.88 | 12.57 | 1.418 | 0.420 (Q20) | 16.54 |
+| fast | loloop, 42504a2, a2_loloop_fast | 0.616 | 18.03 | 14.21 | 1.509 | 0.516 (Q20) | 22.91 |
+| slow_hot_low | loswing, 42504a2, a2_loswing_shl | 0.373 | 12.91 | 12.47 | 1.447 | | |
+| fast_cold_high | loswing, 42504a2, a2_loswing_fch | 0.524 | 17.53 | 11.69 | 1.465 | | |
+
+The start and step of the same loloop runs on 42504a2:
+
+| Corner | Start overshoot | Start settled to 0.5% | Step settled to 0.5% | Step overshoot |
+|---|---|---|---|---|
+| tt | 40.1% | not within 3 ns (2.99 ns printed) | 0.50 ns | 10.0% |
+| slow | 7.1% | 0.49 ns | 0.14 ns | 5.8% of a 0.067 mA step |
+| fast | 27.6% | 2.27 ns | 0.50 ns | 0.7% |
+
+The bench counts the start against the mean of 2.5 to 3 ns, so 2.99 ns means that the last window before the step
+is still off by more than 0.5%. On c681356 tt read the same (35.1% overshoot). The tt start is therefore longer
+than 3 ns, and loloop as it stands can't say whether it is within the row's 5 ns.
+
+`signoff sim signoff/rawmix.toml pd --corner fast -j 1 --out /tmp/lo2/a2_pd_fast` on 42504a2 read 0.155 uA with
+the LO off and 0.153 uA with it running. fast_hot_low was not run on 42504a2.
+
+The wider range works at slow, where Q21 now carries 0.21 mA of 12.9 mA, against about 1 mA before. The swing at
+slow rose from 0.372 to 0.438 V pp. At slow_hot_low 0.44 mA still reaches Q21 and the swing is 0.373 V pp, so
+the rail is not reached fully there either (lo_control_v 0.142 V of the 0.2 V range).
+
+The swing at slow_hot_low is linear in the pair's current, about 30 mV per mA in every run (0.318 V at 10.15 mA,
+0.360 V at 11.91 mA, 0.373 V at 12.47 mA). 0.42 V pp would need 13.9 mA in the pair, and Q2 at slow_hot_low carries
+86% of its tt value, so Q2 would need about 16.2 mA at tt and the buffer about 20.4 mA, over the 19.5 mA budget.
+The clamp alone can't meet the target, and a tail whose current rises at the slow, hot corners is needed.
+
+The fast corner got worse with the higher clamp. Its loop settles at 0.616 V pp with 14.2 mA in the pair, where the
+first cut held 0.584 V pp with 13.4 mA, and the pair's highest VCE is 1.509 V, over 1.5 V.
+
 ## Failures on the way
 
 ### The loop sat on its clamp
@@ -149,15 +194,18 @@ on both sides.
 
 ## Open
 
-- Slow and slow_hot_low are below the window, and below their swing before the loop (0.372 against 0.402 V pp,
-  0.318 against 0.349 V pp), so row lo_swing (at least 0.4 V) will fail at slow. The loop ends on its rail there,
-  yet 0.9 to 1.2 mA still flows in Q21. At slow the tail would need about 12.9 mA in the pair where the clamp gives
-  11.3 mA, which at tt would be about 15 mA in Q2, beyond the current budget.
+- On 42504a2 slow reads 0.438 V pp, but slow_hot_low reads 0.373 V pp, still below row lo_swing's 0.4 V and the
+  0.42 V asked of this loop. Within the tt budget of 19.5 mA the clamp can't give more, so the tail's current must
+  rise at the slow, hot corners by some other means.
+- Fast now settles at 0.616 V pp, above the 0.57 V window, and its pair reads 1.509 V, over 1.5 V. The cause was
+  not found in the time given. A lower clamp brings fast back (0.584 V pp at 0.40 um) but costs slow_hot_low.
+- The tt start takes longer than 3 ns with the 0.2 V range and 1.5 pF (40% overshoot), where the first cut took
+  2.40 ns. loloop should look past 3 ns at the start before the step is trusted as a settling figure.
 - The loop holds a given reading of its detector, and that reading falls with temperature and moves with the
-  passive corner, so fast settles at 0.584 V pp and tt at 0.512 V pp. A set point that falls with temperature (for
+  passive corner, so on 6dd612b fast settled at 0.584 V pp and tt at 0.517 V pp. A set point that falls with temperature (for
   example a replica run at a higher density than the detector, so that it subtracts Vt ln N) and a detector on the
   quad bases themselves, through a port of the core, would both narrow the spread.
-- Q8 reads 1.52 V at fast in loloop (2.625 V, 70 C). It is not a device the loop changed.
+- Q8 reads 1.52 V at fast in loloop (2.625 V, 70 C), 1.514 V on 42504a2. It is not a device the loop changed.
 - The tail is not cascoded from a ground-referred level. Q20 now splits the tail's VCE while converting, but on the
   pd edges its base follows the second stage's outputs up to near vcc, so Q2 still sees about vcc - 0.8 V.
 - The loop's phase margin is not measured by an AC run. The step overshoot and the start are the evidence.
