@@ -26,7 +26,6 @@ Rc0 codesrc code0 500
 
 .save v(xfe.lop_core) v(xfe.lon_core) @q.xfe.xlo.xq2.qnpn13g2[ic]
 .save v(xfe.xlo.collector_p) v(xfe.xlo.collector_n) v(xfe.xlo.pair_tail)
-.save v(xfe.xlo.control_p) v(xfe.xlo.control_n) @q.xfe.xlo.xq20.qnpn13g2[ic]
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
 * temperature sweep up from 0 C (rawmix/start.py)
@@ -37,23 +36,17 @@ Rc0 codesrc code0 500
 .control
 * Trapezoidal integration: Gear damps the 94 GHz tanks at this step
 option method=trap
-tran 0.4p 3.5n 2.5n
+tran 0.4p 3n 1.5n
 let vlo = v(xfe.lop_core) - v(xfe.lon_core)
-meas tran lo_swing_vpp pp vlo from=2.5n to=3.5n
+meas tran lo_swing_vpp pp vlo from=1.5n to=3n
 let lo_tail = @q.xfe.xlo.xq2.qnpn13g2[ic] * 1e3
-meas tran lo_tail_ma avg lo_tail from=2.5n to=3.5n
-
-* Amplitude loop: its control across the second stage and the share of the tail that reaches the pair
-let lo_control = v(xfe.xlo.control_p) - v(xfe.xlo.control_n)
-meas tran lo_control_v avg lo_control from=2.5n to=3.5n
-let lo_pair = @q.xfe.xlo.xq20.qnpn13g2[ic] * 1e3
-meas tran lo_pair_ma avg lo_pair from=2.5n to=3.5n
+meas tran lo_tail_ma avg lo_tail from=1.5n to=3n
 
 * LO pair, highest VCE of each side
 let vce_p = v(xfe.xlo.collector_p) - v(xfe.xlo.pair_tail)
 let vce_n = v(xfe.xlo.collector_n) - v(xfe.xlo.pair_tail)
-meas tran lo_vce_p_v max vce_p from=2.5n to=3.5n
-meas tran lo_vce_n_v max vce_n from=2.5n to=3.5n
+meas tran lo_vce_p_v max vce_p from=1.5n to=3n
+meas tran lo_vce_n_v max vce_n from=1.5n to=3n
 .endc
 
 .end

@@ -23,15 +23,15 @@ C {lab_pin.sym} 20 680 0 0 {name=l12 lab=reference_emitter}
 C {lab_pin.sym} 20 740 0 0 {name=l13 lab=gnd}
 T {0.86 kohm, carries ilo and R14's VBE share, 0.22 V} 60 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 320 570 0 1 {name=l14 lab=tail_steer}
+C {lab_pin.sym} 320 570 0 1 {name=l14 lab=pair_tail}
 C {lab_pin.sym} 280 600 0 0 {name=l15 lab=tail_bias}
 C {lab_pin.sym} 320 630 0 1 {name=l16 lab=tail_emitter}
 C {lab_pin.sym} 320 600 0 1 {name=l17 lab=gnd}
-T {tail and loop clamp, about 15 mA flat, Nx=10 for 1.5 mA per emitter at tt} 340 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {pair tail, 12.8 mA flat, Nx=10 for 1.3 mA per emitter} 340 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 710 0 0 {name=R2 w=20e-6 l=0.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 680 0 0 {name=l18 lab=tail_emitter}
 C {lab_pin.sym} 320 740 0 0 {name=l19 lab=gnd}
-T {6.8 ohm, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.5 mA per emitter; the clamp is set by the slow corners' swing and the current budget at tt} 360 645 0 0 0.2 0.2 {}
+T {10 ohm, 0.13 V, the rest of R1's 0.22 V is the VBE step from 0.1 to 1.3 mA per emitter} 360 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 620 570 0 1 {name=l20 lab=follower_emitter}
 C {lab_pin.sym} 580 600 0 0 {name=l21 lab=tail_bias}
@@ -193,139 +193,3 @@ C {sg13g2_pr/rppd.sym} -450 450 0 0 {name=R16 w=0.5e-6 l=1.8e-6 model=rppd body=
 C {lab_pin.sym} -450 420 0 0 {name=l103 lab=vcc}
 C {lab_pin.sym} -450 480 0 0 {name=l104 lab=helper_collector}
 T {1 kohm, takes 0.18 V off Q8's VCE, its emitter is only a VBE and 0.22 V above ground} -410 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 -400 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 -430 0 1 {name=l201 lab=vcc}
-C {lab_pin.sym} 1780 -400 0 0 {name=l202 lab=lop}
-C {lab_pin.sym} 1820 -370 0 1 {name=l203 lab=detector_peak}
-C {lab_pin.sym} 1820 -400 0 1 {name=l204 lab=gnd}
-T {detector follower on lop} 1840 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 -400 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 -430 0 1 {name=l205 lab=vcc}
-C {lab_pin.sym} 2080 -400 0 0 {name=l206 lab=lon}
-C {lab_pin.sym} 2120 -370 0 1 {name=l207 lab=detector_peak}
-C {lab_pin.sym} 2120 -400 0 1 {name=l208 lab=gnd}
-T {detector follower on lon} 2140 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=C14 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -430 0 0 {name=l209 lab=detector_peak}
-C {lab_pin.sym} 2400 -370 0 0 {name=l210 lab=gnd}
-T {hold, 0.5 pF, pole near 2.4 GHz at 0.2 mA} 2440 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 -400 0 0 {name=R18 w=1e-6 l=0.71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -430 0 0 {name=l211 lab=detector_peak}
-C {lab_pin.sym} 2700 -370 0 0 {name=l212 lab=detector_low}
-T {0.22 kohm, set point, 44 mV at the flat 0.2 mA holds 0.52 V pp at tt} 2740 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2700 -100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2720 -130 0 1 {name=l213 lab=detector_low}
-C {lab_pin.sym} 2680 -100 0 0 {name=l214 lab=tail_bias}
-C {lab_pin.sym} 2720 -70 0 1 {name=l215 lab=detector_sink_emitter}
-C {lab_pin.sym} 2720 -100 0 1 {name=l216 lab=gnd}
-T {detector sink, 0.2 mA} 2740 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 100 0 0 {name=R19 w=0.5e-6 l=1.96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 70 0 0 {name=l217 lab=detector_sink_emitter}
-C {lab_pin.sym} 2700 130 0 0 {name=l218 lab=gnd}
-T {1.1 kohm, 0.22 V like R1} 2740 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 -100 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 -130 0 1 {name=l219 lab=vcc}
-C {lab_pin.sym} 1780 -100 0 0 {name=l220 lab=vquad}
-C {lab_pin.sym} 1820 -70 0 1 {name=l221 lab=replica}
-C {lab_pin.sym} 1820 -100 0 1 {name=l222 lab=gnd}
-T {replica follower at the quad-base level, same density as Q10 and Q11} 1840 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 -100 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 -130 0 1 {name=l223 lab=replica}
-C {lab_pin.sym} 2080 -100 0 0 {name=l224 lab=tail_bias}
-C {lab_pin.sym} 2120 -70 0 1 {name=l225 lab=replica_sink_emitter}
-C {lab_pin.sym} 2120 -100 0 1 {name=l226 lab=gnd}
-T {replica sink, 0.1 mA} 2140 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 100 0 0 {name=R20 w=0.5e-6 l=4.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 70 0 0 {name=l227 lab=replica_sink_emitter}
-C {lab_pin.sym} 2100 130 0 0 {name=l228 lab=gnd}
-T {2.2 kohm} 2140 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 270 0 1 {name=l229 lab=error_p}
-C {lab_pin.sym} 1780 300 0 0 {name=l230 lab=detector_low}
-C {lab_pin.sym} 1820 330 0 1 {name=l231 lab=error_tail}
-C {lab_pin.sym} 1820 300 0 1 {name=l232 lab=gnd}
-T {error amplifier, first stage} 1840 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 300 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 270 0 1 {name=l233 lab=error_n}
-C {lab_pin.sym} 2080 300 0 0 {name=l234 lab=replica}
-C {lab_pin.sym} 2120 330 0 1 {name=l235 lab=error_tail}
-C {lab_pin.sym} 2120 300 0 1 {name=l236 lab=gnd}
-T {} 2140 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1950 500 0 0 {name=R21 w=0.5e-6 l=5.13e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1950 470 0 0 {name=l237 lab=error_tail}
-C {lab_pin.sym} 1950 530 0 0 {name=l238 lab=gnd}
-T {2.75 kohm, about 0.2 mA} 1990 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 100 0 0 {name=R22 w=0.5e-6 l=4.53e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 70 0 0 {name=l239 lab=error_top}
-C {lab_pin.sym} 1800 130 0 0 {name=l240 lab=error_p}
-T {2.4 kohm, gain of about 9} 1840 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1950 100 0 0 {name=R23 w=0.5e-6 l=4.53e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1950 70 0 0 {name=l241 lab=error_top}
-C {lab_pin.sym} 1950 130 0 0 {name=l242 lab=error_n}
-C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=R24 w=0.5e-6 l=4.15e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 70 0 0 {name=l243 lab=vcc}
-C {lab_pin.sym} 2400 130 0 0 {name=l244 lab=error_top}
-T {2.2 kohm, outputs near vcc - 0.68 V for the second stage's headroom} 2440 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3100 300 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3120 270 0 1 {name=l245 lab=control_p}
-C {lab_pin.sym} 3080 300 0 0 {name=l246 lab=error_n}
-C {lab_pin.sym} 3120 330 0 1 {name=l247 lab=control_tail}
-C {lab_pin.sym} 3120 300 0 1 {name=l248 lab=gnd}
-T {error amplifier, second stage, holds the loop's pole} 3140 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3400 300 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3420 270 0 1 {name=l249 lab=control_n}
-C {lab_pin.sym} 3380 300 0 0 {name=l250 lab=error_p}
-C {lab_pin.sym} 3420 330 0 1 {name=l251 lab=control_tail}
-C {lab_pin.sym} 3420 300 0 1 {name=l252 lab=gnd}
-T {} 3440 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3250 600 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 3270 570 0 1 {name=l253 lab=control_tail}
-C {lab_pin.sym} 3230 600 0 0 {name=l254 lab=tail_bias}
-C {lab_pin.sym} 3270 630 0 1 {name=l255 lab=control_sink_emitter}
-C {lab_pin.sym} 3270 600 0 1 {name=l256 lab=gnd}
-T {second stage sink, 0.2 mA} 3290 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3250 800 0 0 {name=R25 w=0.5e-6 l=1.96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3250 770 0 0 {name=l257 lab=control_sink_emitter}
-C {lab_pin.sym} 3250 830 0 0 {name=l258 lab=gnd}
-T {1.1 kohm} 3290 735 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3100 100 0 0 {name=R26 w=0.5e-6 l=1.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3100 70 0 0 {name=l259 lab=control_top}
-C {lab_pin.sym} 3100 130 0 0 {name=l260 lab=control_p}
-T {1 kohm, a 0.2 V range, so Q21 turns fully off against Q20's ohmic drop at the rail} 3140 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3400 100 0 0 {name=R27 w=0.5e-6 l=1.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3400 70 0 0 {name=l261 lab=control_top}
-C {lab_pin.sym} 3400 130 0 0 {name=l262 lab=control_n}
-C {sg13g2_pr/rppd.sym} 3700 100 0 0 {name=R28 w=0.5e-6 l=6.29e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3700 70 0 0 {name=l263 lab=vcc}
-C {lab_pin.sym} 3700 130 0 0 {name=l264 lab=control_top}
-T {3.35 kohm, control near vcc - 0.77 V when balanced, splits the tail's VCE between Q20 and Q2} 3740 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3700 -200 0 0 {name=C15 model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 -230 0 0 {name=l265 lab=control_p}
-C {lab_pin.sym} 3700 -170 0 0 {name=l266 lab=control_n}
-T {loop pole, about 1.5 pF across the outputs, halved with the doubled range to keep the wind-up} 3740 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3100 900 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 3120 870 0 1 {name=l267 lab=pair_tail}
-C {lab_pin.sym} 3080 900 0 0 {name=l268 lab=control_p}
-C {lab_pin.sym} 3120 930 0 1 {name=l269 lab=tail_steer}
-C {lab_pin.sym} 3120 900 0 1 {name=l270 lab=gnd}
-T {steers the tail to the pair} 3140 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3400 900 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 3420 870 0 1 {name=l271 lab=tail_dump}
-C {lab_pin.sym} 3380 900 0 0 {name=l272 lab=control_n}
-C {lab_pin.sym} 3420 930 0 1 {name=l273 lab=tail_steer}
-C {lab_pin.sym} 3420 900 0 1 {name=l274 lab=gnd}
-T {steers the rest away} 3440 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3400 600 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 3420 570 0 1 {name=l275 lab=vcc}
-C {lab_pin.sym} 3380 600 0 0 {name=l276 lab=vcc}
-C {lab_pin.sym} 3420 630 0 1 {name=l277 lab=tail_dump}
-C {lab_pin.sym} 3420 600 0 1 {name=l278 lab=gnd}
-T {diode, holds Q21's VCE near 0.7 V} 3440 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 500 0 0 {name=R29 w=0.5e-6 l=97.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1650 470 0 0 {name=l301 lab=detector_low}
-C {lab_pin.sym} 1650 530 0 0 {name=l302 lab=error_tail}
-T {50 kohm across each first-stage base and emitter. In pd their bases are open with vcc on the collectors,
-and Q16 broke down and drew 158 uA at fast} 1690 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2450 500 0 0 {name=R30 w=0.5e-6 l=97.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2450 470 0 0 {name=l303 lab=replica}
-C {lab_pin.sym} 2450 530 0 0 {name=l304 lab=error_tail}

@@ -1,8 +1,16 @@
 # LO amplitude loop
 
+The loop below was built twice on the LO buffer and taken back out both times, so the buffer in the product keeps
+its fixed, flat tail. At slow and 70 C neither attempt gave the quads the 0.4 V pp of row lo_swing (0.318 and
+0.373 V pp, against 0.349 V pp with the fixed tail), because the pair there needs more current than the tail can
+carry within the power budget at tt, and the second attempt put 1.509 V on the LO pair at fast, took 0.616 V pp
+there and did not settle within 3 ns of the LO's start at tt, where the trim bench starts its reading. The sizes,
+benches and runs are kept here for the next attempt, which needs a tail current that rises at the slow, hot corners
+and a detector on the quad bases. The schematic, bench loloop and its rows are in the history at commit 42504a2.
+
 ## Design
 
-The LO buffer now holds its swing with a loop instead of a fixed tail. A peak detector on lop and lon is compared
+In both attempts the LO buffer held its swing with a loop instead of a fixed tail. A peak detector on lop and lon is compared
 with a replica follower at the quad-base level, and a two-stage error amplifier steers the flat tail current
 between the LO pair and a diode to vcc. The tail (Q2) is unchanged in kind, a mirror of the flat reference, so it
 is also the loop's clamp. With the LO off the detector reads no swing, the error amplifier sits on its rail and the
