@@ -151,11 +151,11 @@ device 0.793 V.
 
 ### Taken back out
 
-The change was reverted in commit b223c81. With it, the trim bench's temperature sweep at slow and 2.5 V (0 to
+The change was reverted in commit 499e92e. With it, the trim bench's temperature sweep at slow and 2.5 V (0 to
 27 C in 0.5 C steps) stopped at 1 C, with gmin stepping and the transient operating point both failing on
 xfe.xbias.xqa (`signoff sim signoff/rawmix.toml trim --corner slow` on commit 4d95b8c, folder
 /tmp/runs/v1_trim_slow). The same sweep deck with the old bias cell swapped in passed in 36 s, in a scratch copy that was not kept, and
-bench trim at slow on commit b223c81 runs with the old cell. A sign-off bench
+bench trim at slow on commit 499e92e runs with the old cell. A sign-off bench
 that can't find its operating point fails, so the supply term stays at 0.80 dB until the amplifier gets its gain
 in a way that keeps the sweep converging (a cascode in it, as said above).
 
