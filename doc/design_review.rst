@@ -6,8 +6,8 @@ worked concrete cases by reading and arithmetic on the kit's model cards and ran
 they found, what changed, and the bench or row that now covers each case. A second reading of the plan added rows 11
 and 12. After the first circuit ran, the revised plan (gain over corners, simulation time, wake-up and the LO tail)
 was reviewed again by reading and arithmetic, which gave rows 13 to 17. After the core was drawn, the circuit on it
-and the plan revised from it were reviewed a third time by reading and arithmetic, which gave rows 20 to 29. Rows 18
-and 19 were found in simulation.
+and the plan revised from it were reviewed a third time by reading and arithmetic, which gave rows 20 to 29. Rows 18,
+19 and 30 were found in simulation.
 
 .. list-table::
    :header-rows: 1
@@ -172,15 +172,19 @@ and 19 were found in simulation.
        98 GHz.
      - blocks the trim rows at slow, fails gain_full at a crossing
      - Two sections through about 40 ohm, a Q near 3 each, centred at 94 GHz at tt.
-     - not built yet; ``make sensitivity`` (bench ``sparam`` at every corner and crossing) and bench ``trim`` will
-       show it
+     - built and taken back out. The core behind the row feed reads 0.56 + j2.95 ohm with the minus bases held by
+       CRFM, not 4.6 ohm, so two sections give Q near 5 and 2.5. They lifted the drive by 5.6 dB at tt and 1.0 dB at
+       slow_hot_low, which would push the trimmed codes at tt and fast to about 4. The single section stays, with
+       RDEG2 in rhigh, whose fall with temperature holds the drive within 0.08 dB from 0 to 70 C at tt (1.93 dB at
+       the slow process). Bench ``sparam`` prints the drive (``doc/notes/lna-two-section-output-match.md``)
    * - 22
      - With a fixed tail the quad swing spans 1.9 times over the crossings (0.349 to 0.663 V pp), while the LO
        pair's VCE window between 0.4 and 1.5 V allows about 1.1 V of collector swing.
      - blocks vce_max and lo_swing at a crossing
      - An amplitude loop from a detector at the quad bases sets the LO tail.
-     - not built yet; rows ``vce_max`` and ``lo_swing`` (bench ``conv``), ``make sensitivity``, and bench
-       ``loloop`` when it is built
+     - built twice and taken back out, since at slow, 70 C and 2.375 V it gave 0.318 and 0.373 V pp against 0.349 V
+       pp with the fixed tail, within the power budget at tt (``doc/notes/lo-amplitude-loop.md``). Still open, with
+       rows ``vce_max`` and ``lo_swing`` (bench ``conv``) and ``make sensitivity``
    * - 23
      - The chain benches start from a temperature sweep, which keeps one branch. ngspice's own supply-ramp start had
        returned states with 9.3 and 5.7 dB of LNA gain against 12.0 dB, so hot figures could be read on a state that
@@ -201,21 +205,27 @@ and 19 were found in simulation.
        from 0 to 70 C.
      - blocks vce_max or core_gain
      - 0.47 to 0.57 V pp at every corner and crossing, with a reference from the flat LO current.
-     - not built yet; bench ``conv``, bench ``core`` and bench ``loloop`` at every corner, ``make sensitivity``
+     - not in the product, since both attempts were taken back out (row 22); bench ``conv``, bench ``core`` and
+       ``make sensitivity`` at every corner
    * - 26
      - A loop near 100 MHz can't settle within 5 ns. At 45 degrees about 10% is left, its ringing lies on the
        100 MHz IF, and two 3 ns fits astride a ringing peak can agree and call it settled.
      - false figures in conv and trim
      - Crossover near 300 MHz with at least 60 degrees, detector and error amplifier above 1.5 GHz, settled to 0.5%
        within 5 ns with at most 10% overshoot.
-     - not built yet; bench ``loloop`` with rows on settling and overshoot at every corner
+     - not in the product (row 22). The attempts' bench ``loloop`` read 2.40 ns and then more than 3 ns to settle
+       after the LO's start at tt, and is in the history with the loop (commit 42504a2)
    * - 27
      - After the match and the loop, the unit's own fall (about 1.5 dB from 0 to 70 C) and the supply term (0.8 dB
        at slow) still leave the trimmed gain near 7.95 dB at slow, 70 C and 2.375 V.
      - blocks the trim rows
      - A deliberate positive temperature coefficient of the gain and the supply term traced and cut to about
        0.3 dB.
-     - the circuit change is not built yet. Bench ``trim`` prints each drift point's difference from the fit's
+     - bench ``split`` traces the supply term at slow to the LNA (0.36 dB) and the unit tails (0.27 of the core's
+       0.42 dB), which follow the supply through the bias amplifier's offset. A cut to 0.62 dB stopped the trim
+       bench's temperature sweep at slow and was taken back out. The unit's own fall is 0.27 to 0.73 dB, not 1.5 dB,
+       and a steeper tail law has no VCE room at fast, so the positive coefficient sits in the LNA's rhigh RDEG2
+       (``doc/notes/bias-tail-supply-term.md``). Bench ``trim`` prints each drift point's difference from the fit's
        value of the chosen code at 27 C and 2.5 V
    * - 28
      - Step control can't bring CI within its time, because trapezoidal integration warps 94 GHz to 94.44 GHz at
@@ -233,3 +243,12 @@ and 19 were found in simulation.
      - leaves pd_edge_vce missed
      - Those cascodes take a ground-referred level of their own near 1.65 V, or the device becomes a resistor.
      - not built yet; row ``pd_edge_vce`` lists every device above 1.5 V, cascodes included
+   * - 30
+     - Found in simulation, not by the review: the locked corners never run the slow process hot. Full code read
+       9.69 dB at slow, 2.375 V and 70 C, and the trimmed code at slow read 11.72 dB at 2.625 V and 0 C over one
+       whole IF period at a 0.2 ps step, where the trim bench's 3 ns fit at 0.4 ps had read 11.48 dB.
+     - fails gain_full there and trimmed_gain_high at slow
+     - Rows ``gain_full_slow_hot`` and ``trimmed_gain_cold_high``, and the trim bench reads that drift point over
+       a whole IF period at 0.2 ps. The IF amplifier gives 2.5 dB, so full code keeps margin over 12 dB there, and
+       RDEG2 in rhigh cuts the LNA's fall with temperature.
+     - bench ``conv`` at slow and 70 C, bench ``trim`` at every corner (``doc/notes/slow-process-gain.md``)
