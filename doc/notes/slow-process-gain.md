@@ -69,5 +69,5 @@ reads 0.052 to 0.054 dB.
 The rows gain_full_slow_hot and trimmed_gain_cold_high are met. trimmed_gain_low is still missed at slow, where the
 code lands 2.69 dB below its fit at 2.375 V and 70 C (2.99 dB before), and stays in signoff/pending with the old
 circuit's 7.008 dB as its best figure. What is left there is the LNA's own drop with temperature at the slow process
-and the LO swing at the quads (0.404 V pp at 0 C, 0.349 V pp at 70 C with 2.375 V), which need bias that holds the
+and the LO swing at the quads (0.404 V pp at 0 C, 0.351 V pp at 70 C with 2.375 V), which need bias that holds the
 LNA's stages and the LO pair's swing at the slow, hot corner.
