@@ -31,28 +31,30 @@ state.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at full code, tt (function_tt) | at least 12 dB | 16.27 dB | | | met |
-| Conversion gain at full code (gain_full) | at least 12 dB | 16.27 dB | 13.48 dB | 14.56 dB | met |
-| Trimmed gain over supply and temperature, lowest (trimmed_gain_low, note 2) | at least 8.5 dB | 8.72 dB (code 7) | 7.01 dB (code 11) | 9.71 dB (code 9) | pending |
-| Trimmed gain over supply and temperature, highest (trimmed_gain_high, note 2) | at most 11.5 dB | 10.37 dB | 11.48 dB | 10.72 dB | met |
+| Conversion gain at full code, tt (function_tt) | at least 12 dB | 18.99 dB | | | met |
+| Conversion gain at full code (gain_full) | at least 12 dB | 18.99 dB | 15.43 dB | 18.81 dB | met |
+| Conversion gain at full code, slow process at 2.375 V and 70 C (gain_full_slow_hot, project) | at least 12 dB | | 12.30 dB | | met |
+| Trimmed gain over supply and temperature, lowest (trimmed_gain_low, note 2) | at least 8.5 dB | 9.32 dB (code 5) | 6.95 dB (code 8) | 8.58 dB (code 5) | pending |
+| Trimmed gain over supply and temperature, highest (trimmed_gain_high, note 2) | at most 11.5 dB | 10.09 dB | 10.88 dB | 10.04 dB | met |
+| Trimmed gain at 2.625 V and 0 C over a whole IF period at 0.2 ps (trimmed_gain_cold_high, project) | at most 11.5 dB | 9.32 dB | 10.88 dB | 8.58 dB | met |
 | Monotonic gain in code over five mismatch samples (note 1) | step at least 0 dB | 0.506 dB, lowest sample | | | met |
-| S11 from 92 to 96 GHz | at most -8 dB | -11.16 dB | -10.88 dB | -10.85 dB | met |
+| S11 from 92 to 96 GHz | at most -8 dB | -11.17 dB | -10.91 dB | -10.89 dB | met |
 | Wake-up to 2% and 10 mV | at most 1000 ns | 183 ns | 224 ns | 163 ns | met |
 | Power-down supply current, LO off and running | at most 1 uA | 0.011 uA | 0.010 uA | 0.158 uA | met |
-| Supply power at tt | at most 120 mW | 108.8 mW | | | met |
+| Supply power at tt | at most 120 mW | 108.9 mW | | | met |
 | Highest VCE while converting | at most 1.5 V | 1.466 V | 1.474 V | 1.569 V (xlo.xq6) | pending |
-| IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.060 dB | 0.060 dB | 0.061 dB | met |
+| IF amplifier flatness, 100 MHz against 300 Hz | at most 0.2 dB | 0.052 dB | 0.054 dB | 0.052 dB | met |
 | PTAT current after a slow ramp against a forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | met |
 | Bias loop phase margin | at least 45 deg | 110 deg | 108 deg | 114 deg | met |
 | DSB NF at 1 MHz (model) | at most 12 dB | | | | pending, model not built |
 | DSB NF at 100 Hz (model, stretch) | at most 20 dB | | | | not built |
 | Model against transistors | at most 1 dB | | | | pending, model not built |
 | LNA stability factor mu, 1 to 200 GHz (project) | above 1 | 1.017 | 1.018 | 1.017 | met |
-| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.464 V | 0.501 V | 0.424 V | met |
-| Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | 0.466 V | 0.433 V | 0.426 V | met |
-| Quad-base LO swing (project) | at least 0.4 V | 0.677 V | 0.405 V | 0.663 V | met |
+| Lowest VCE of a conducting npn13G2, conv (project) | at least 0.4 V | 0.464 V | 0.502 V | 0.424 V | met |
+| Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | 0.466 V | 0.439 V | 0.426 V | met |
+| Quad-base LO swing (project) | at least 0.4 V | 0.677 V | 0.404 V | 0.664 V | met |
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
-| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.45 V (xlo.xq8) | 2.24 V (xlna.xqlevel2) | 2.62 V (xlo.xq2) | pending |
+| Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.45 V (xlo.xq8) | 2.24 V (xlna.xqlevel2) | 2.61 V (xlo.xq2) | pending |
 | Supply ramp from zero against the swept state (project) | at most 2% | 0.005% | 0.00001% | 0.007% | met |
 | Code 15 built from the single slices against measured, five samples (project, note 1) | at most 0.05 dB | 0.72 dB, worst sample | | | pending |
 | Time points of one conv run (project) | at most 60,000 | 42,516 | 42,516 | 42,516 | met |
@@ -62,11 +64,12 @@ The drawn core (signoff/mixer_core.toml) passes DRC and LVS, and its planted cro
 the core's conversion gain at full code with the LO buffer and the IF amplifier around it (at least 2 dB), reads
 3.21 dB at tt, 0.78 dB at slow and 4.55 dB at fast, so it is missed at slow.
 
-In this revision the sign-off was brought within CI's time and given its missing corners. The codes bench runs in
-CI with the monotonic row's five samples, the wake bench holds one copy of the front end and has figures at fast,
-the trim bench reads two codes in one run and each drift point in a short run of its own, the pd bench reads its
-LO-on current over a short window set from 25 ns runs, and bench ramp holds the swept start state against a supply
-ramp. Every LO bench prints its time points and Newton iterations (doc/notes/simulation-cost.md).
+In this revision the slow process was run hot. Bench conv also runs at the slow process, 2.375 V and 70 C, where full
+code had read 9.69 dB, and the trim bench reads its cold, high-supply drift point over one whole IF period at a 0.2 ps
+step. To hold 12 dB there, the IF amplifier now gives 2.5 dB and the LNA's stage-2 degeneration is rhigh, whose fall
+with temperature holds the LNA's drive at tt within 0.08 dB from 0 to 70 C. The LNA's two-section output match, the
+LO amplitude loop and a cut of the supply term in the bias cell were tried and taken back out
+(doc/notes/slow-process-gain.md).
 
 Note 1: the codes bench holds code 0, the four single slices and code 15, each from its own operating point, and
 builds the other codes from the slices' IF phasors (doc/notes/codes-bench.md). The smallest built step was 0.506 to
@@ -74,10 +77,11 @@ builds the other codes from the slices' IF phasors (doc/notes/codes-bench.md). T
 add within the 0.05 dB that the superposition row asks, and the built steps carry that error. `make mismatch` runs
 30 samples (doc/notes/codes-mismatch.md).
 
-Note 2: the trim bench chose code 7 at tt (16.29 and 11.05 dB at codes 15 and 8), code 11 at slow (12.57 and 7.41 dB)
-and code 9 at fast (14.62 and 9.45 dB). The chosen code then read, at 2.375 V and 0 C, 2.625 V and 0 C, 2.375 V and
-70 C, 2.625 V and 70 C: 9.90, 10.37, 8.72 and 9.34 dB at tt, 10.67, 11.48, 7.01 and 8.05 dB at slow, and 10.28,
-10.72, 9.71 and 10.32 dB at fast. At slow the gain falls 3.0 dB below the fit's 27 C value at 2.375 V and 70 C.
+Note 2: the trim bench chose code 5 at tt (19.01 and 13.77 dB at codes 15 and 8), code 8 at slow (14.81 and 9.64 dB)
+and code 5 at fast (18.31 and 13.13 dB). The chosen code then read, at 2.375 V and 0 C, 2.625 V and 0 C, 2.375 V and
+70 C, 2.625 V and 70 C: 9.42, 9.32, 9.44 and 10.09 dB at tt, 9.91, 10.88, 6.95 and 8.01 dB at slow, and 8.65, 8.58,
+9.40 and 10.04 dB at fast. The point at 2.625 V and 0 C is read over one whole IF period at a 0.2 ps step, the others
+by a 3 ns fit at 0.4 ps. At slow the gain falls 2.69 dB below the fit's 27 C value at 2.375 V and 70 C.
 
 CI's cost is budgeted in transient time points of the 94 GHz chain, which do not depend on the machine. The CI run
 above took 37.5 minutes and 241 CPU minutes on 8 cores, with 784,053 time points of 94 GHz chain transient and none
