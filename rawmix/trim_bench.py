@@ -24,9 +24,9 @@ SETTLE_START = 3e-9
 SETTLE_CODE = 3e-9
 SETTLE_SUPPLY = 3e-9
 
-# The cold, high-supply drift point, where the trimmed gain peaks, is read over one whole IF period at a 0.2 ps
-# step. There a 3 ns fit scatters by about 0.1 dB and a 0.4 ps step reads about 0.1 dB low. The settle keeps the
-# run under 60,000 time points.
+# The cold, high-supply drift point, where the slow process peaks, is read over one whole IF period at a 0.2 ps
+# step, since a 3 ns fit scatters by about 0.1 dB and a 0.4 ps step reads low. The settle keeps the run under
+# 60,000 time points.
 WHOLE_POINT = (HIGH_SUPPLY, 0.0)
 WHOLE_STEP = 0.2e-12
 WHOLE_SETTLE = 1.9e-9
