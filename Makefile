@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := bias_ptat lna lo_buffer mixer_unit trim_driver if_amp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: signoff-mixer_core signoff-rawmix all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity tolerance trim-settling tolerance-codes clean
+.PHONY: signoff-mixer_core signoff-rawmix all deps netlists probes layout test typical signoff check codes mismatch fitcheck sensitivity crossings tolerance trim-settling tolerance-codes clean
 
 all: netlists probes layout build/extracted/mixer_core.spice
 
@@ -88,14 +88,20 @@ fitcheck: deps all
 	$(PYTHON) -m rawmix.codes settling build/fitcheck/settling
 	$(PYTHON) -m rawmix.codes codes build/fitcheck/codes build/fitcheck/allcodes
 
-# Each corner factor alone and the crossings: LNA gain, unit conversion and LO swing, then the other blocks'
-# shortest benches at the crossings, and the supply ramp at the hot, low-supply ones
+# Each corner factor alone: LNA gain, unit conversion, LO swing and the trim driver's split
+sensitivity: deps all
+	signoff sim sweeps/sensitivity.toml sparam unit loswing trimdrv --out build/sensitivity
+
+# Every block's shortest bench, the whole chain's conv and the supply ramp at the crossings of the
+# specification's ranges. A run that misses a row fails, and the others still run.
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,fast_cold_high,hbt_wcs_passive_bcs,hbt_bcs_passive_wcs
 
-sensitivity: deps all
-	signoff sim sweeps/sensitivity.toml sparam unit loswing --out build/sensitivity
-	signoff sim sweeps/sensitivity.toml ifac startup biasloop --corner $(CROSSINGS) --out build/crossings
-	signoff sim sweeps/sensitivity.toml ramp --corner slow_hot_low,fast_hot_low --out build/ramp
+crossings: deps all
+	status=0; \
+	signoff sim sweeps/sensitivity.toml sparam unit loswing ifac startup biasloop trimdrv --corner $(CROSSINGS) --out build/crossings/blocks || status=1; \
+	signoff sim sweeps/sensitivity.toml conv --corner $(CROSSINGS) --out build/crossings/conv || status=1; \
+	signoff sim sweeps/sensitivity.toml ramp --corner slow_hot_low,fast_hot_low --out build/crossings/ramp || status=1; \
+	exit $$status
 
 # conv at tt: settling from 0.1 ns, Gear against trapezoidal integration, and the step cap lifted or halved, then
 # the pd bench's LO-on run for 25 ns at each corner and the shortest window that reads within 0.02 uA of their

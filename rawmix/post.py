@@ -16,6 +16,9 @@ IF_BAND = 0.010
 FORCED_FLOOR = 0.9
 # A figure far above the wake-up limit, printed when the cell settles short of its forced start
 NOT_STARTED_NS = 1e6
+# One unit a slice, named xu0 to xu3 in the trim driver's bench
+SLICES = range(4)
+CODE_RAIL = 1e-3
 
 
 def conv(folder):
@@ -116,12 +119,74 @@ def wake_time(columns, hold):
     return times[slowest], f"{slowest} settles last"
 
 
+def pair_drops(columns, unit, row):
+    """The RF pair's and the bypass pair's drops on a unit's matched emitter resistors, both sides added."""
+    def node(name):
+        return column(columns, f"v(xu{unit}.{name})")[row]
+
+    tail = node("tail")
+    rf = node("rf_emitter_p") + node("rf_emitter_n") - 2 * tail
+    bypass = node("bypass_emitter_p") + node("bypass_emitter_n") - 2 * tail
+    if rf < 0 or bypass < 0 or rf + bypass <= 0:
+        raise MeasurementError(f"unit {unit} has a pair drop below zero (RF {rf:.4g} V, bypass {bypass:.4g} V)")
+    return rf, bypass
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasurementError(f"the data has no column {name}")
+    return columns[name]
+
+
+def threshold(code, steer, low, high):
+    """Code-pin level where a steer passes midway between its two levels, crossing exactly once."""
+    offset = steer - (low + high) / 2
+    above = offset >= 0
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if len(crossings) != 1:
+        raise MeasurementError(f"the steer passes its midpoint {len(crossings)} times, not once")
+    index = crossings[0]
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return code[index] + fraction * (code[index + 1] - code[index])
+
+
+def trim_driver(folder):
+    """Each slice's split at code 0 and at full code, its steering margins, and the code pins' threshold.
+
+    trim_low.txt sweeps code3 with the other pins low, so its first row is code 0; trim_high.txt sweeps it with
+    them high, so its last row is full code."""
+    low = read_columns(folder / "trim_low.txt")
+    high = read_columns(folder / "trim_high.txt")
+    for name, columns, row in (("code 0", low, 0), ("full code", high, -1)):
+        code, vcc = column(columns, "v(code_msb)")[row], column(columns, "v(vcc)")[row]
+        if abs(code - (0 if row == 0 else vcc)) > CODE_RAIL:
+            raise MeasurementError(f"the sweep's {name} row has code3 at {code:.4g} V, not at its rail")
+    off_share, on_share, off_margin, on_margin, off_vce = [], [], [], [], []
+    for unit in SLICES:
+        rf, bypass = pair_drops(low, unit, 0)
+        off_share.append(rf / (rf + bypass))
+        rf, bypass = pair_drops(high, unit, -1)
+        on_share.append(bypass / (rf + bypass))
+        off_margin.append(column(low, f"v(steer{unit})")[0] - column(low, "v(rfp)")[0])
+        on_margin.append(column(high, "v(rfp)")[-1] - column(high, f"v(steer{unit})")[-1])
+        for side in ("p", "n"):
+            off_vce.append(column(low, f"v(xu{unit}.quad_{side})")[0]
+                           - column(low, f"v(xu{unit}.bypass_emitter_{side})")[0])
+    level = threshold(column(low, "v(code_msb)"), column(low, "v(steer3)"), column(low, "v(von)"),
+                      column(low, "v(voff)"))
+    return {"steer_off_share_pct": 100 * max(off_share), "steer_on_share_pct": 100 * max(on_share),
+            "steer_off_margin_mv": 1e3 * min(off_margin), "steer_on_margin_mv": 1e3 * min(on_margin),
+            "steer_off_vce_v": min(off_vce), "code_threshold_v": level,
+            "code_threshold_ratio": level / column(low, "v(vcc)")[0]}
+
+
 def cost(folder):
     """Only the run's cost, which every bench prints."""
     return {}
 
 
-BENCHES = {"conv": conv, "codes": codes, "held": held, "core": core, "static": static, "cost": cost}
+BENCHES = {"conv": conv, "codes": codes, "held": held, "core": core, "static": static, "trim_driver": trim_driver,
+           "cost": cost}
 
 
 def main(argv=None):

@@ -116,3 +116,87 @@ def test_core_gain_is_if_over_rf_in_dB(tmp_path):
     write_columns(tmp_path / "core.txt", {"time": time, "vif": rf})
     with pytest.raises(MeasurementError, match="vrf"):
         post.core(tmp_path)
+
+
+def driver_sweeps(off, on, threshold=1.0, vdd=2.5, rfp=1.5, von=1.25, voff=1.7, vce=(0.5, 0.5, 0.5, 0.5)):
+    """The trim driver bench's two sweeps of code3, with each slice's share of its 20 mV of emitter drops."""
+    code = np.linspace(0, vdd, 201)
+    ramp = np.clip((code - threshold) / 0.1 + 0.5, 0, 1)
+    steer3 = voff - (voff - von) * ramp
+    sweeps = []
+    for others_on in (False, True):
+        columns = {"v-sweep": code, "v(code_msb)": code, "v(vcc)": np.full_like(code, vdd),
+                   "v(rfp)": np.full_like(code, rfp), "v(von)": np.full_like(code, von),
+                   "v(voff)": np.full_like(code, voff)}
+        for unit in range(4):
+            unit_on = ramp if unit == 3 else np.full_like(code, float(others_on))
+            rf_share = unit_on * (1 - on[unit]) + (1 - unit_on) * off[unit]
+            tail = np.full_like(code, 0.9)
+            columns[f"v(steer{unit})"] = steer3 if unit == 3 else np.full_like(code, von if others_on else voff)
+            columns[f"v(xu{unit}.tail)"] = tail
+            for side in ("p", "n"):
+                columns[f"v(xu{unit}.rf_emitter_{side})"] = tail + 0.01 * rf_share
+                columns[f"v(xu{unit}.bypass_emitter_{side})"] = tail + 0.01 * (1 - rf_share)
+                columns[f"v(xu{unit}.quad_{side})"] = tail + 0.01 * (1 - rf_share) + vce[unit]
+        sweeps.append(columns)
+    return sweeps
+
+
+def write_driver(folder, sweeps):
+    write_columns(folder / "trim_low.txt", sweeps[0])
+    write_columns(folder / "trim_high.txt", sweeps[1])
+
+
+def test_trim_driver_takes_the_worst_slice_in_either_order(tmp_path):
+    shares, vce = [0.001, 0.004, 0.002, 0.0005], [0.5, 0.43, 0.6, 0.55]
+    for step in (1, -1):
+        write_driver(tmp_path, driver_sweeps(shares[::step], shares[::-step], vce=vce[::step]))
+        figures = post.trim_driver(tmp_path)
+        assert figures["steer_off_share_pct"] == pytest.approx(0.4, rel=1e-6)
+        assert figures["steer_on_share_pct"] == pytest.approx(0.4, rel=1e-6)
+        assert figures["steer_off_vce_v"] == pytest.approx(0.43, abs=1e-9)
+
+
+def test_trim_driver_reads_margins_and_threshold(tmp_path):
+    write_driver(tmp_path, driver_sweeps([0.01] * 4, [0.002] * 4, threshold=0.9, rfp=1.48, von=1.26, voff=1.69))
+    figures = post.trim_driver(tmp_path)
+    assert figures["steer_off_share_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["steer_on_share_pct"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["steer_off_margin_mv"] == pytest.approx(210, abs=1e-6)
+    assert figures["steer_on_margin_mv"] == pytest.approx(220, abs=1e-6)
+    assert figures["code_threshold_v"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["code_threshold_ratio"] == pytest.approx(0.36, abs=1e-6)
+
+
+def test_trim_driver_refuses_missing_and_garbled_data(tmp_path):
+    sweeps = driver_sweeps([0.01] * 4, [0.01] * 4)
+    del sweeps[1]["v(xu2.tail)"]
+    write_driver(tmp_path, sweeps)
+    with pytest.raises(MeasurementError, match="xu2.tail"):
+        post.trim_driver(tmp_path)
+
+    sweeps = driver_sweeps([0.01] * 4, [0.01] * 4)
+    sweeps[0]["v(xu1.rf_emitter_p)"] = sweeps[0]["v(xu1.tail)"] - 0.05
+    write_driver(tmp_path, sweeps)
+    with pytest.raises(MeasurementError, match="below zero"):
+        post.trim_driver(tmp_path)
+
+    sweeps = driver_sweeps([0.01] * 4, [0.01] * 4)
+    sweeps[1]["v(code_msb)"] = sweeps[1]["v(code_msb)"] * 0.9
+    write_driver(tmp_path, sweeps)
+    with pytest.raises(MeasurementError, match="rail"):
+        post.trim_driver(tmp_path)
+
+    (tmp_path / "trim_high.txt").unlink()
+    with pytest.raises(MeasurementError, match="can't read"):
+        post.trim_driver(tmp_path)
+
+
+def test_trim_driver_threshold_must_cross_once(tmp_path):
+    for threshold in (3.0, None):
+        sweeps = driver_sweeps([0.01] * 4, [0.01] * 4, threshold=threshold or 1.0)
+        if threshold is None:
+            sweeps[0]["v(steer3)"] = np.where(np.abs(sweeps[0]["v(code_msb)"] - 1.65) < 0.15, 1.7, sweeps[0]["v(steer3)"])
+        write_driver(tmp_path, sweeps)
+        with pytest.raises(MeasurementError, match="times, not once"):
+            post.trim_driver(tmp_path)
