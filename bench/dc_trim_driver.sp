@@ -13,13 +13,14 @@ xlna_in ilna mirror_in
 xlo_in ilo mirror_in
 xif_in iif mirror_in
 
-* code pins at CMOS levels through 500 ohm, the 8-unit slice's on its own source for the threshold sweep
+* code pins at CMOS levels through 500 ohm, the 8-unit slice's and the 1-unit slice's on their own sources
 vcode code 0 0
 vcode3 code_msb 0 0
+vcode0 code_lsb 0 0
 rc3 code_msb code3 500
 rc2 code code2 500
 rc1 code code1 500
-rc0 code code0 500
+rc0 code_lsb code0 500
 
 xtrim0 vcc 0 code0 steer0 von voff trim_driver
 xtrim1 vcc 0 code1 steer1 von voff trim_driver
@@ -72,9 +73,16 @@ let vdd_v = v(vcc)
 dc vcode3 0 $&vdd_v 0.0125
 wrdata trim_low.txt v(code_msb) v(vcc) v(rfp) v(von) v(voff) v(steer0) v(steer1) v(steer2) v(steer3) v(xu0.tail) v(xu0.rf_emitter_p) v(xu0.rf_emitter_n) v(xu0.bypass_emitter_p) v(xu0.bypass_emitter_n) v(xu0.quad_p) v(xu0.quad_n) v(xu1.tail) v(xu1.rf_emitter_p) v(xu1.rf_emitter_n) v(xu1.bypass_emitter_p) v(xu1.bypass_emitter_n) v(xu1.quad_p) v(xu1.quad_n) v(xu2.tail) v(xu2.rf_emitter_p) v(xu2.rf_emitter_n) v(xu2.bypass_emitter_p) v(xu2.bypass_emitter_n) v(xu2.quad_p) v(xu2.quad_n) v(xu3.tail) v(xu3.rf_emitter_p) v(xu3.rf_emitter_n) v(xu3.bypass_emitter_p) v(xu3.bypass_emitter_n) v(xu3.quad_p) v(xu3.quad_n)
 let vdd_v = v(vcc)[0]
+alter vcode0 dc = $&vdd_v
 alter vcode dc = $&vdd_v
 dc vcode3 0 $&vdd_v 0.0125
 wrdata trim_high.txt v(code_msb) v(vcc) v(rfp) v(von) v(voff) v(steer0) v(steer1) v(steer2) v(steer3) v(xu0.tail) v(xu0.rf_emitter_p) v(xu0.rf_emitter_n) v(xu0.bypass_emitter_p) v(xu0.bypass_emitter_n) v(xu0.quad_p) v(xu0.quad_n) v(xu1.tail) v(xu1.rf_emitter_p) v(xu1.rf_emitter_n) v(xu1.bypass_emitter_p) v(xu1.bypass_emitter_n) v(xu1.quad_p) v(xu1.quad_n) v(xu2.tail) v(xu2.rf_emitter_p) v(xu2.rf_emitter_n) v(xu2.bypass_emitter_p) v(xu2.bypass_emitter_n) v(xu2.quad_p) v(xu2.quad_n) v(xu3.tail) v(xu3.rf_emitter_p) v(xu3.rf_emitter_n) v(xu3.bypass_emitter_p) v(xu3.bypass_emitter_n) v(xu3.quad_p) v(xu3.quad_n)
+
+* code0 swept with the other pins high: code 14 starts it, where voff carries one unit's bases and sits highest
+let vdd_v = v(vcc)[0]
+alter vcode3 dc = $&vdd_v
+dc vcode0 0 $&vdd_v 0.0125
+wrdata trim_light.txt v(code_lsb) v(code_msb) v(vcc) v(rfp) v(von) v(voff) v(steer0) v(steer1) v(steer2) v(steer3) v(xu0.tail) v(xu0.rf_emitter_p) v(xu0.rf_emitter_n) v(xu0.bypass_emitter_p) v(xu0.bypass_emitter_n) v(xu0.quad_p) v(xu0.quad_n) v(xu1.tail) v(xu1.rf_emitter_p) v(xu1.rf_emitter_n) v(xu1.bypass_emitter_p) v(xu1.bypass_emitter_n) v(xu1.quad_p) v(xu1.quad_n) v(xu2.tail) v(xu2.rf_emitter_p) v(xu2.rf_emitter_n) v(xu2.bypass_emitter_p) v(xu2.bypass_emitter_n) v(xu2.quad_p) v(xu2.quad_n) v(xu3.tail) v(xu3.rf_emitter_p) v(xu3.rf_emitter_n) v(xu3.bypass_emitter_p) v(xu3.bypass_emitter_n) v(xu3.quad_p) v(xu3.quad_n)
 rusage totiter traniter tranpoints trantime
 .endc
 .end

@@ -465,12 +465,11 @@ C {sg13g2_pr/rppd.sym} 2940 800 0 0 {name=Rtap1 w=1e-6 l=31.385e-6 model=rppd bo
 C {lab_pin.sym} 2940 770 0 0 {name=l304 sig_type=std_logic lab=tap_vrf}
 C {lab_pin.sym} 2940 830 0 0 {name=l305 sig_type=std_logic lab=tap_von}
 T {taps set at tt: von 1.25 V, vrf 1.49 V,
-voff 1.73 V, vquad 2.15 V; vrf keeps the unit tails above 0.4 V at fast,
-voff sits 0.2 V above the RF bases at code 0} 3030 775 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 960 0 0 {name=Rtap2 w=1e-6 l=32.042e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+voff 1.65 V, vquad 2.15 V; vrf keeps the unit tails above 0.4 V at fast} 3030 775 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 960 0 0 {name=Rtap2 w=1e-6 l=22.042e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 930 0 0 {name=l306 sig_type=std_logic lab=tap_voff}
 C {lab_pin.sym} 2940 990 0 0 {name=l307 sig_type=std_logic lab=tap_vrf}
-C {sg13g2_pr/rppd.sym} 2940 1120 0 0 {name=Rtap3 w=1e-6 l=70.898e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 1120 0 0 {name=Rtap3 w=1e-6 l=80.898e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 1090 0 0 {name=l308 sig_type=std_logic lab=tap_vquad}
 C {lab_pin.sym} 2940 1150 0 0 {name=l309 sig_type=std_logic lab=tap_voff}
 T {Follower von} 3320 -120 0 0 0.4 0.4 {}

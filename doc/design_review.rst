@@ -7,7 +7,7 @@ they found, what changed, and the bench or row that now covers each case. A seco
 and 12. After the first circuit ran, the revised plan (gain over corners, simulation time, wake-up and the LO tail)
 was reviewed again by reading and arithmetic, which gave rows 13 to 17. After the core was drawn, the circuit on it
 and the plan revised from it were reviewed a third time by reading and arithmetic, which gave rows 20 to 29. Rows 18,
-19 and 30 were found in simulation.
+19, 30 and 31 were found in simulation.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,9 @@ and the plan revised from it were reviewed a third time by reading and arithmeti
        CRFM, not 4.6 ohm, so two sections give Q near 5 and 2.5. They lifted the drive by 5.6 dB at tt and 1.0 dB at
        slow_hot_low, which would push the trimmed codes at tt and fast to about 4. The single section stays, with
        RDEG2 in rhigh, whose fall with temperature holds the drive within 0.08 dB from 0 to 70 C at tt (1.93 dB at
-       the slow process). Bench ``sparam`` prints the drive (``doc/notes/lna-two-section-output-match.md``)
+       the slow process). Bench ``sparam`` prints the drive (``doc/notes/lna-two-section-output-match.md``).
+       ``make crossings`` on commit d98445f reads 6.36 to 17.85 dB of drive and full code at 9.49 dB at
+       hbt_wcs_passive_bcs, listed in ``signoff/pending`` (``doc/notes/crossings.md``)
    * - 22
      - With a fixed tail the quad swing spans 1.9 times over the crossings (0.349 to 0.663 V pp), while the LO
        pair's VCE window between 0.4 and 1.5 V allows about 1.1 V of collector swing.
@@ -252,3 +254,14 @@ and the plan revised from it were reviewed a third time by reading and arithmeti
        a whole IF period at 0.2 ps. The IF amplifier gives 2.5 dB, so full code keeps margin over 12 dB there, and
        RDEG2 in rhigh cuts the LNA's fall with temperature.
      - bench ``conv`` at slow and 70 C, bench ``trim`` at every corner (``doc/notes/slow-process-gain.md``)
+   * - 31
+     - Found in simulation, not by the review: raising vrf by about 35 mV for the unit tails left voff where it
+       was, so an off slice's bypass bases sat 98 to 144 mV above the RF bases, not 0.2 V. An off RF pair then
+       carried 2.46% of its tail at tt, 5.71% at tt and 70 C and 9.46% at the slow process, 2.375 V and 70 C, and
+       converted about as much, which row ``unit_feedthrough`` on ideal levels did not see.
+     - moves the trimmed gain with temperature and process; breaks the 3% off-unit rule hot
+     - Tried and taken back out: Rtap2 took 10 um from Rtap3, which held the share to 0.13 to 0.43% and the
+       superposition error to 0.053 dB, but moved the slow corner's code to 9 (11.87 dB at 2.625 V and 0 C) and put
+       a bypass pair at 0.369 V at 2.375 V and 70 C. Row ``steer_off_share`` (at most 1%) is missed and listed in
+       ``signoff/pending``.
+     - bench ``trimdrv`` at every corner, ``make crossings`` (``doc/notes/trim-driver-off-level.md``)

@@ -154,13 +154,16 @@ def trim_driver(folder):
     """Each slice's split at code 0 and at full code, its steering margins, and the code pins' threshold.
 
     trim_low.txt sweeps code3 with the other pins low, so its first row is code 0; trim_high.txt sweeps it with
-    them high, so its last row is full code."""
+    them high, so its last row is full code; trim_light.txt sweeps code0 with the others high, so its first row is
+    code 14, where voff carries a single unit's bypass bases and sits highest."""
     low = read_columns(folder / "trim_low.txt")
     high = read_columns(folder / "trim_high.txt")
-    for name, columns, row in (("code 0", low, 0), ("full code", high, -1)):
-        code, vcc = column(columns, "v(code_msb)")[row], column(columns, "v(vcc)")[row]
-        if abs(code - (0 if row == 0 else vcc)) > CODE_RAIL:
-            raise MeasurementError(f"the sweep's {name} row has code3 at {code:.4g} V, not at its rail")
+    light = read_columns(folder / "trim_light.txt")
+    for name, columns, pin, row, level in (("code 0", low, "v(code_msb)", 0, 0), ("full code", high, "v(code_msb)", -1, 1),
+                                           ("code 14", light, "v(code_lsb)", 0, 0), ("code 14", light, "v(code_msb)", 0, 1)):
+        code, vcc = column(columns, pin)[row], column(columns, "v(vcc)")[row]
+        if abs(code - level * vcc) > CODE_RAIL:
+            raise MeasurementError(f"the sweep's {name} row has {pin} at {code:.4g} V, not at its rail")
     off_share, on_share, off_margin, on_margin, off_vce = [], [], [], [], []
     for unit in SLICES:
         rf, bypass = pair_drops(low, unit, 0)
@@ -172,6 +175,8 @@ def trim_driver(folder):
         for side in ("p", "n"):
             off_vce.append(column(low, f"v(xu{unit}.quad_{side})")[0]
                            - column(low, f"v(xu{unit}.bypass_emitter_{side})")[0])
+    for side in ("p", "n"):
+        off_vce.append(column(light, f"v(xu0.quad_{side})")[0] - column(light, f"v(xu0.bypass_emitter_{side})")[0])
     level = threshold(column(low, "v(code_msb)"), column(low, "v(steer3)"), column(low, "v(von)"),
                       column(low, "v(voff)"))
     return {"steer_off_share_pct": 100 * max(off_share), "steer_on_share_pct": 100 * max(on_share),

@@ -118,33 +118,36 @@ def test_core_gain_is_if_over_rf_in_dB(tmp_path):
         post.core(tmp_path)
 
 
-def driver_sweeps(off, on, threshold=1.0, vdd=2.5, rfp=1.5, von=1.25, voff=1.7, vce=(0.5, 0.5, 0.5, 0.5)):
-    """The trim driver bench's two sweeps of code3, with each slice's share of its 20 mV of emitter drops."""
+def driver_sweeps(off, on, threshold=1.0, vdd=2.5, rfp=1.5, von=1.25, voff=1.7, vce=(0.5, 0.5, 0.5, 0.5), light_vce=0.5):
+    """The trim driver bench's sweeps of code3 with the other pins low and high, and of code0 with the others high,
+    with each slice's share of its 20 mV of emitter drops."""
     code = np.linspace(0, vdd, 201)
     ramp = np.clip((code - threshold) / 0.1 + 0.5, 0, 1)
-    steer3 = voff - (voff - von) * ramp
+    steer = voff - (voff - von) * ramp
     sweeps = []
-    for others_on in (False, True):
-        columns = {"v-sweep": code, "v(code_msb)": code, "v(vcc)": np.full_like(code, vdd),
-                   "v(rfp)": np.full_like(code, rfp), "v(von)": np.full_like(code, von),
-                   "v(voff)": np.full_like(code, voff)}
+    for swept, others_on in ((3, False), (3, True), (0, True)):
+        columns = {"v-sweep": code, "v(code_msb)": code if swept == 3 else np.full_like(code, vdd),
+                   "v(vcc)": np.full_like(code, vdd), "v(rfp)": np.full_like(code, rfp),
+                   "v(von)": np.full_like(code, von), "v(voff)": np.full_like(code, voff)}
+        if swept == 0:
+            columns["v(code_lsb)"] = code
         for unit in range(4):
-            unit_on = ramp if unit == 3 else np.full_like(code, float(others_on))
+            unit_on = ramp if unit == swept else np.full_like(code, float(others_on))
             rf_share = unit_on * (1 - on[unit]) + (1 - unit_on) * off[unit]
             tail = np.full_like(code, 0.9)
-            columns[f"v(steer{unit})"] = steer3 if unit == 3 else np.full_like(code, von if others_on else voff)
+            columns[f"v(steer{unit})"] = steer if unit == swept else np.full_like(code, von if others_on else voff)
             columns[f"v(xu{unit}.tail)"] = tail
             for side in ("p", "n"):
                 columns[f"v(xu{unit}.rf_emitter_{side})"] = tail + 0.01 * rf_share
                 columns[f"v(xu{unit}.bypass_emitter_{side})"] = tail + 0.01 * (1 - rf_share)
-                columns[f"v(xu{unit}.quad_{side})"] = tail + 0.01 * (1 - rf_share) + vce[unit]
+                columns[f"v(xu{unit}.quad_{side})"] = tail + 0.01 * (1 - rf_share) + (light_vce if swept == 0 else vce[unit])
         sweeps.append(columns)
     return sweeps
 
 
 def write_driver(folder, sweeps):
-    write_columns(folder / "trim_low.txt", sweeps[0])
-    write_columns(folder / "trim_high.txt", sweeps[1])
+    for name, columns in zip(("trim_low.txt", "trim_high.txt", "trim_light.txt"), sweeps):
+        write_columns(folder / name, columns)
 
 
 def test_trim_driver_takes_the_worst_slice_in_either_order(tmp_path):
@@ -155,6 +158,12 @@ def test_trim_driver_takes_the_worst_slice_in_either_order(tmp_path):
         assert figures["steer_off_share_pct"] == pytest.approx(0.4, rel=1e-6)
         assert figures["steer_on_share_pct"] == pytest.approx(0.4, rel=1e-6)
         assert figures["steer_off_vce_v"] == pytest.approx(0.43, abs=1e-9)
+
+
+def test_trim_driver_takes_the_light_load_vce_where_it_is_lower(tmp_path):
+    for light, lowest in ((0.38, 0.38), (0.47, 0.45)):
+        write_driver(tmp_path, driver_sweeps([0.01] * 4, [0.01] * 4, vce=(0.5, 0.45, 0.6, 0.55), light_vce=light))
+        assert post.trim_driver(tmp_path)["steer_off_vce_v"] == pytest.approx(lowest, abs=1e-9)
 
 
 def test_trim_driver_reads_margins_and_threshold(tmp_path):
@@ -185,6 +194,12 @@ def test_trim_driver_refuses_missing_and_garbled_data(tmp_path):
     sweeps[1]["v(code_msb)"] = sweeps[1]["v(code_msb)"] * 0.9
     write_driver(tmp_path, sweeps)
     with pytest.raises(MeasurementError, match="rail"):
+        post.trim_driver(tmp_path)
+
+    sweeps = driver_sweeps([0.01] * 4, [0.01] * 4)
+    sweeps[2]["v(code_lsb)"] = sweeps[2]["v(code_lsb)"] + 0.1
+    write_driver(tmp_path, sweeps)
+    with pytest.raises(MeasurementError, match="code_lsb"):
         post.trim_driver(tmp_path)
 
     (tmp_path / "trim_high.txt").unlink()

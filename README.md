@@ -54,6 +54,7 @@ state.
 | Lowest VCE of a conducting npn13G2, trim (project) | at least 0.4 V | 0.466 V | 0.439 V | 0.426 V | met |
 | Quad-base LO swing (project) | at least 0.4 V | 0.677 V | 0.404 V | 0.664 V | met |
 | Off-unit feedthrough (project) | at most 3% | 0.30% | 0.74% | 0.21% | met |
+| Off slice's RF-pair share of its tail at code 0, bias levels through the trim driver (project, note 3) | at most 1% | 2.46% | 1.99% | 3.53% | pending |
 | Highest VCE of a conducting npn13G2 on the pd edges (project) | at most 1.5 V | 2.45 V (xlo.xq8) | 2.24 V (xlna.xqlevel2) | 2.61 V (xlo.xq2) | pending |
 | Supply ramp from zero against the swept state (project) | at most 2% | 0.005% | 0.00001% | 0.007% | met |
 | Code 15 built from the single slices against measured, five samples (project, note 1) | at most 0.05 dB | 0.72 dB, worst sample | | | pending |
@@ -64,7 +65,13 @@ The drawn core (signoff/mixer_core.toml) passes DRC and LVS, and its planted cro
 the core's conversion gain at full code with the LO buffer and the IF amplifier around it (at least 2 dB), reads
 3.21 dB at tt, 0.78 dB at slow and 4.55 dB at fast, so it is missed at slow.
 
-In this revision the slow process was run hot. Bench conv also runs at the slow process, 2.375 V and 70 C, where full
+In this revision every block's shortest bench, conv and the supply ramp ran at the six crossings of the
+specification's ranges (`make crossings`, doc/notes/crossings.md). The trim driver got a bench of its own (trimdrv),
+which found the off slices leaking (note 3). At the crossings full code falls to 9.49 dB where slow HBTs meet fast
+passives, the LO swing to 0.349 V pp at the slow process, 2.375 V and 70 C, and the LO pair reaches 1.57 V. Each is
+listed in signoff/pending.
+
+Before that, the slow process was run hot. Bench conv also runs at the slow process, 2.375 V and 70 C, where full
 code had read 9.69 dB, and the trim bench reads its cold, high-supply drift point over one whole IF period at a 0.2 ps
 step. To hold 12 dB there, the IF amplifier now gives 2.5 dB and the LNA's stage-2 degeneration is rhigh, whose fall
 with temperature holds the LNA's drive at tt within 0.08 dB from 0 to 70 C. The LNA's two-section output match, the
@@ -82,6 +89,12 @@ and code 5 at fast (18.31 and 13.13 dB). The chosen code then read, at 2.375 V a
 70 C, 2.625 V and 70 C: 9.42, 9.32, 9.44 and 10.09 dB at tt, 9.91, 10.88, 6.95 and 8.01 dB at slow, and 8.65, 8.58,
 9.40 and 10.04 dB at fast. The point at 2.625 V and 0 C is read over one whole IF period at a 0.2 ps step, the others
 by a 3 ns fit at 0.4 ps. At slow the gain falls 2.69 dB below the fit's 27 C value at 2.375 V and 70 C.
+
+Note 3: bench trimdrv runs the bias cell, the four trim drivers and the core's 16 units at DC. voff sits only 121 to
+137 mV above the RF bases at code 0, not the 0.2 V planned, so an off RF pair carries 2.0 to 3.5% of its tail at the
+locked corners and 9.5% at the slow process, 2.375 V and 70 C, and converts about as much. Raising voff removed the
+leak and brought the superposition error to 0.053 dB, but moved the slow corner's trimmed code and failed two rows
+that are met here, so it was taken back out (doc/notes/trim-driver-off-level.md).
 
 CI's cost is budgeted in transient time points of the 94 GHz chain, which do not depend on the machine. The CI run
 above took 37.5 minutes and 241 CPU minutes on 8 cores, with 784,053 time points of 94 GHz chain transient and none
@@ -151,7 +164,8 @@ doc/notes/:
 | Target | What it runs |
 |---|---|
 | `make layout` | draws mixer_core in Magic and writes its GDS and the schematic that LVS holds it to |
-| `make sensitivity` | each corner factor alone and the crossings (LNA gain, unit conversion, LO swing), then the other blocks' shortest benches at the crossings, and bench ramp at slow_hot_low and fast_hot_low |
+| `make sensitivity` | each corner factor alone and the crossings on the LNA's gain, the unit's conversion, the LO swing and the trim driver's split |
+| `make crossings` | every block's shortest bench, conv and bench ramp at the crossings of the specification's ranges (doc/notes/crossings.md) |
 | `make tolerance` | conv at tt with other integration methods and step controls, and saved from 0.1 ns for its settling; the pd bench's LO-on run for 25 ns at every corner and the window that it sets; the codes bench's step control against a 0.2 ps run (`make tolerance-codes`) |
 | `make fitcheck` | the codes bench's nominal run against all 16 codes stepped, the settling after a code step, and static runs of codes 1, 8 and 15 |
 | `make codes`, `make mismatch` | the codes bench's five samples, and its 30-sample mismatch run |

@@ -5,9 +5,9 @@ come from block testbenches run with plain ngspice while each block was designed
 testbenches were not kept, so the figures can't be reproduced from the repository. The committed benches, run by
 `signoff sim` or by CI, supersede them. The figures in chain-gain-first-run, probe-conducting-criterion,
 operating-point-fast-corner, lo-level-pd-edge, lo-amplitude-loop, lna-two-section-output-match,
-bias-tail-supply-term, slow-process-gain, wake-bench-one-copy, supply-ramp-state, trim-bench-settling and
-simulation-cost come from the `signoff sim` and `signoff run` runs that each of them names, except where a note says
-that a figure came from a scratch copy.
+bias-tail-supply-term, slow-process-gain, wake-bench-one-copy, supply-ramp-state, trim-bench-settling,
+simulation-cost, crossings and trim-driver-off-level come from the `signoff sim` and `signoff run` runs that each of
+them names, except where a note says that a figure came from a scratch copy.
 
 The notes written for the drawn core (lna-gain-corners, lna-extracted-core-load, lna-output-capacitor-size,
 lo-buffer-extracted-load, bias-tail-current-corners, rf-minus-bases-resonance) name the `signoff sim` runs behind
