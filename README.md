@@ -20,7 +20,7 @@ and 8 units) on and off, and every device in the signal path is an npn13G2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 779661c (2026-12-21), whose reports are
+The figures below come from `.ci/run` on a clean clone of commit 419bc6a (2026-12-22), whose reports are
 build/signoff/rawmix/report.json and build/signoff/mixer_core/report.json and the run logs beside them, except
 where a note names another run. The front end is judged with the drawn mixer core as extracted (capacitance only)
 and the row trees' series L and R of netlist/feed.spice, and with every other block as its schematic. Worst values
@@ -97,8 +97,8 @@ leak and brought the superposition error to 0.053 dB, but moved the slow corner'
 that are met here, so it was taken back out (doc/notes/trim-driver-off-level.md).
 
 CI's cost is budgeted in transient time points of the 94 GHz chain, which do not depend on the machine. The CI run
-above took 37.5 minutes and 241 CPU minutes on 8 cores, with 784,053 time points of 94 GHz chain transient and none
-over 42,516 in one run. That is within the 40 minutes that CI is held to on this machine, but over its 200 CPU
+above took 40 min 6 s and 230 CPU minutes on 8 cores, with 959,872 time points of 94 GHz chain transient and none
+over 59,508 in one run. That is just over the 40 minutes that CI is held to on this machine and over its 200 CPU
 minutes, and it would take about two hours on 2 cores (doc/notes/simulation-cost.md). What is open, and why, is
 listed in `signoff/pending`, which CI prints.
 

@@ -25,7 +25,55 @@ left out of the 94 GHz count. Their points are in the table below.
 
 ## The clean-clone CI runs
 
-`.ci/run` on a clean clone of commit 779661c with an empty HOME (`env -i` with PATH, HOME, CI and PDK_ROOT only), on
+`.ci/run` on a clean clone of commit 419bc6a with an empty HOME (`env -i` with PATH, HOME, CI and PDK_ROOT only), on
+8 cores with nothing else running, 2026-12-22: 40 min 6 s of wall time and 230 min 28 s of user CPU (bash's
+`time`), SIGNOFF OPEN for both configurations. The 94 GHz chain took 959,872 time points, with the trim bench's
+whole-period drift point (59,508) the longest single run, so CI is over its 40 minutes, its 200 CPU minutes and the
+850,000 points planned for today's benches. The trim bench's three corners (135,119 points each, 22 to 24 CPU minutes
+a corner) are the longest serial chain. The table is the output of `python3 -m rawmix.cost build/signoff/rawmix
+build/signoff/mixer_core` on that run. Bench trimdrv is a DC bench and has no transient points.
+
+| Run | Time points | Longest run | Newton iterations | CPU s |
+|---|---|---|---|---|
+| faults/bias_startup_open_wake/run/spec/wake/fast | 19,064 | 18,050 | 40,719 | 92 |
+| faults/bias_startup_open_wake/run/spec/wake/slow | 19,047 | 18,033 | 39,210 | 114 |
+| faults/bias_startup_open_wake/run/spec/wake/tt | 19,065 | 18,051 | 40,784 | 105 |
+| faults/pd_vcc_leak/run/spec/pd/fast | 8,269 | 8,269 | 22,284 | 58 |
+| faults/pd_vcc_leak/run/spec/pd/slow | 8,269 | 8,269 | 22,284 | 55 |
+| faults/pd_vcc_leak/run/spec/pd/tt | 8,269 | 8,269 | 22,284 | 68 |
+| spec/codes/tt_sample_1 | 45,810 | 7,635 | 202,139 | 596 |
+| spec/codes/tt_sample_2 | 45,811 | 7,636 | 203,900 | 577 |
+| spec/codes/tt_sample_3 | 45,812 | 7,636 | 207,280 | 508 |
+| spec/codes/tt_sample_4 | 45,810 | 7,635 | 206,075 | 536 |
+| spec/codes/tt_sample_5 | 45,810 | 7,635 | 205,141 | 473 |
+| spec/conv/fast | 42,516 | 42,516 | 156,383 | 584 |
+| spec/conv/slow | 42,516 | 42,516 | 184,279 | 517 |
+| spec/conv/slow_temp_70 | 42,516 | 42,516 | 161,077 | 443 |
+| spec/conv/tt | 42,516 | 42,516 | 162,594 | 503 |
+| spec/pd/fast | 8,269 | 8,269 | 22,284 | 64 |
+| spec/pd/slow | 8,269 | 8,269 | 22,284 | 48 |
+| spec/pd/tt | 8,269 | 8,269 | 22,284 | 53 |
+| spec/ramp/fast | 8,018 | 8,018 | 21,718 | 43 |
+| spec/ramp/slow | 8,027 | 8,027 | 20,789 | 43 |
+| spec/ramp/tt | 8,023 | 8,023 | 21,293 | 44 |
+| spec/trim/fast | 135,123 | 59,508 | 514,541 | 1344 |
+| spec/trim/slow | 135,119 | 59,508 | 491,723 | 1431 |
+| spec/trim/tt | 135,119 | 59,508 | 516,409 | 1434 |
+| spec/trimdrv/fast | 0 | 0 | 0 | 0 |
+| spec/trimdrv/slow | 0 | 0 | 0 | 0 |
+| spec/trimdrv/tt | 0 | 0 | 0 | 0 |
+| spec/wake/fast | 19,152 | 18,138 | 43,182 | 113 |
+| spec/wake/slow | 19,124 | 18,110 | 42,184 | 99 |
+| spec/wake/tt | 19,137 | 18,123 | 42,103 | 95 |
+| spec/core/fast | 35,260 | 35,260 | 130,155 | 494 |
+| spec/core/slow | 35,260 | 35,260 | 148,225 | 395 |
+| spec/core/tt | 35,260 | 35,260 | 133,149 | 357 |
+| all | 1,098,529 | 59,508 | 4,068,756 | 11284 |
+
+The run of commit f147bfb before it, on the same machine with a few DC runs of bench trimdrv beside it, took 64 min
+27 s and 254 CPU minutes. Its slow trim corner ran code 9 instead of 8, and its points were not tabled.
+
+The run of commit 779661c with an empty HOME (`env -i` with PATH, HOME, CI and PDK_ROOT only), on
 8 cores with nothing else running, 2026-12-21: 37 min 34 s of wall time and 241 min 12 s of user CPU (bash's
 `time`), SIGNOFF OPEN for both configurations. That is within the 40 minutes that CI is held to on this machine and
 within the budget in points, but over the 200 CPU minutes. The table is the output of `python3 -m rawmix.cost
