@@ -2,14 +2,15 @@
 
 A slice is switched off by its trim driver, which puts voff on the bases of the slice's bypass pairs. The bypass
 pair then takes the tail current away from the RF pair, and the off unit should convert nothing. The plan put voff
-0.2 V above the RF pairs' bases, which leaves the off RF pair well under 1% of its tail even at 70 C.
+0.2 V above the RF pairs' bases, which by its arithmetic splits the tail about 800 to 1 at 70 C.
 
 ## What we saw
 
 The trim driver had no bench of its own, so we added bench trimdrv (bench/dc_trim_driver.sp). It runs the bias
 cell, the four trim drivers and the core's 16 units as schematics, with the RF and LO bases fed from their levels
 through the LNA's and the LO buffer's bias resistors. It sweeps code3 at DC, first with the other pins low and then
-with them high, so the first sweep starts at code 0 and the second ends at full code. rawmix/post.py (trim_driver)
+with them high, so the first sweep starts at code 0 and the second ends at full code, and then code0 with the other
+pins high, which starts at code 14. rawmix/post.py (trim_driver)
 reads each slice's split from the drops on the unit's matched emitter resistors, so the rppd corner drops out.
 
 On the circuit of commit d98445f, which is the product's circuit again (`signoff sim sweeps/sensitivity.toml
@@ -27,8 +28,7 @@ off units' at code 0 and of the 1-unit slice's at code 14, where voff carries th
 
 At slow_hot_low the second sweep stops at code3 = 1.14 V in the bias core's xqa, and the third at its first point,
 so that row is read from the first sweep's file alone (code 0, with rawmix/post.py's pair_drops) and no VCE is
-printed. Row steer_off_share, at most 1% at
-the locked corners, is therefore missed and listed in signoff/pending.
+printed. Row steer_off_share, at most 1% at the locked corners, is therefore missed and listed in signoff/pending.
 
 The cause is the level string. vrf was raised by about 35 mV earlier, to keep the unit tails above 0.4 V at fast,
 by moving length from Rtap2 to Rtap1. That lifted vrf and left voff where it was, so the gap between them shrank
