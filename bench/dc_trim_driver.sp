@@ -55,6 +55,7 @@ xloadn vcc ifmn 0 rppd w=30e-6 l=2.85e-6 m=1 b=0
 
 .nodeset v(xbias.ztat)={vdd-1.3} v(xbias.ptat)={vdd-1.15} v(xbias.core_a)=0.89 v(xbias.core_b)=0.89
 .options reltol=1e-4 rshunt=1e12
+.csparam vdd_v = {vdd}
 
 * The search for the operating point misses the running state when hot, so the analysis starts from a
 * temperature sweep up from 0 C (rawmix/start.py)
@@ -66,23 +67,20 @@ xloadn vcc ifmn 0 rppd w=30e-6 l=2.85e-6 m=1 b=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let vdd_v = v(vcc)
+set nodes = ( v(vcc) v(rfp) v(von) v(voff) v(steer0) v(steer1) v(steer2) v(steer3) v(xu0.tail) v(xu0.rf_emitter_p) v(xu0.rf_emitter_n) v(xu0.bypass_emitter_p) v(xu0.bypass_emitter_n) v(xu0.quad_p) v(xu0.quad_n) v(xu1.tail) v(xu1.rf_emitter_p) v(xu1.rf_emitter_n) v(xu1.bypass_emitter_p) v(xu1.bypass_emitter_n) v(xu1.quad_p) v(xu1.quad_n) v(xu2.tail) v(xu2.rf_emitter_p) v(xu2.rf_emitter_n) v(xu2.bypass_emitter_p) v(xu2.bypass_emitter_n) v(xu2.quad_p) v(xu2.quad_n) v(xu3.tail) v(xu3.rf_emitter_p) v(xu3.rf_emitter_n) v(xu3.bypass_emitter_p) v(xu3.bypass_emitter_n) v(xu3.quad_p) v(xu3.quad_n) )
 
 * code3 swept with the other pins low, then high: code 0 starts the first sweep and full code ends the second
 dc vcode3 0 $&vdd_v 0.0125
-wrdata trim_low.txt v(code_msb) v(vcc) v(rfp) v(von) v(voff) v(steer0) v(steer1) v(steer2) v(steer3) v(xu0.tail) v(xu0.rf_emitter_p) v(xu0.rf_emitter_n) v(xu0.bypass_emitter_p) v(xu0.bypass_emitter_n) v(xu0.quad_p) v(xu0.quad_n) v(xu1.tail) v(xu1.rf_emitter_p) v(xu1.rf_emitter_n) v(xu1.bypass_emitter_p) v(xu1.bypass_emitter_n) v(xu1.quad_p) v(xu1.quad_n) v(xu2.tail) v(xu2.rf_emitter_p) v(xu2.rf_emitter_n) v(xu2.bypass_emitter_p) v(xu2.bypass_emitter_n) v(xu2.quad_p) v(xu2.quad_n) v(xu3.tail) v(xu3.rf_emitter_p) v(xu3.rf_emitter_n) v(xu3.bypass_emitter_p) v(xu3.bypass_emitter_n) v(xu3.quad_p) v(xu3.quad_n)
-let vdd_v = v(vcc)[0]
+wrdata trim_low.txt v(code_msb) $nodes
 alter vcode0 dc = $&vdd_v
 alter vcode dc = $&vdd_v
 dc vcode3 0 $&vdd_v 0.0125
-wrdata trim_high.txt v(code_msb) v(vcc) v(rfp) v(von) v(voff) v(steer0) v(steer1) v(steer2) v(steer3) v(xu0.tail) v(xu0.rf_emitter_p) v(xu0.rf_emitter_n) v(xu0.bypass_emitter_p) v(xu0.bypass_emitter_n) v(xu0.quad_p) v(xu0.quad_n) v(xu1.tail) v(xu1.rf_emitter_p) v(xu1.rf_emitter_n) v(xu1.bypass_emitter_p) v(xu1.bypass_emitter_n) v(xu1.quad_p) v(xu1.quad_n) v(xu2.tail) v(xu2.rf_emitter_p) v(xu2.rf_emitter_n) v(xu2.bypass_emitter_p) v(xu2.bypass_emitter_n) v(xu2.quad_p) v(xu2.quad_n) v(xu3.tail) v(xu3.rf_emitter_p) v(xu3.rf_emitter_n) v(xu3.bypass_emitter_p) v(xu3.bypass_emitter_n) v(xu3.quad_p) v(xu3.quad_n)
+wrdata trim_high.txt v(code_msb) $nodes
 
 * code0 swept with the other pins high: code 14 starts it, where voff carries one unit's bases and sits highest
-let vdd_v = v(vcc)[0]
 alter vcode3 dc = $&vdd_v
 dc vcode0 0 $&vdd_v 0.0125
-wrdata trim_light.txt v(code_lsb) v(code_msb) v(vcc) v(rfp) v(von) v(voff) v(steer0) v(steer1) v(steer2) v(steer3) v(xu0.tail) v(xu0.rf_emitter_p) v(xu0.rf_emitter_n) v(xu0.bypass_emitter_p) v(xu0.bypass_emitter_n) v(xu0.quad_p) v(xu0.quad_n) v(xu1.tail) v(xu1.rf_emitter_p) v(xu1.rf_emitter_n) v(xu1.bypass_emitter_p) v(xu1.bypass_emitter_n) v(xu1.quad_p) v(xu1.quad_n) v(xu2.tail) v(xu2.rf_emitter_p) v(xu2.rf_emitter_n) v(xu2.bypass_emitter_p) v(xu2.bypass_emitter_n) v(xu2.quad_p) v(xu2.quad_n) v(xu3.tail) v(xu3.rf_emitter_p) v(xu3.rf_emitter_n) v(xu3.bypass_emitter_p) v(xu3.bypass_emitter_n) v(xu3.quad_p) v(xu3.quad_n)
+wrdata trim_light.txt v(code_lsb) v(code_msb) $nodes
 rusage totiter traniter tranpoints trantime
 .endc
 .end

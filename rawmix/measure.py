@@ -41,6 +41,13 @@ def read_columns(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def require_columns(columns, names):
+    """Refuse data that lacks any of the named columns."""
+    for name in names:
+        if name not in columns:
+            raise MeasurementError(f"the data has no column {name}")
+
+
 def read_raw_last(path):
     """Scale and every variable at the last point of an ngspice ASCII raw file of one real plot, by name."""
     try:
@@ -146,9 +153,7 @@ def code_segments(time, pins, threshold):
 
 def held_codes(columns):
     """(code, start, stop) of every stretch with one code on the pins, after checking the columns."""
-    for name in ("time", "vif", "vsrc", "code3", "code2", "code1", "code0"):
-        if name not in columns:
-            raise MeasurementError(f"the data has no column {name}")
+    require_columns(columns, ("time", "vif", "vsrc", "code3", "code2", "code1", "code0"))
     pins = [columns[f"code{bit}"] for bit in (3, 2, 1, 0)]
     # Half the supply where the run writes it, so that a run held at code 0 can be read
     if "supply" in columns:
@@ -235,9 +240,7 @@ def fits_by_supply(columns, settle, first_settle=None):
     """(supply in V, gain in dB, IF DC in V) of every held supply level in time order, fitted as fits_by_code does.
 
     The supply is the mean of column vsup over the fit window."""
-    for name in ("time", "vif", "vsrc", "vsup"):
-        if name not in columns:
-            raise MeasurementError(f"the data has no column {name}")
+    require_columns(columns, ("time", "vif", "vsrc", "vsup"))
     time = columns["time"]
     segments = [(None, start, stop) for start, stop in supply_segments(time, columns["vsup"])]
     found = []
@@ -346,9 +349,7 @@ def settling_after(columns, start, stop, window=FIT_WINDOW):
 
     Returns (time from start to the first window that agrees with the one after it, or None, and the fits): a fit
     from there reads the settled gain and DC within settling()'s bounds."""
-    for name in ("time", "vif"):
-        if name not in columns:
-            raise MeasurementError(f"the data has no column {name}")
+    require_columns(columns, ("time", "vif"))
     time = np.asarray(columns["time"], float)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:

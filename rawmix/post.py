@@ -9,7 +9,7 @@ import numpy as np
 from .codes import measured_codes, superposition
 from .cost import read_costs, read_log, read_text, totals
 from .measure import (F_IF, F_RF, MeasurementError, fits_by_code, gain_db, gains_by_code, read_columns,
-                      settling_time, smallest_step, tone)
+                      require_columns, settling_time, smallest_step, tone)
 
 CURRENT_BAND = 0.02
 IF_BAND = 0.010
@@ -54,9 +54,7 @@ def held(folder):
 def core(folder):
     """Core conversion: differential IF at the loads over the differential RF at the RF pairs' bases."""
     columns = read_columns(folder / "core.txt")
-    for name in ("time", "vif", "vrf"):
-        if name not in columns:
-            raise MeasurementError(f"the data has no column {name}")
+    require_columns(columns, ("time", "vif", "vrf"))
     time = columns["time"]
     stop = float(time[-1])
     start = stop - 1 / F_IF
@@ -109,9 +107,8 @@ def wake_time(columns, hold):
             times[name] = settling_time(time[awake], values, fall, CURRENT_BAND * forced[-1], hold, final=forced[-1])
         except MeasurementError:
             short.append(f"{name} ends at {values[-1] / forced[-1]:.3f} of its forced start, outside 2%")
+    require_columns(columns, ("ifp", "ifn"))
     for name in ("ifp", "ifn"):
-        if name not in columns:
-            raise MeasurementError(f"the data has no column {name}")
         times[name] = settling_time(time[awake], columns[name][awake], fall, IF_BAND, hold)
     if short:
         return NOT_STARTED_NS * 1e-9, "; ".join(short)
@@ -133,8 +130,7 @@ def pair_drops(columns, unit, row):
 
 
 def column(columns, name):
-    if name not in columns:
-        raise MeasurementError(f"the data has no column {name}")
+    require_columns(columns, [name])
     return columns[name]
 
 
