@@ -70,6 +70,11 @@ build/signoff/mixer_core` on that run. Bench trimdrv is a DC bench and has no tr
 | spec/core/tt | 35,260 | 35,260 | 133,149 | 357 |
 | all | 1,098,529 | 59,508 | 4,068,756 | 11284 |
 
+A clean-clone run of commit c28c8c4, whose benches are those of 419bc6a, took 42 min 25 s and 251 min 27 s of user
+CPU, SIGNOFF OPEN for both configurations. Those 2 min 20 s over the 40 minutes come with the same time points, so
+the wall time moves by a few minutes between runs of the same benches here, and CI sits on its 40-minute limit
+(signoff/pending, ci_time).
+
 The run of commit f147bfb before it, on the same machine with a few DC runs of bench trimdrv beside it, took 64 min
 27 s and 254 CPU minutes. Its slow trim corner ran code 9 instead of 8, and its points were not tabled.
 
