@@ -99,7 +99,8 @@ that are met here, so it was taken back out (doc/notes/trim-driver-off-level.md)
 CI's cost is budgeted in transient time points of the 94 GHz chain, which do not depend on the machine. The CI run
 above took 40 min 6 s and 230 CPU minutes on 8 cores, with 959,872 time points of 94 GHz chain transient and none
 over 59,508 in one run. That is just over the 40 minutes that CI is held to on this machine and over its 200 CPU
-minutes, and it would take about two hours on 2 cores (doc/notes/simulation-cost.md). What is open, and why, is
+minutes. The last clean-clone run, of commit 40fbde3, took 45 min 58 s and 275 CPU minutes with the same points, and
+CI would take about two hours on 2 cores (doc/notes/simulation-cost.md). What is open, and why, is
 listed in `signoff/pending`, which CI prints.
 
 ## Ports

@@ -75,6 +75,11 @@ CPU, SIGNOFF OPEN for both configurations. Those 2 min 20 s over the 40 minutes 
 the wall time moves by a few minutes between runs of the same benches here, and CI sits on its 40-minute limit
 (signoff/pending, ci_time).
 
+The last clean-clone run, of commit 40fbde3 (bench trimdrv without its extra operating point, the same time
+points, 1,098,529 in all and 959,872 of the 94 GHz chain), took 45 min 58 s and 275 min 2 s of user CPU on 8 cores,
+SIGNOFF OPEN for both configurations, with no bench at its time limit. CI is therefore over its 40 minutes and
+200 CPU minutes on this machine by the same points.
+
 The run of commit f147bfb before it, on the same machine with a few DC runs of bench trimdrv beside it, took 64 min
 27 s and 254 CPU minutes. Its slow trim corner ran code 9 instead of 8, and its points were not tabled.
 
